@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# trim_post.py    trim step and range at trip points 1, 8, 15
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+# Scripts are started from the project root as benches/NAME.py, which puts
+# benches/ rather than the root on the import path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from waktrim.report import run_post  # noqa: E402
+from waktrim.tables import read_table, run_folder  # noqa: E402
+from waktrim.threshold import trim_figures, trim_thresholds  # noqa: E402
+
+TRIPS = (1, 8, 15)
+
+
+def measure():
+    folder = run_folder()
+    table = read_table(folder / "trim.dat", ("trip", "code", "vin", "vout"))
+    return trim_figures(trim_thresholds(table, TRIPS))
+
+
+if __name__ == "__main__":
+    sys.exit(run_post(measure))

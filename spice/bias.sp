@@ -1,0 +1,56 @@
+*==============================================================================
+* bias.sp    shared bias lines with power-down clamps
+*==============================================================================
+
+.subckt bias IBIAS PD VBN VBC VBD VBDC AVDD VSS
+
+* tail reference
+* IBIAS sits one Vgs above the diode and biases the mirror cascode, so the
+* mirror copies 50 uA at the diode's own Vds.
+XMNC0   IBIAS IBIAS NB    VSS  sg13_lv_nmos w=4u    l=0.5u
+XMN0    NB    NB    VSS   VSS  sg13_lv_nmos w=16u   l=0.5u  ng=4
+* filters clock kicks together with the slices' gate load
+XRF     NB    VBN   VSS   rppd  w=1u   l=19u    b=0
+
+* PMOS mirror, 50 uA in
+XMN1    N1D   NB    VSS   VSS  sg13_lv_nmos w=16u   l=0.5u  ng=4
+XMN1C   PG    IBIAS N1D   VSS  sg13_lv_nmos w=4u    l=0.5u
+XMP0    PG    PG    AVDD  AVDD sg13_lv_pmos w=32u   l=1u    ng=8
+
+* DAC unit and cascode, 12 uA through four units
+XMP1    VBDC  PG    AVDD  AVDD sg13_lv_pmos w=7.68u l=1u    ng=2
+* wider than the output cascodes so the unit sinks keep 0.3 V at ss_cold
+XMDC    VBDC  VBDC  VBD   VSS  sg13_lv_nmos w=20u   l=0.5u  ng=2
+XMDD    VBD   VBD   DFOOT VSS  sg13_lv_nmos w=8u    l=2u    ng=4
+* copies the drop of the DAC enable footer at 12/45 of its current
+XMDF    DFOOT PDB   VSS   VSS  sg13_lv_nmos w=2.13u l=0.13u
+
+* top-trip level, 3/4 of AVDD
+* The core cascodes must clear the top-trip gate (0.90 V), and the load drop
+* leaves them less room at high supply, so the level follows AVDD at 3/4.
+XMPT    RTOP  PD    AVDD  AVDD sg13_lv_pmos w=2u    l=0.13u
+XRT1    RTOP  VTOP  VSS   rhigh w=1u   l=28.1u  b=0
+XRT2    VTOP  RT2   VSS   rhigh w=1u   l=28.1u  b=0
+XRT3    RT2   RT3   VSS   rhigh w=1u   l=28.1u  b=0
+XRT4    RT3   VSS   VSS   rhigh w=1u   l=28.1u  b=0
+
+* cascode gate from a top-trip pair replica at 1/8 scale
+* VBC = VTOP - Vgs(pair) + 0.18 V + Vgs(cascode), at the core current densities
+XMRP    AVDD  VTOP  RS    VSS  sg13_lv_nmos w=6.25u l=0.5u
+XMRS    RS    VBN   VSS   VSS  sg13_lv_nmos w=9u    l=0.5u  ng=3
+XRRM    RD    RS    VSS   rppd  w=1u   l=41.4u  b=0
+XMRC    VBC   VBC   RD    VSS  sg13_lv_nmos w=4.3u  l=0.5u
+* Runs out of headroom near AVDD - 40 mV, which caps VBC at ss_cold.
+XMP2    VBC   PG    AVDD  AVDD sg13_lv_pmos w=24u   l=1u    ng=6
+
+* power-down
+XMIP    PDB   PD    AVDD  AVDD sg13_lv_pmos w=1u    l=0.13u
+XMIN    PDB   PD    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
+XMCPG   PG    PDB   AVDD  AVDD sg13_lv_pmos w=1u    l=0.13u
+XMCI    IBIAS PD    VSS   VSS  sg13_lv_nmos w=2u    l=0.13u
+XMCN    VBN   PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u
+XMCC    VBC   PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u
+XMCD    VBD   PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u
+XMCDC   VBDC  PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u
+
+.ends bias

@@ -1,0 +1,128 @@
+# ==============================================================================
+# test_resolve.py    latch decisions and resolve time
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from waktrim.resolve import JudgedSample, judge, parse_samples, resolve_time
+from waktrim.tables import MeasurementError
+
+TCLK = 2e-9
+DECISIONS = [1, 0, 1, 0, 1, 1, 0, 0]
+STARTS = [1.1e-9] * 8
+# Unequal lags of both signs, so either output can be the later one
+LAGS = [0.0, 30e-12, -30e-12, 0.0, 55e-12, 0.0, -70e-12, 0.0]
+SAMPLES = [JudgedSample(1, 0, "small"), JudgedSample(2, 1, "small"),
+           JudgedSample(3, 0, "small"), JudgedSample(4, 1, "small"),
+           JudgedSample(5, 1, "step"), JudgedSample(6, 0, "small"),
+           JudgedSample(7, 0, "step")]
+
+
+def expected_resolve(n, starts=STARTS, lags=LAGS):
+    return starts[n] + 90e-12 + max(lags[n], 0.0)
+
+
+def test_resolve_times(resolve):
+    record = resolve(DECISIONS, STARTS, LAGS)
+    outcomes = judge(record, TCLK, SAMPLES)
+    assert [outcome.decision for outcome in outcomes] == [0, 1, 0, 1, 1, 0, 0]
+    assert not any(outcome.wrong for outcome in outcomes)
+    for outcome in outcomes:
+        n = outcome.sample.index
+        if outcome.sample.kind == "small":
+            assert outcome.resolve_s == pytest.approx(expected_resolve(n), abs=1e-12)
+        else:
+            assert outcome.resolve_s is None
+
+
+def test_resolve_each_sample_own_time(resolve):
+    starts = [0.0, 1.05e-9, 1.3e-9, 1.6e-9, 1.2e-9, 1.1e-9, 1.15e-9, 1.1e-9]
+    record = resolve(DECISIONS, starts, LAGS)
+    outcomes = judge(record, TCLK, SAMPLES)
+    times = {o.sample.index: o.resolve_s for o in outcomes if o.resolve_s is not None}
+    for n, measured in times.items():
+        assert measured == pytest.approx(expected_resolve(n, starts), abs=1e-12)
+
+
+@pytest.mark.parametrize("rising_end, falling_end, fraction", [
+    (1.2, 0.06, (1.2 - 0.12) / (1.2 - 0.06)),
+    (1.14, 0.0, 1.08 / 1.14),
+])
+def test_later_of_two_crossings_in_one_step(rising_end, falling_end, fraction):
+    # Both outputs cross inside one time step, either one last
+    time = np.array([0.0, 1e-9, 2e-9])
+    positive = np.array([0.0, 0.0, rising_end])
+    negative = np.array([1.2, 1.2, falling_end])
+    measured = resolve_time(time, positive, negative, 0.2e-9, 1, 1.2, 4e-9)
+    assert measured == pytest.approx(1e-9 * (1 + fraction) - 0.2e-9, abs=1e-15)
+    measured = resolve_time(time, negative, positive, 0.2e-9, 0, 1.2, 4e-9)
+    assert measured == pytest.approx(1e-9 * (1 + fraction) - 0.2e-9, abs=1e-15)
+
+
+def test_wrong_decisions_counted(resolve):
+    # Sample 3 (small) and sample 5 (step) decide against the expected value
+    decisions = [1, 0, 1, 1, 0, 0, 1, 0]
+    record = resolve(decisions, STARTS, LAGS)
+    samples = [JudgedSample(1, 0, "small"), JudgedSample(2, 1, "small"),
+               JudgedSample(3, 0, "small"), JudgedSample(4, 0, "step"),
+               JudgedSample(5, 1, "step"), JudgedSample(7, 0, "small")]
+    outcomes = judge(record, TCLK, samples)
+    assert [o.wrong for o in outcomes] == [False, False, True, False, True, False]
+    assert outcomes[2].resolve_s is None
+    assert outcomes[5].resolve_s == pytest.approx(expected_resolve(7), abs=1e-12)
+
+
+def test_undecided_latch_is_wrong(resolve):
+    record = resolve(DECISIONS, STARTS, LAGS, read_levels={3: (0.65, 0.55)})
+    outcomes = judge(record, TCLK, SAMPLES)
+    third = outcomes[2]
+    assert third.sample.index == 3
+    assert third.decision is None and third.wrong and third.resolve_s is None
+
+
+def test_output_that_never_reaches_ninety_percent(resolve):
+    record = resolve(DECISIONS, STARTS, LAGS)
+    record["l1p"] = np.minimum(record["l1p"], 1.0)
+    with pytest.raises(MeasurementError, match="does not reach 90%"):
+        judge(record, TCLK, [JudgedSample(2, 1, "small")])
+    # Expected 0 only needs l1m high and l1p low
+    assert judge(record, TCLK, [JudgedSample(1, 0, "small")])[0].resolve_s is not None
+
+
+def test_small_sample_without_opposite_history(resolve):
+    record = resolve(DECISIONS, STARTS, LAGS)
+    with pytest.raises(MeasurementError, match="already holds"):
+        judge(record, TCLK, [JudgedSample(5, 1, "small")])
+
+
+def test_sample_past_record(resolve):
+    record = resolve(DECISIONS, STARTS, LAGS)
+    with pytest.raises(MeasurementError, match="clock edges"):
+        judge(record, TCLK, [JudgedSample(40, 1, "step")])
+
+
+def par(lines):
+    return [(f"r.par:{n}", line.split()) for n, line in enumerate(lines, 1)]
+
+
+def test_parse_samples():
+    samples = parse_samples(par(["tclk 2e-9", "sample 3 1 small", "sample 4 0 step"]))
+    assert samples == [JudgedSample(3, 1, "small"), JudgedSample(4, 0, "step")]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("sample 3 1", "expected 'sample"),
+    ("sample x 1 small", "whole number"),
+    ("sample -1 1 small", "whole number"),
+    ("sample 3 2 small", "not 0 or 1"),
+    ("sample 3 1 large", "not small or step"),
+])
+def test_parse_samples_garbled(line, message):
+    with pytest.raises(MeasurementError, match=message):
+        parse_samples(par(["tclk 2e-9", line]))
+
+
+def test_parse_samples_none():
+    with pytest.raises(MeasurementError, match="no judged sample"):
+        parse_samples(par(["tclk 2e-9"]))

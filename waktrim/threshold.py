@@ -1,0 +1,100 @@
+# ==============================================================================
+# threshold.py    slice thresholds from bisection and trim records
+# ==============================================================================
+
+import numpy as np
+
+from waktrim.tables import MeasurementError
+
+CODES = 16
+FIT_MARGIN = 0.010
+
+
+# ------------------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------------------
+
+def bisection_threshold(vin, decision):
+    """Return (threshold, bracket) from the tightest consistent bracket."""
+    vin = np.asarray(vin, dtype=float)
+    decision = np.asarray(decision, dtype=float)
+    if vin.size == 0:
+        raise MeasurementError("bisection record is empty")
+    if vin.shape != decision.shape:
+        raise MeasurementError("vin and decision differ in length")
+    if not np.all((decision == 0) | (decision == 1)):
+        raise MeasurementError("decision must be 0 or 1")
+
+    lows, highs = vin[decision == 0], vin[decision == 1]
+    if lows.size == 0 or highs.size == 0:
+        seen = "1" if lows.size == 0 else "0"
+        raise MeasurementError(f"no bracket (every decision is {seen})")
+    low, high = float(lows.max()), float(highs.min())
+    if high <= low:
+        raise MeasurementError(f"inconsistent record: {1e3 * high:.3f} mV decided 1 "
+                               f"but {1e3 * low:.3f} mV decided 0")
+    return 0.5 * (low + high), high - low
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def fit_threshold(vin, vout):
+    """Zero crossing of a least-squares line of vout against vin."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if np.unique(vin).size < 2:
+        raise MeasurementError("fewer than two distinct input values")
+    slope, intercept = np.polyfit(vin, vout, 1)
+    if not slope > 0:
+        raise MeasurementError(f"vout falls with vin (slope {slope:.4g})")
+    crossing = -intercept / slope
+    if not vin.min() - FIT_MARGIN <= crossing <= vin.max() + FIT_MARGIN:
+        raise MeasurementError(f"zero crossing {1e3 * crossing:.2f} mV lies over "
+                               f"{1e3 * FIT_MARGIN:.0f} mV outside the measured inputs "
+                               f"({1e3 * vin.min():.2f} to {1e3 * vin.max():.2f} mV)")
+    return float(crossing)
+
+
+def _integers(values, name):
+    rounded = np.rint(values)
+    if np.any(np.abs(values - rounded) > 1e-6):
+        raise MeasurementError(f"{name} column holds a value that is not an integer")
+    return rounded.astype(int)
+
+
+def trim_thresholds(table, trips):
+    """Return {trip: array of 16 thresholds in V, indexed by code}."""
+    trip_column = _integers(table["trip"], "trip")
+    code_column = _integers(table["code"], "code")
+    unknown = sorted(set(trip_column) - set(trips))
+    if unknown:
+        raise MeasurementError(f"unexpected trip points {unknown}")
+    if np.any((code_column < 0) | (code_column >= CODES)):
+        raise MeasurementError("code outside 0 to 15")
+
+    thresholds = {}
+    for trip in trips:
+        levels = np.empty(CODES)
+        for code in range(CODES):
+            rows = (trip_column == trip) & (code_column == code)
+            if not np.any(rows):
+                raise MeasurementError(f"trip {trip} code {code}: no rows")
+            try:
+                levels[code] = fit_threshold(table["vin"][rows], table["vout"][rows])
+            except MeasurementError as error:
+                raise MeasurementError(f"trip {trip} code {code}: {error}") from None
+        thresholds[trip] = levels
+    return thresholds
+
+
+def trim_figures(thresholds):
+    """step_mv for each code step (positive when a higher code lowers the
+    threshold), then range_mv of each trip point."""
+    figures = []
+    for levels in thresholds.values():
+        figures += [("step_mv", float(step)) for step in 1e3 * (levels[:-1] - levels[1:])]
+    figures += [("range_mv", float(1e3 * (levels[0] - levels[-1])))
+                for levels in thresholds.values()]
+    return figures
