@@ -6,7 +6,7 @@ waktrim trim, one slice at trips 1, 8 and 15, threshold at each code
 .param tclk=2n
 .param vcm=0.70
 .param step=4m
-.param delta=5m
+.param delta=15m
 .param tblock={4*tclk}
 .param t0={tclk}
 .param tstop={t0+16*tblock}
@@ -32,6 +32,8 @@ VC3   c3 0 pulse(0 {dvdd} {t0+8*tblock} 100p 100p {8*tblock-100p} {16*tblock})
 VCAL  cal 0 0
 
 * input within a block: -3 delta, -delta, -3 delta, +delta
+* The inputs sit around the expected threshold of each code. A delta of 15 mV
+* keeps a threshold up to 25 mV from its expected place inside the fit range.
 * Each probe follows a low decision, so the core's residue of the previous
 * decision is the same for both probes of a code.
 VQ1   q1 0 pulse(0 1 {t0+tclk}   100p 100p {tclk-100p} {tblock})

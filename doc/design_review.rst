@@ -1,6 +1,6 @@
-=======================================
+=========================================
 waktrim design review: findings and cover
-=======================================
+=========================================
 
 1. Scope
 ========
@@ -19,13 +19,14 @@ The table lists every finding in the order of the review.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 27
+   :widths: 4 24 7 24 22 19
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result (schematic)
    * - R1
      - An always-on pair tail plus a separate latch tail puts 315 uA in each
        load while CK is high, so the outputs collapse at ss_cold and the
@@ -35,6 +36,7 @@ The table lists every finding in the order of the review.
        cross-coupled pair, so the load current is the same in both phases.
      - margin bench (both phases, every corner); ramp bench prints the power
        of each supply.
+     - margin bench: latch devices 35 mV or more in regeneration at every corner; the cascodes miss (R3 row).
    * - R2
      - A full-scale input that crosses a trip point 0.1 ns after sampling
        overturns the decision, and the core returned to tracking on the edge
@@ -46,6 +48,7 @@ The table lists every finding in the order of the review.
        sampling edge at the core, both directions, trips 1, 8 and 15, every
        corner (own row late_step). The sine run against the model is not run
        yet.
+     - late_step met at tt, ss_cold and ff_hot after two bench and circuit fixes (design notes).
    * - R3
      - The headroom stack did not close at trips 1 and 15 at ss_cold.
      - serious
@@ -54,6 +57,7 @@ The table lists every finding in the order of the review.
      - margin bench at trips 1, 8 and 15, both phases, common mode 0.675,
        0.70 and 0.725 V (own row headroom); trim bench at trips 1 and 15.
        The ramp at 25 mV common-mode offset is not run yet.
+     - missed: -115 mV at ss_cold (cascodes in regeneration), pairs -25 mV at trips 1 and 15 with 0.725 V common mode; pending.
    * - R4
      - Kickback from about 13 decided comparators moves trip 15 by up to
        0.65 LSB, and weak series reference switches leave the reference gate
@@ -64,6 +68,7 @@ The table lists every finding in the order of the review.
      - margin bench prints the worst series switch resistance (own row
        ref_switch). The kick bench with 15 active and 15 disabled slices and
        the burst test are not run yet.
+     - worst series switch 549 ohm at ss_cold, 269 at tt, 186 at ff_hot.
    * - R5
      - The CPU budget was off by a factor of two to three.
      - serious
@@ -72,6 +77,7 @@ The table lists every finding in the order of the review.
      - timing table in the bench notes; pytest for the transition estimator
        with transitions at known sub-step offsets and a record with a
        missing transition.
+     - 4-cycle and bench times recorded in the benches document; the estimator test passes.
    * - R6
      - The offset budget used a device coefficient as a pair coefficient.
      - serious
@@ -79,32 +85,38 @@ The table lists every finding in the order of the review.
        or more.
      - offset bench at every corner, 30 samples. The 300-sample make target
        split by device group is not run yet.
+     - sigma 4.7 mV tt, 3.4 mV ss_cold, 9.8 mV ff_hot (limit 10); ff_hot has a design note.
    * - R7
      - ENOB at exactly fs/5 is degenerate.
      - moderate
      - Coherent tones at 100.2 and 10.1 MHz with a random phase.
      - not run yet (model not built).
+     - not run yet.
    * - R8
      - A moving input during CAL leaves the shunt path lagging.
      - moderate
      - Inputs are held at their common mode during CAL.
      - not run yet (model and CAL transistor bench not built).
+     - not run yet.
    * - R9
      - A double failure kept twin A at code 15 even when it failed high.
      - moderate
      - Each flag records the side on which its twin failed.
      - not run yet (calibration logic not built).
+     - not run yet.
    * - R10
      - A deck with SEL open measures both twins.
      - moderate
      - The ramp deck drives SEL and PD so that exactly 15 slices run.
      - ramp bench.
+     - ramp bench with SEL and PD driven.
    * - R11
      - The weak-inversion trim step follows absolute temperature.
      - moderate
      - The 27 C step is held between 3.6 and 4.2 mV.
      - trim bench at every corner. Slow-hot and fast-cold runs are not run
        yet.
+     - steps 3.85 to 4.66 mV at tt, so the end codes exceed 4.2 mV; 3.53 to 4.75 mV over the corners.
    * - S1
      - If a reset drew new mismatch, every bisection step would test a
        different comparator and the sigma would read low.
@@ -112,6 +124,7 @@ The table lists every finding in the order of the review.
      - The offset bench repeats its first point after the search and
        compares the core output.
      - own row mismatch_held on every offset sample.
+     - repeat change 0.05 uV or less on all 90 samples, so mismatch is held across reset.
    * - S2
      - A reversed trim polarity passes every transistor row, because no
        bench enters calibration mode.
@@ -120,9 +133,11 @@ The table lists every finding in the order of the review.
        trim bench prints signed steps, so a reversed DAC fails trim_step.
      - trim bench. A transistor run of one trip point in CAL mode is not run
        yet.
+     - trim steps positive at every corner; CAL run not built.
    * - S3
      - The resolve bench never preceded a 5 mV input with an opposite
        decision, so a slow tracking time constant would pass.
      - serious
      - Each +-5 mV sample follows the opposite full scale.
      - resolve bench, both signs, trips 1, 8 and 15.
+     - every small sample decided correctly, resolve 1.09 to 1.21 ns.

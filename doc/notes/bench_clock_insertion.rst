@@ -1,6 +1,6 @@
-==========================================================
+========================================================
 Benches: late full-scale step timed from the bench clock
-==========================================================
+========================================================
 
 1. Failure
 ==========

@@ -1,6 +1,6 @@
-===================================================
+====================================================
 Benches: digital supply net renamed to its parameter
-===================================================
+====================================================
 
 1. Failure
 ==========

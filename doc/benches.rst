@@ -1,0 +1,105 @@
+===========================
+waktrim benches and CPU use
+===========================
+
+1. Benches
+==========
+
+Every bench is a plain ngspice deck in benches/ whose post script, where it
+has one, calls the measurement package in waktrim/. The sign-off tool supplies
+the corner, the kit models and the leaf cells, and runs each deck once per
+corner (and once per mismatch sample for the offset bench). The table lists
+the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Bench
+     - Circuit and stimulus
+     - Figures
+   * - ramp
+     - Whole ADC (30 slices, ladder, bias, clock root). SEL low and PD low, so
+       the 15 A twins run and the 15 B twins are powered down. A 128-cycle
+       ramp of VINP - VINM over full scale plus one LSB, 50 ohm per side,
+       clock through 50 ohm with 30 ps edges, 10 fF on every output bit,
+       code 8 on every A twin.
+     - codes_seen, transition_error_lsb of each trip point, bubbles,
+       power_mw and the power of AVDD, DVDD, the reference pins and IBIAS
+   * - offset
+     - One slice at trip 8 with its twin mux as load, references from the
+       ladder, the bias cell with the bias wire load. The first sampling
+       edge's decision is read from the first latch. Two bracket ends at
+       +-40 mV and seven bisection steps, each a fresh transient after
+       alterparam and reset; the first point is then repeated.
+     - offset_mv (one a sample), bracket_mv, repeat_uv (change of the core
+       output when the first point is repeated)
+   * - trim
+     - Three slices at trips 1, 8 and 15 on one ladder and bias. The code
+       counts from 0 to 15, one code a block of four cycles. Each block holds
+       -45 mV, -15 mV, -45 mV and +15 mV around the expected threshold, so
+       both probes follow a low decision. The core output is read 20 ps before
+       the sampling edge at the core, and the threshold is the zero crossing
+       of a straight line through the two probes.
+     - step_mv for the 15 steps of each trip (positive when a higher code
+       lowers the threshold), range_mv
+   * - resolve
+     - Three slices at trips 1, 8 and 15, code 8. Each +-5 mV sample follows
+       the opposite full scale. Six more samples alternate +-5 mV with a
+       full-scale step to the other side 0.1, 0.5 and 0.9 ns after the
+       sampling edge at the core; a first short run measures the clock
+       insertion delay that the schedule is shifted by.
+     - resolve_ns (sampling edge to the first latch output at 90% of its
+       swing), wrong_decisions
+   * - margin
+     - Trim DAC and core with the bias cell, trips 1, 8 and 15, common mode
+       0.675, 0.70 and 0.725 V, both clock phases, code 8.
+     - least_margin_mv and Vds - Vdsat by device group and case,
+       switch_ron_ohm (worst series reference switch)
+
+2. Run time
+===========
+
+Every ngspice run uses one thread. The whole ADC was timed first over a
+4-cycle ramp (11 clock cycles with settling and tail, 22 ns), with the first
+version of the digital cells (about 5,500 PSP devices), KLU and reltol 1e-3,
+while four such runs shared the machine. The table lists those times.
+
+=====================================  ===========
+Run                                    CPU time
+=====================================  ===========
+4-cycle ramp, tt, 500 MS/s             7.0 min
+4-cycle ramp, ss_cold, 500 MS/s        6.8 min
+4-cycle ramp, tt, 1 GS/s (11 ns)       4.5 min
+=====================================  ===========
+
+Device evaluation takes about 90% of the time of a whole-ADC run, so the time
+follows the device count. A 3 ns whole-ADC transient took 173 s with the
+default solver at reltol 1e-4, 105 s with KLU and 59 s with KLU at reltol
+1e-3, which is why the ramp deck runs at 1e-3 with KLU. The slice benches keep
+1e-4. Device bypass and looser absolute tolerances gained nothing. The digital
+cells were then cut from 103 to 72 devices (design notes on the digital
+cells).
+
+The sign-off run of revision e35ce12 on 8 cores gave the times below, each
+the wall time of one single-threaded run while the machine was fully loaded.
+
+======================================  ========  ==================
+Bench                                   Runs      CPU time per run
+======================================  ========  ==================
+ramp, tt, 500 MS/s                      1         54.7 min
+ramp, ss_cold, 500 MS/s                 1         47.6 min
+ramp, ff_hot, 500 MS/s                  1         56.4 min
+ramp, tt, 1 GS/s                        1         35.2 min
+offset (30 samples at each corner)      90        35 to 63 s (71 min in all)
+trim                                    3         5.3 to 5.8 min
+resolve                                 3         1.4 to 1.6 min
+margin                                  3         0.7 min
+planted fault (trim at every corner)    3         about 6 min
+======================================  ========  ==================
+
+The whole run took about 60 minutes on 8 cores, which misses the aim of 30
+minutes. It is bounded by the slowest 500 MS/s ramp. Its CPU time adds up to
+about 300 minutes, so on 2 cores it would take about 150 minutes and exceed the
+120-minute limit of continuous integration. Fewer devices in the slice are
+the next step.

@@ -18,7 +18,30 @@ IBIAS ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
 
 ## 2. Results
 
-The figures of the sign-off run are listed in this section once it has run on this revision.
+All figures come from the schematic (no layout is extracted yet), simulated in ngspice with the kit's PSP models, estimated wire loads from the kit's cparasitic, and fixed-seed mismatch for the offset row. They are the figures of one `signoff run signoff/waktrim.toml` on revision e35ce12, in a clean clone; later revisions changed only documents and the list of open items. The table gives the worst value over the three corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C) unless a corner is named.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Ramp transition error, 128-cycle ramp, 500 MS/s | 0.5 LSB max | 0.078 LSB | 0.083 LSB | 0.130 LSB | met |
+| Codes seen in the 128-cycle ramp | 16 | 16 | 16 | 16 | met |
+| Offset sigma before trim, 30 samples, trip 8 | 10 mV max | 4.68 mV | 3.40 mV | 9.84 mV | met (ff_hot with little margin) |
+| Trim step, 16 codes, trips 1, 8 and 15 | 3 to 5 mV | 3.85 to 4.66 mV | 3.53 to 4.41 mV | 4.28 to 4.75 mV | met, monotonic |
+| Resolve time of a 5 mV input after the opposite full scale | 2 ns max | 1.13 ns | 1.21 ns | 1.09 ns | met |
+| Power, 15 slices running, 500 MS/s | 20 mW max at tt | 10.50 mW | 8.17 mW | 13.27 mW | met |
+| Codes seen at 1 GS/s (stretch) | 16 | 16 | | | met |
+| Wrong decisions, late full-scale steps and small inputs (own) | 0 | 0 | 0 | 0 | met |
+| Ramp output words that are not thermometer words (own) | 0 | 0 | 0 | 0 | met |
+| Least Vds - Vdsat, core, cascode, latch, DAC output (own) | 30 mV min | -131 mV | -115 mV | -137 mV | missed, open |
+| Worst series reference switch (own) | 1 kohm max | 269 ohm | 549 ohm | 186 ohm | met |
+| Core output change on a repeated bisection point (own) | 1 uV max | 0.05 uV | 0.05 uV | 0.05 uV | met |
+| DNL yield, ENOB yield, model agreement (model) | | | | | not built |
+| Sequencer bench, reset test, slack, routing (logic) | | | | | not built |
+
+At tt and 500 MS/s the power splits into 7.35 mW from AVDD, 2.91 mW from DVDD, 0.20 mW in the ladder and 0.04 mW at IBIAS. The ramp at tt is plotted below (schematic, same run).
+
+![Codes against differential input at tt](doc/figures/ramp_tt.png)
+
+Open items, each with its reason, are listed in `signoff/pending`: the headroom row, every row of the model and of the calibration logic, and the parts not built yet (model, calibration logic and its flow, front-end layout, the remaining planted faults, the CAL-mode and kick benches, the range crossings and the datasheet).
 
 ## 3. Using it
 
