@@ -81,25 +81,25 @@ default solver at reltol 1e-4, 105 s with KLU and 59 s with KLU at reltol
 cells were then cut from 103 to 72 devices (design notes on the digital
 cells).
 
-The sign-off run of revision e35ce12 on 8 cores gave the times below, each
+The sign-off run of revision 27f7b00 on 8 cores gave the times below, each
 the wall time of one single-threaded run while the machine was fully loaded.
 
 ======================================  ========  ==================
 Bench                                   Runs      CPU time per run
 ======================================  ========  ==================
-ramp, tt, 500 MS/s                      1         54.7 min
-ramp, ss_cold, 500 MS/s                 1         47.6 min
-ramp, ff_hot, 500 MS/s                  1         56.4 min
-ramp, tt, 1 GS/s                        1         35.2 min
-offset (30 samples at each corner)      90        35 to 63 s (71 min in all)
-trim                                    3         5.3 to 5.8 min
-resolve                                 3         1.4 to 1.6 min
-margin                                  3         0.7 min
-planted fault (trim at every corner)    3         about 6 min
+ramp, tt, 500 MS/s                      1         50.4 min
+ramp, ss_cold, 500 MS/s                 1         43.4 min
+ramp, ff_hot, 500 MS/s                  1         53.2 min
+ramp, tt, 1 GS/s                        1         32.1 min
+offset (30 samples at each corner)      90        32 to 59 s (65 min in all)
+trim                                    3         4.8 to 5.2 min
+resolve                                 3         1.4 min
+margin                                  3         0.6 min
+planted fault (trim at every corner)    3         5.5 min
 ======================================  ========  ==================
 
-The whole run took about 60 minutes on 8 cores, which misses the aim of 30
+The whole run took 61 minutes on 8 cores, which misses the aim of 30
 minutes. It is bounded by the slowest 500 MS/s ramp. Its CPU time adds up to
-about 300 minutes, so on 2 cores it would take about 150 minutes and exceed the
+about 280 minutes, so on 2 cores it would take about 140 minutes and exceed the
 120-minute limit of continuous integration. Fewer devices in the slice are
 the next step.

@@ -7,7 +7,8 @@ waktrim design review: findings and cover
 
 The architecture was reviewed before design work by readers who had no part
 in the plan and worked concrete cases by hand. A second review of the plan
-added cases S1 to S3. Each finding below names its failing case, its
+added cases S1 to S3. The results are from the sign-off run of the
+schematic on revision 27f7b00 at tt, ss_cold and ff_hot. Each finding below names its failing case, its
 severity, the fix taken into the circuit or the benches, and the bench or run
 that covers it. "Not run yet" marks a test that belongs to a part of the
 macro that is not built.
@@ -116,7 +117,7 @@ The table lists every finding in the order of the review.
      - The 27 C step is held between 3.6 and 4.2 mV.
      - trim bench at every corner. Slow-hot and fast-cold runs are not run
        yet.
-     - steps 3.85 to 4.66 mV at tt, so the end codes exceed 4.2 mV; 3.53 to 4.75 mV over the corners.
+     - steps 3.85 to 4.67 mV at tt, so the end codes exceed 4.2 mV; 3.56 to 4.72 mV over the corners.
    * - S1
      - If a reset drew new mismatch, every bisection step would test a
        different comparator and the sigma would read low.
@@ -140,4 +141,4 @@ The table lists every finding in the order of the review.
      - serious
      - Each +-5 mV sample follows the opposite full scale.
      - resolve bench, both signs, trips 1, 8 and 15.
-     - every small sample decided correctly, resolve 1.09 to 1.21 ns.
+     - every small sample decided correctly, worst resolve 1.09 ns at ff_hot to 1.21 ns at ss_cold.

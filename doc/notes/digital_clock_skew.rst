@@ -41,3 +41,7 @@ ff_hot    3.4 ps        0.0 ps        76 ps         40 ps, 37 ps
 The skew limit of 5 ps applies at tt. With EN low, CK and CKD stay within
 40 uV of VSS and CKB at DVDD. The CKIN input capacitance is 2.5 fF at tt, so
 the spine load of 220 fF covers 150 fF of wire and the 29 other CKIN pins.
+
+The figures in this note come from schematic simulations of the cell in its
+own testbench, with kit models at the named corners, run while the cell was
+designed and not part of the sign-off configuration.

@@ -49,3 +49,7 @@ is shorter than the 90 % time, so it relies on the latch nodes having split
 far enough by then that a moving core output cannot overturn the decision.
 With a 0.4 V input the latch node crosses half the supply 67 ps after CK at
 ss_cold. The margin against a moving core output has not been simulated.
+
+The figures in this note come from schematic simulations of the cell in its
+own testbench, with kit models at the named corners, run while the cell was
+designed and not part of the sign-off configuration.

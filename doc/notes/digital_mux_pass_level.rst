@@ -39,3 +39,7 @@ ff_hot    0           0.5 mV
 
 Note that ENB is driven from the SEL pin while PD is low, so SEL must be
 driven from a logic output, never left floating.
+
+The figures in this note come from schematic simulations of the cell in its
+own testbench, with kit models at the named corners, run while the cell was
+designed and not part of the sign-off configuration.

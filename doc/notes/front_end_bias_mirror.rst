@@ -25,3 +25,7 @@ mirror uses L = 1 um, and a replica of the DAC enable footer sits under the
 DAC reference diode. The DAC totals are now 43.6 uA at tt, 40.6 uA at ss_cold
 and 45.0 uA at ff_hot, and the trim step at trip point 8 is 4.01, 3.57 and
 4.42 mV.
+
+The figures in this note come from schematic simulations of the cell in its
+own testbench, with kit models at the named corners, run while the cell was
+designed and not part of the sign-off configuration.

@@ -47,3 +47,12 @@ kick at the sampling instant is 0.6 mV at tt and 0.85 mV at ss_cold with the
 None in this revision. A regenerated swing of about 0.28 V, or a cascode gate
 lowered locally while CKD is high, would keep the cascodes saturated. Both
 change the plan, so neither is applied yet.
+
+The figures in this note come from schematic simulations of the cell in its
+own testbench, with kit models at the named corners, run while the cell was
+designed and not part of the sign-off configuration.
+
+The core has since gained a pair drain short for the track-phase memory, and
+the margin bench in the sign-off run of revision 27f7b00 reads the cascode margin in
+regeneration as -131 mV at tt, -115 mV at ss_cold and -137 mV at ff_hot.
+The reference kick was not measured again.

@@ -37,3 +37,10 @@ ff_hot    84               107                 140
 Both remain above target. The next step is a narrower, shorter cascode with
 its Vgs recovered by a higher VBC, which the AVDD - 40 mV ceiling at ss_cold
 does not allow.
+
+The figures in this note come from schematic simulations of the cell in its
+own testbench, with kit models at the named corners, run while the cell was
+designed and not part of the sign-off configuration.
+
+The core has since gained the equalizers of the note on the previous decision
+left in track, which add to the output load. The table was not measured again.

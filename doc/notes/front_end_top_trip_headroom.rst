@@ -25,3 +25,7 @@ None in this revision. Wider pairs and cascodes lower both Vgs values at the
 cost of output capacitance (see the note on output time constants), and a
 cascode gate above AVDD - 40 mV needs the clocked level-shifter fallback of
 section 4.1.
+
+The figures in this note come from schematic simulations of the cell in its
+own testbench, with kit models at the named corners, run while the cell was
+designed and not part of the sign-off configuration.

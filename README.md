@@ -16,16 +16,35 @@ CLK ── clock_buffer (root) ── spine ── clock_buffer in each slice (g
 IBIAS ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
 ```
 
-## 2. Results
+## 2. Pins
 
-All figures come from the schematic (no layout is extracted yet), simulated in ngspice with the kit's PSP models, estimated wire loads from the kit's cparasitic, and fixed-seed mismatch for the offset row. They are the figures of one `signoff run signoff/waktrim.toml` on revision e35ce12, in a clean clone; later revisions changed only documents and the list of open items. The table gives the worst value over the three corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C) unless a corner is named.
+The macro's pins are listed below. Digital pins swing between VSS and DVDD.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINM | in | differential input, 0.5 to 0.9 V each, common mode 0.70 V |
+| VREFP, VREFN | in | ladder ends, 0.90 V and 0.50 V from the system |
+| IBIAS | in | 50 uA sunk by the macro |
+| CLK | in | sampling clock, rising edge samples, 50% duty |
+| PD | in | high powers the whole macro down |
+| CAL | in | high opens the series reference switches and shunts each pair's reference gate to its input; inputs must then be held at their common mode |
+| SEL1 to SEL15 | in | low keeps twin A of trip point k running, high twin B |
+| A{k}C0 to A{k}C3, B{k}C0 to B{k}C3 | in | trim code of each twin, C0 the LSB |
+| D1 to D15 | out | thermometer word; D{k} is high when VINP - VINM is above (k - 8) x 50 mV |
+| AVDD, DVDD, VSS | supply | 1.08 to 1.32 V analog and digital supplies, common ground |
+
+The trim code sets the comparator threshold. Code 0 forces the decision low, and each step up moves the threshold down by one trim step (about 4 mV, two units of 3 uA against the pair transconductance), over about +-30 mV. The calibration search relies on this polarity.
+
+## 3. Results
+
+All figures come from the schematic (no layout is extracted yet), simulated in ngspice with the kit's PSP models, estimated wire loads from the kit's cparasitic, and fixed-seed mismatch for the offset row. They are the figures of one `signoff run signoff/waktrim.toml` on revision 27f7b00, run by `.ci/run` in a clean clone; later revisions changed only documents. The table gives the worst value over the three corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C) unless a corner is named.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Ramp transition error, 128-cycle ramp, 500 MS/s | 0.5 LSB max | 0.078 LSB | 0.083 LSB | 0.130 LSB | met |
 | Codes seen in the 128-cycle ramp | 16 | 16 | 16 | 16 | met |
 | Offset sigma before trim, 30 samples, trip 8 | 10 mV max | 4.68 mV | 3.40 mV | 9.84 mV | met (ff_hot with little margin) |
-| Trim step, 16 codes, trips 1, 8 and 15 | 3 to 5 mV | 3.85 to 4.66 mV | 3.53 to 4.41 mV | 4.28 to 4.75 mV | met, monotonic |
+| Trim step, 16 codes, trips 1, 8 and 15 | 3 to 5 mV | 3.85 to 4.67 mV | 3.56 to 4.41 mV | 4.27 to 4.72 mV | met, monotonic |
 | Resolve time of a 5 mV input after the opposite full scale | 2 ns max | 1.13 ns | 1.21 ns | 1.09 ns | met |
 | Power, 15 slices running, 500 MS/s | 20 mW max at tt | 10.50 mW | 8.17 mW | 13.27 mW | met |
 | Codes seen at 1 GS/s (stretch) | 16 | 16 | | | met |
@@ -43,7 +62,7 @@ At tt and 500 MS/s the power splits into 7.35 mW from AVDD, 2.91 mW from DVDD, 0
 
 Open items, each with its reason, are listed in `signoff/pending`: the headroom row, every row of the model and of the calibration logic, and the parts not built yet (model, calibration logic and its flow, front-end layout, the remaining planted faults, the CAL-mode and kick benches, the range crossings and the datasheet).
 
-## 3. Using it
+## 4. Using it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off tool of this workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
@@ -56,7 +75,7 @@ Two commands cover the set-up and the work:
 
 `make offset`, `make trim`, `make resolve` and `make margin` run one bench at one corner (`CORNER=ss_cold` picks another).
 
-## 4. Files
+## 5. Files
 
 The repository is laid out as follows.
 
