@@ -21,5 +21,7 @@ name without harm. The exact condition inside ngspice was not traced.
 3. Fix
 ======
 
-Every deck names the net ``dvdd_pin`` and keeps ``{dvdd}`` for the source
-value only.
+The ramp, offset, trim and resolve decks name the net ``dvdd_pin`` and keep
+``{dvdd}`` for the source value only. The margin deck still names its net
+``dvdd``. Its instance lines are short, and the log of its tt run in the
+sign-off run of revision 27f7b00 shows no ``{dvdd}`` node and DVDD at 1.2 V.

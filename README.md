@@ -70,7 +70,7 @@ Two commands cover the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make ramp` | installs the Python packages, simulates the whole ADC over a 128-cycle ramp at the typical corner and writes `build/ramp_tt.png` (codes against input) |
+| `make ramp` | installs the Python packages, simulates the whole ADC over a 128-cycle ramp at the typical corner (at 500 MS/s, and at 1 GS/s for the stretch row) and writes `build/ramp_tt.png` (codes against input at 500 MS/s) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest) and `signoff run` on every configuration in `signoff/` |
 
 `make offset`, `make trim`, `make resolve` and `make margin` run one bench at one corner (`CORNER=ss_cold` picks another).
