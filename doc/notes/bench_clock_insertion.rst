@@ -5,7 +5,8 @@ Benches: late full-scale step timed from the bench clock
 1. Failure
 ==========
 
-The first resolve run decided six of its late-step samples wrongly at tt:
+The first resolve run (schematic, ``signoff sim`` at tt while designing)
+decided six of its late-step samples wrongly at tt:
 every step placed 0.1 ns after the sampling edge overturned the decision.
 
 2. Cause

@@ -5,7 +5,8 @@ Benches: trim probes too close for a bad DAC
 1. Failure
 ==========
 
-With the planted fault that swaps trim DAC weights 4 and 8, the trim bench
+In the sign-off run of revision e35ce12 (schematic), with the planted fault
+that swaps trim DAC weights 4 and 8, the trim bench
 stopped with an error instead of printing a failing step: at trip 1, code 7,
 the zero crossing lay 10 mV beyond the measured inputs, which the measurement
 refuses to extrapolate. A fault that only crashes a bench is not a catch.

@@ -5,8 +5,9 @@ Front end: offset spread at ff_hot
 1. Observation
 ==============
 
-The offset bench (30 fixed-seed mismatch samples, trip 8, code 8, decision
-read from the first latch) gave an offset sigma of 4.7 mV at tt, 3.4 mV at
+In the sign-off run of revision 27f7b00 (schematic), the offset bench (30
+fixed-seed mismatch samples, trip 8, code 8, decision read from the first
+latch) gave an offset sigma of 4.7 mV at tt, 3.4 mV at
 ss_cold and 9.8 mV at ff_hot. The row limit is 10 mV, so ff_hot meets it
 with almost no margin, against a design target of 6.5 mV. The static
 track-phase offset of the preamplifier alone was about 2.3 mV at ff_hot in the
