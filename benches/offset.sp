@@ -44,7 +44,7 @@ XDUT  vinp vinm t8 t8 ck c0 c1 c2 c3 cal dout vbn vbc vbd vbdc avdd dvdd_pin 0
 * run constant for the control block
 VPT   ptclk 0 {tclk}
 RPT   ptclk 0 1meg
-.tran 20p {2.3*tclk}
+.tran 20p {1.8*tclk}
 
 .control
 set num_threads=1
@@ -55,15 +55,15 @@ set high = 0.04
 echo "vin decision" > bisect.dat
 
 * The first sampling edge is judged. Its input has been held since the
-* operating point, and the first latch holds its decision from CK falling
-* until the next CK falling, so it is read at 2.25 periods.
+* operating point, and the first latch holds that decision from CK falling
+* at 1.5 periods, so it is read at 1.75 periods and the run stops soon after.
 
 * first bracket end, kept for the repeat check
 alterparam vdiff = $low
 reset
 run
 let tclk = v(ptclk)[0]
-let tread = 2.25 * tclk
+let tread = 1.75 * tclk
 let tcore = 0.5 * tclk
 set tread = $&tread
 set tcore = $&tcore
