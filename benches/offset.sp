@@ -62,6 +62,7 @@ echo "vin decision" > bisect.dat
 alterparam vdiff = $low
 reset
 run
+rusage time
 let tclk = v(ptclk)[0]
 let tread = 1.75 * tclk
 let tcore = 0.5 * tclk
@@ -78,6 +79,7 @@ echo "$low $&decision" >> bisect.dat
 alterparam vdiff = $high
 reset
 run
+rusage time
 let l1 = v(xdut.xs.l1p) - v(xdut.xs.l1m)
 meas tran dhigh find l1 at=$tread
 let decision = dhigh gt 0
@@ -90,6 +92,7 @@ repeat 7
   alterparam vdiff = $mid
   reset
   run
+  rusage time
   let l1 = v(xdut.xs.l1p) - v(xdut.xs.l1m)
   meas tran dmid find l1 at=$tread
   let decision = dmid gt 0
@@ -105,6 +108,7 @@ end
 alterparam vdiff = -0.04
 reset
 run
+rusage time
 let core = v(xdut.xs.outp) - v(xdut.xs.outm)
 meas tran vagain find core at=$tcore
 let repeat_uv = abs(vagain - $vfirst) * 1e6
