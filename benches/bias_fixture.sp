@@ -12,7 +12,7 @@ XLAD  VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VSS ladder
 VBSUP BSUP VSS {vdd}
 IBIAS BSUP IBIAS 50u
 VPD   PD VSS 0
-XBIAS IBIAS PD VBN VBC VBD VBDC AVDD VSS bias
+XBIAS IBIAS PD VREFP VBN VBC VBD VBDC AVDD VSS bias
 
 XWBN  VBN  VSS cparasitic c=200f
 XWBC  VBC  VSS cparasitic c=200f

@@ -1,17 +1,35 @@
 waktrim front end headroom margins
 *==============================================================================
-* margin.sp    Vds - Vdsat of the front end over trip and CM
+* margin.sp    Vds - Vdsat of the front end at the sampling instant
 *==============================================================================
+* Every signal-path device must keep Vds - Vdsat of 30 mV or more (row
+* headroom) at the sampling instant, 20 ps before CK rises at the core. A device
+* nearer its edge loses output resistance, so the pair gain, the tail current
+* and the DAC current then move with the trip point and the common mode, and
+* that error is not seen by the trim search in CAL mode. The PSP output vsat is
+* Vds - Vdsat. A device is counted only while it carries 1 uA or more, because
+* the far side of a pair is off at full scale. The cross-coupled pair is judged
+* after the edge, once it carries half the tail current, and only with the input
+* at the trip point: a full-scale input has decided it by then, and its low
+* side is meant to be in triode.
+*
 * Device index printed with least_margin_device:
-*   1 XMAI  2 XMAR  3 XMBI  4 XMBR  (pairs)
-*   5 XMCM  6 XMCP  (cascodes)  7 XMXP  8 XMXM  (cross-coupled)
-*   9 XMOP 10 XMOM  (DAC output cascodes)
-* Phase printed with least_margin_phase: 0 track, 1 regeneration.
-* A device is counted only while it carries 5 uA or more: the pairs are off in
-* regeneration and the cross-coupled pair is off while tracking.
+*    1 XMAI   2 XMAR   3 XMBI   4 XMBR   (pairs)
+*    5 XMCM   6 XMCP                     (cascodes)
+*    7 XMTA   8 XMTB                     (tails)
+*    9 XMU0  10 XMU1  11 XMU2  12 XMU3   (DAC sinks)
+*   13 XMOP  14 XMOM                     (DAC cascodes)
+*   15 XMXP  16 XMXM                     (cross-coupled pair)
+* Input case printed with least_margin_case: 0 at the trip point (10 mV above),
+* 1 full scale positive, 2 full scale negative.
+*
+* In regeneration the pairs are off, so each cascode must carry no more than
+* its DAC share. cascode_draw_ua is the worst current that the cascode on the
+* high output takes beyond the DAC cascode feeding the same pair drain, 20 ps
+* before CK falls at the core.
 
 .param vdd=1.2 dvdd=1.2
-.param trip=8 vcm=0.70 vdiff=10m code=8
+.param trip=8 vcm=0.70 vin=10m code=8
 .param tapp={0.5+0.025*trip} tapm={0.5+0.025*(16-trip)}
 
 *------------------------------------------------------------------------------
@@ -19,9 +37,10 @@ waktrim front end headroom margins
 *------------------------------------------------------------------------------
 VAVDD   avdd  0     {vdd}
 VDVDD   dvdd  0     {dvdd}
+VREFP   vrefp 0     0.90
 IREF    avdd  ibias 50u
 VPD     pd    0     0
-XBIAS   ibias pd vbn vbc vbd vbdc avdd 0 bias
+XBIAS   ibias pd vrefp vbn vbc vbd vbdc avdd 0 bias
 
 * bias line wires
 XWN     vbn   0     cparasitic c=200f
@@ -38,12 +57,13 @@ XLDC    vbdc  0     cparasitic c=1.25p
 *------------------------------------------------------------------------------
 * inputs through 50 ohm, references through the tap resistance
 *------------------------------------------------------------------------------
-VINP    inps  0     {vcm+0.025*(trip-8)+vdiff/2}
-VINM    inms  0     {vcm-0.025*(trip-8)-vdiff/2}
+* The ladder stays at its nominal taps and the input common mode moves.
+VINP    inps  0     {vcm+vin/2}
+VINM    inms  0     {vcm-vin/2}
 RINP    inps  vip   50
 RINM    inms  vim   50
-VTAPP   taps  0     {tapp+vcm-0.70}
-VTAPM   tams  0     {tapm+vcm-0.70}
+VTAPP   taps  0     {tapp}
+VTAPM   tams  0     {tapm}
 RTAPP   taps  vrpi  200
 RTAPM   tams  vrmi  200
 
@@ -52,10 +72,10 @@ ITESTP  0     vrp   1u
 ITESTM  0     vrm   1u
 
 *------------------------------------------------------------------------------
-* clocks, CK rises at 1 ns, CKD falls 125 ps after CK
+* clocks, CK rises near 1 ns, CKD falls 125 ps after CK
 *------------------------------------------------------------------------------
-VCKS    cks   0     pulse(0 {dvdd} 0.97n 30p 30p 0.97n 2n)
-VCDS    cds   0     pulse(0 {dvdd} 0.97n 30p 30p 1.095n 2n)
+VCKS    cks   0     pulse(0 {dvdd} 0.97n 30p 30p 0.97n 2.5n)
+VCDS    cds   0     pulse(0 {dvdd} 0.97n 30p 30p 1.095n 2.5n)
 XCK1P   ck1   cks   dvdd  dvdd sg13_lv_pmos w=2u l=0.13u
 XCK1N   ck1   cks   0     0    sg13_lv_nmos w=1u l=0.13u
 XCK2P   ck    ck1   dvdd  dvdd sg13_lv_pmos w=6u l=0.13u
@@ -89,93 +109,138 @@ XWOM    outm  0     cparasitic c=2f
 
 .control
 set num_threads=1
+
+* worst values start beyond any real reading, so a missed case fails
 let least = 1e3
 let where_trip = 0
 let where_cm = 0
-let where_phase = 0
+let where_case = -1
 let where_device = 0
-let ron_worst = 0
+let ron_worst = -1e12
+let draw_worst = -1e12
+let failed = 0
 let pair_least = 1e3
 let cascode_least = 1e3
+let tail_least = 1e3
+let sink_least = 1e3
+let dac_cascode_least = 1e3
 let latch_least = 1e3
-let dac_least = 1e3
+let counted = 0
 
 foreach tripnum 1 8 15
   foreach cm 0.675 0.700 0.725
-    alterparam trip = $tripnum
-    alterparam vcm = $cm
-    reset
+    let casenum = 0
+    foreach fullscale 0 0.4 -0.4
+      let vinval = 0.05 * ($tripnum - 8) + 0.01
+      if casenum > 0
+        let vinval = $fullscale
+      end
+      alterparam trip = $tripnum
+      alterparam vcm = $cm
+      alterparam vin = $&vinval
+      reset
 
-    * device probes are tied to the loaded circuit, so they follow every reset
-    save v(vrp) v(vrpi) v(vrm) v(vrmi)
-    save @n.xcore.xmai.nsg13_lv_nmos[vsat] @n.xcore.xmai.nsg13_lv_nmos[ids]
-    save @n.xcore.xmar.nsg13_lv_nmos[vsat] @n.xcore.xmar.nsg13_lv_nmos[ids]
-    save @n.xcore.xmbi.nsg13_lv_nmos[vsat] @n.xcore.xmbi.nsg13_lv_nmos[ids]
-    save @n.xcore.xmbr.nsg13_lv_nmos[vsat] @n.xcore.xmbr.nsg13_lv_nmos[ids]
-    save @n.xcore.xmcm.nsg13_lv_nmos[vsat] @n.xcore.xmcm.nsg13_lv_nmos[ids]
-    save @n.xcore.xmcp.nsg13_lv_nmos[vsat] @n.xcore.xmcp.nsg13_lv_nmos[ids]
-    save @n.xcore.xmxp.nsg13_lv_nmos[vsat] @n.xcore.xmxp.nsg13_lv_nmos[ids]
-    save @n.xcore.xmxm.nsg13_lv_nmos[vsat] @n.xcore.xmxm.nsg13_lv_nmos[ids]
-    save @n.xdac.xmop.nsg13_lv_nmos[vsat] @n.xdac.xmop.nsg13_lv_nmos[ids]
-    save @n.xdac.xmom.nsg13_lv_nmos[vsat] @n.xdac.xmom.nsg13_lv_nmos[ids]
-    tran 2p 2n
+      * device probes are tied to the loaded circuit, so they follow every reset
+      save v(dvdd) v(ck) v(outp) v(outm) v(vrp) v(vrpi) v(vrm) v(vrmi)
+      foreach dev xcore.xmai xcore.xmar xcore.xmbi xcore.xmbr xcore.xmcm xcore.xmcp xcore.xmta xcore.xmtb xdac.xmu0 xdac.xmu1 xdac.xmu2 xdac.xmu3 xdac.xmop xdac.xmom xcore.xmxp xcore.xmxm
+        save @n.{$dev}.nsg13_lv_nmos[vsat] @n.{$dev}.nsg13_lv_nmos[ids]
+      end
+      tran 2p 2.2n
+      rusage time
 
-    * uniform 2 ps grid, so a sample index is a time (475 is 0.95 ns, 950 is 1.9 ns)
-    linearize
+      * uniform 2 ps grid, so a sample index is half a time in ps
+      linearize
 
-    * track margin just before CK rises, regeneration margin just before it falls
-    let phase = 0
-    foreach sample 475 950
-      let caseleast = 1e3
-      let index = 0
-      foreach dev xcore.xmai xcore.xmar xcore.xmbi xcore.xmbr xcore.xmcm xcore.xmcp xcore.xmxp xcore.xmxm xdac.xmop xdac.xmom
-        let index = index + 1
-        let mval = @n.{$dev}.nsg13_lv_nmos[vsat][$sample]
-        let ival = @n.{$dev}.nsg13_lv_nmos[ids][$sample]
-        if abs(ival) >= 5e-6
-          if index <= 4
-            let pair_least = min(pair_least, mval)
+      * sampling instant and regeneration instant from CK at the core
+      * CK is counted below and above half swing on the 2 ps grid, which
+      * gives each crossing as long as CK crosses once in its window.
+      let half = v(dvdd)[0] / 2
+      let below = v(ck)[250,750] lt half
+      let above = v(ck)[750,1095] gt half
+      let irise = 250 + mean(below) * length(below)
+      let ifall = 750 + mean(above) * length(above)
+      if v(ck)[250] > half | v(ck)[750] < half | v(ck)[1095] > half
+        let failed = failed + 1
+        let least = -1e3
+      else
+        let isample = irise - 10
+        let iregen = ifall - 10
+
+        * cross-coupled pair once it carries half the tail current
+        let cross = @n.xcore.xmxp.nsg13_lv_nmos[ids] + @n.xcore.xmxm.nsg13_lv_nmos[ids]
+        let starved = cross[irise,irise+200] lt 150u
+        let iafter = irise + mean(starved) * length(starved)
+        if cross[irise+200] < 150u
+          let failed = failed + 1
+          let least = -1e3
+        end
+        let caseleast = 1e3
+        let index = 0
+        foreach dev xcore.xmai xcore.xmar xcore.xmbi xcore.xmbr xcore.xmcm xcore.xmcp xcore.xmta xcore.xmtb xdac.xmu0 xdac.xmu1 xdac.xmu2 xdac.xmu3 xdac.xmop xdac.xmom xcore.xmxp xcore.xmxm
+          let index = index + 1
+          let at = isample
+          let judged = 1
+          if index >= 15
+            let at = iafter
+            let judged = casenum eq 0
           end
-          if index = 5 | index = 6
-            let cascode_least = min(cascode_least, mval)
-          end
-          if index = 7 | index = 8
-            let latch_least = min(latch_least, mval)
-          end
-          if index >= 9
-            let dac_least = min(dac_least, mval)
-          end
-          if mval < caseleast
-            let caseleast = mval
-          end
-          if mval < least
-            let least = mval
-            let where_trip = $tripnum
-            let where_cm = $cm*1000
-            let where_phase = phase
-            let where_device = index
+          let mval = @n.{$dev}.nsg13_lv_nmos[vsat][at]
+          let ival = @n.{$dev}.nsg13_lv_nmos[ids][at]
+          if abs(ival) >= 1e-6 & judged
+            let counted = counted + 1
+            if index <= 4
+              let pair_least = min(pair_least, mval)
+            end
+            if index = 5 | index = 6
+              let cascode_least = min(cascode_least, mval)
+            end
+            if index = 7 | index = 8
+              let tail_least = min(tail_least, mval)
+            end
+            if index >= 9 & index <= 12
+              let sink_least = min(sink_least, mval)
+            end
+            if index = 13 | index = 14
+              let dac_cascode_least = min(dac_cascode_least, mval)
+            end
+            if index >= 15
+              let latch_least = min(latch_least, mval)
+            end
+            if mval < caseleast
+              let caseleast = mval
+            end
+            if mval < least
+              let least = mval
+              let where_trip = $tripnum
+              let where_cm = $cm*1000
+              let where_case = casenum
+              let where_device = index
+            end
           end
         end
-      end
-      let caseleast_mv = caseleast*1000
-      let cm_mv = $cm*1000
-      if phase = 0
-        echo "margin_track_t{$tripnum}_cm{$&cm_mv}_mv = $&caseleast_mv"
-      else
-        echo "margin_regen_t{$tripnum}_cm{$&cm_mv}_mv = $&caseleast_mv"
-      end
-      let phase = phase + 1
-    end
+        let caseleast_mv = caseleast*1000
+        let cm_mv = $cm*1000
+        echo "margin_t{$tripnum}_cm{$&cm_mv}_case{$&casenum}_mv = $&caseleast_mv"
 
-    let ronp = (v(vrp)[475] - v(vrpi)[475])/1u
-    let ronm = (v(vrm)[475] - v(vrmi)[475])/1u
-    if ronp > ron_worst
-      let ron_worst = ronp
+        * cascode on the high output against its DAC share
+        if v(outp)[iregen] > v(outm)[iregen]
+          let draw = @n.xcore.xmcp.nsg13_lv_nmos[ids][iregen] - @n.xdac.xmom.nsg13_lv_nmos[ids][iregen]
+        else
+          let draw = @n.xcore.xmcm.nsg13_lv_nmos[ids][iregen] - @n.xdac.xmop.nsg13_lv_nmos[ids][iregen]
+        end
+        let draw_worst = max(draw_worst, draw)
+
+        * switch resistance with the input at the trip point, where no kick
+        * current flows through the switch at the sampling instant
+        if casenum = 0
+          let ronp = (v(vrp)[isample] - v(vrpi)[isample])/1u
+          let ronm = (v(vrm)[isample] - v(vrmi)[isample])/1u
+          let ron_worst = max(ron_worst, max(ronp, ronm))
+        end
+      end
+      let casenum = casenum + 1
+      destroy all
     end
-    if ronm > ron_worst
-      let ron_worst = ronm
-    end
-    destroy all
   end
 end
 
@@ -183,16 +248,24 @@ let least_mv = least*1000
 echo "least_margin_mv = $&least_mv"
 echo "least_margin_trip = $&where_trip"
 echo "least_margin_cm_mv = $&where_cm"
-echo "least_margin_phase = $&where_phase"
+echo "least_margin_case = $&where_case"
 echo "least_margin_device = $&where_device"
 let pair_mv = pair_least*1000
 let cascode_mv = cascode_least*1000
+let tail_mv = tail_least*1000
+let sink_mv = sink_least*1000
+let dac_cascode_mv = dac_cascode_least*1000
 let latch_mv = latch_least*1000
-let dac_mv = dac_least*1000
 echo "least_pair_margin_mv = $&pair_mv"
 echo "least_cascode_margin_mv = $&cascode_mv"
+echo "least_tail_margin_mv = $&tail_mv"
+echo "least_sink_margin_mv = $&sink_mv"
+echo "least_dac_cascode_margin_mv = $&dac_cascode_mv"
 echo "least_latch_margin_mv = $&latch_mv"
-echo "least_dac_margin_mv = $&dac_mv"
+let draw_ua = draw_worst*1e6
+echo "cascode_draw_ua = $&draw_ua"
 echo "switch_ron_ohm = $&ron_worst"
+echo "failed_cases = $&failed"
+echo "counted_devices = $&counted"
 .endc
 .end

@@ -2,18 +2,19 @@
 * bias.sp    shared bias lines with power-down clamps
 *==============================================================================
 
-.subckt bias IBIAS PD VBN VBC VBD VBDC AVDD VSS
+.subckt bias IBIAS PD VREFP VBN VBC VBD VBDC AVDD VSS
 
 * tail reference
 * IBIAS sits one Vgs above the diode and biases the mirror cascode, so the
 * mirror copies 50 uA at the diode's own Vds.
 XMNC0   IBIAS IBIAS NB    VSS  sg13_lv_nmos w=4u    l=0.5u
-XMN0    NB    NB    VSS   VSS  sg13_lv_nmos w=16u   l=0.5u  ng=4
+* same 4u/1u unit and L as the core tails
+XMN0    NB    NB    VSS   VSS  sg13_lv_nmos w=32u   l=1u    ng=8
 * filters clock kicks together with the slices' gate load
 XRF     NB    VBN   VSS   rppd  w=1u   l=19u    b=0
 
 * PMOS mirror, 50 uA in
-XMN1    N1D   NB    VSS   VSS  sg13_lv_nmos w=16u   l=0.5u  ng=4
+XMN1    N1D   NB    VSS   VSS  sg13_lv_nmos w=32u   l=1u    ng=8
 XMN1C   PG    IBIAS N1D   VSS  sg13_lv_nmos w=4u    l=0.5u
 XMP0    PG    PG    AVDD  AVDD sg13_lv_pmos w=32u   l=1u    ng=8
 
@@ -25,23 +26,22 @@ XMDD    VBD   VBD   DFOOT VSS  sg13_lv_nmos w=8u    l=2u    ng=4
 * copies the drop of the DAC enable footer at 12/45 of its current
 XMDF    DFOOT PDB   VSS   VSS  sg13_lv_nmos w=2.13u l=0.13u
 
-* top-trip level, 3/4 of AVDD
-* The core cascodes must clear the top-trip gate (0.90 V), and the load drop
-* leaves them less room at high supply, so the level follows AVDD at 3/4.
-XMPT    RTOP  PD    AVDD  AVDD sg13_lv_pmos w=2u    l=0.13u
-XRT1    RTOP  VTOP  VSS   rhigh w=1u   l=28.1u  b=0
-XRT2    VTOP  RT2   VSS   rhigh w=1u   l=28.1u  b=0
-XRT3    RT2   RT3   VSS   rhigh w=1u   l=28.1u  b=0
-XRT4    RT3   VSS   VSS   rhigh w=1u   l=28.1u  b=0
+* top-gate level, VREFP + 25 mV
+* The highest pair gate is VREFP plus the common-mode tolerance. The 3 uA
+* flows into VREFP, which the ladder takes from the external reference.
+XMP3    VTOP  PG    AVDD  AVDD sg13_lv_pmos w=2u    l=1u
+XRV     VTOP  VREFP VSS   rppd  w=1u   l=31u    b=0
 
-* cascode gate from a top-trip pair replica at 1/8 scale
-* VBC = VTOP - Vgs(pair) + 0.18 V + Vgs(cascode), at the core current densities
-XMRP    AVDD  VTOP  RS    VSS  sg13_lv_nmos w=6.25u l=0.5u
-XMRS    RS    VBN   VSS   VSS  sg13_lv_nmos w=9u    l=0.5u  ng=3
-XRRM    RD    RS    VSS   rppd  w=1u   l=41.4u  b=0
-XMRC    VBC   VBC   RD    VSS  sg13_lv_nmos w=4.3u  l=0.5u
+* cascode gate from a top-gate pair and cascode replica
+* VBC = VTOP - Vgs(pair) + Vds(pair) + Vgs(cascode). Each replica runs at the
+* current density of its core device at the trip point (pair 2 uA/um, cascode
+* 4.6 uA/um), and XRRM sets the pair Vds at 0.16 V.
+XMRP    AVDD  VTOP  RS    VSS  sg13_lv_nmos w=8u    l=0.5u
+XMRS    RS    VBN   VSS   VSS  sg13_lv_nmos w=16u   l=1u    ng=4
+XRRM    RD    RS    VSS   rppd  w=1u   l=49u    b=0
+XMRC    VBC   VBC   RD    VSS  sg13_lv_nmos w=2.7u  l=0.5u
 * Runs out of headroom near AVDD - 40 mV, which caps VBC at ss_cold.
-XMP2    VBC   PG    AVDD  AVDD sg13_lv_pmos w=24u   l=1u    ng=6
+XMP2    VBC   PG    AVDD  AVDD sg13_lv_pmos w=8u    l=1u    ng=2
 
 * power-down
 XMIP    PDB   PD    AVDD  AVDD sg13_lv_pmos w=1u    l=0.13u

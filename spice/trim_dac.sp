@@ -5,24 +5,13 @@
 .subckt trim_dac C0 C1 C2 C3 VRPI VRMI VRP VRM VIP VIM CAL EN DACP DACM VBD
 + VBDC AVDD VSS
 
-* unit sinks, 3 uA each
-* 4 um2 per unit for about 2% current mismatch (1 sigma)
-* Every unit is its own instance so that each draws its own mismatch.
+* binary sinks, 3 uA unit
+* 4 um2 per unit for about 2% current mismatch (1 sigma). One instance a bit,
+* because the kit draws one mismatch per instance and scales it with m, w and l.
 XMU0    D0    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU1A   D1    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU1B   D1    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU2A   D2    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU2B   D2    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU2C   D2    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU2D   D2    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3A   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3B   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3C   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3D   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3E   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3F   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3G   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
-XMU3H   D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
+XMU1    D1    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u    m=2
+XMU2    D2    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u    m=4
+XMU3    D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u    m=8
 
 * enable footer
 XMFT    FOOT  EN    VSS   VSS  sg13_lv_nmos w=8u    l=0.13u
