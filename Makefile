@@ -5,9 +5,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/waktrim.toml
 CORNER  ?= tt
+SAMPLES ?= 30
 SIM     := build/signoff/waktrim.sim
 
-.PHONY: all deps netlist ramp offset trim resolve margin pytest signoff test clean
+.PHONY: all deps netlist ramp offset trim resolve margin offset-split pytest signoff test clean
 
 all: ramp
 
@@ -32,6 +33,10 @@ ramp: deps netlist
 
 offset trim resolve margin: deps netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# offset sigma with mismatch on one device group at a time, in build/split/
+offset-split: deps netlist
+	$(PYTHON) benches/offset_split.py --corner $(CORNER) --samples $(SAMPLES)
 
 # ------------------------------------------------------------------ tests
 pytest: deps
