@@ -230,11 +230,13 @@ foreach tripnum 1 8 15
         end
         let draw_worst = max(draw_worst, draw)
 
-        * switch resistance with the input at the trip point, where no kick
-        * current flows through the switch at the sampling instant
+        * switch resistance with the input at the trip point, 200 ps before the
+        * sampling instant: the clock edge already drives kick current through
+        * the switch 20 ps before it, which read 2 kohm at ss_cold for 0.5 kohm
         if casenum = 0
-          let ronp = (v(vrp)[isample] - v(vrpi)[isample])/1u
-          let ronm = (v(vrm)[isample] - v(vrmi)[isample])/1u
+          let iquiet = isample - 100
+          let ronp = (v(vrp)[iquiet] - v(vrpi)[iquiet])/1u
+          let ronm = (v(vrm)[iquiet] - v(vrmi)[iquiet])/1u
           let ron_worst = max(ron_worst, max(ronp, ronm))
         end
       end
