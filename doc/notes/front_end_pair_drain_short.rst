@@ -16,12 +16,12 @@ threshold by up to 4 mV at ff_hot (the waktrim design review, second round).
 ======
 
 XMDQ is now gated by EQB, the output equaliser pulse at the start of
-tracking, so the pair drains are shorted for about 240 to 270 ps after CKD
+tracking, so the pair drains are shorted for about 240 to 320 ps after CKD
 falls and never while the core regenerates. EQB now drives 28 um of PMOS gate
 instead of 8 um, so the NAND that forms it was widened (PMOS 1.5 um, NMOS
 3 um) and the long NMOS of the delay inverter was widened from 0.15 to
-0.45 um to keep the pulse width. The pulse measured 271 ps at tt and 239 ps at
-ff_hot (schematic, one-slice testbench at trip 8).
+0.45 um to keep the pulse width. The pulse measured 271 ps at tt, 322 ps at
+ss_cold and 239 ps at ff_hot (schematic, one-slice testbench at trip 8).
 
 The margin bench prints, as cascode_draw_ua, the worst current that the
 cascode on the high output draws beyond its DAC share 20 ps before CK falls
@@ -38,15 +38,20 @@ decision is read from the first latch. The threshold after a positive and
 after a negative full-scale decision was found by eight bisection steps
 (0.16 mV resolution). The table lists the results.
 
-=========================================  ========  ========  ========
-Circuit and corner (schematic)             after +   after -   memory
-=========================================  ========  ========  ========
-XMDQ on EQB, old cross pair and loads, tt  -2.58 mV  -1.17 mV  1.41 mV
-XMDQ on EQB, old cross pair and loads, ff  -2.58 mV  -1.48 mV  1.09 mV
-Final cell, ff_hot                         -2.58 mV  -1.64 mV  0.94 mV
-=========================================  ========  ========  ========
+=================================================  ========  ========  ========
+Circuit and corner (schematic)                     after +   after -   memory
+=================================================  ========  ========  ========
+Revision befc36c (XMDQ on TRACK), ss_cold          -3.05 mV  -0.86 mV  2.19 mV
+XMDQ on EQB, cross pair and loads not resized, tt  -2.58 mV  -1.17 mV  1.41 mV
+XMDQ on EQB, cross pair and loads not resized, ff  -2.58 mV  -1.48 mV  1.09 mV
+Final cell, tt                                     -2.58 mV  -1.33 mV  1.25 mV
+Final cell, ss_cold                                -3.52 mV  -0.39 mV  3.13 mV
+Final cell, ff_hot                                 -2.58 mV  -1.64 mV  0.94 mV
+=================================================  ========  ========  ========
 
-The remainder does not come from the core. At the sampling edge the first
+The 1 mV target is met at ff_hot only. Two causes were found.
+
+At tt the remainder does not come from the core. At the sampling edge the first
 latch (regen_latch) leaves its hold phase, and the drains of its input pair
 (foot_set and foot_reset), which have no reset switch, recharge from the
 levels of the previous decision to about DVDD - Vth. The node that was low
@@ -57,3 +62,17 @@ with the input at the trip point, the core output difference moved from
 their roles exchanged. An equaliser across foot_set and foot_reset during
 the latch's reset phase would turn this into a common-mode step. The first
 latch is not part of this cell, so the change is left to that cell.
+
+At ss_cold the memory is already in the core output before the sampling edge.
+With the input at 0 mV, the output difference 20 ps before the edge was 7.8 mV
+after a positive and -0.4 mV after a negative decision. The regenerated swing
+is still 0.48 V 170 ps after CK falls, the equaliser pulse (322 ps) ends about
+0.5 ns before the next edge, and the remaining difference then decays with
+about 400 ps, much slower than the 135 ps tracking time constant measured on
+the earlier cell. The pair drains, which now start tracking about 0.12 V apart
+and are shorted only during the pulse, differ by 1.2 mV at the edge, and the
+reference gates by 0.9 mV. Going back to the tails of 48 um by 0.5 um left the
+memory at ss_cold unchanged (3.13 mV). An earlier and stronger pair-drain
+short at the start of tracking, and a TRACK driver that keeps its rise time,
+are the next steps. The threshold after opposite full-scale decisions with
+mismatch is left to the memory bench.
