@@ -15,9 +15,9 @@ loads of 2 um by 10.36 um. Every figure is from the schematic.
 ==========
 
 The offset bench reads the first decision at 1.75 periods (trip 8, code 8,
-30 samples, seeds 1 to 30). The trim and resolve benches are those of the
-benches section of the benches document, run unchanged on this front end. The
-table lists each figure with its run.
+30 samples, seeds 1 to 30). The trim and resolve benches are those of
+revision 63c2d66, run unchanged on this front end. The table lists each
+figure with its run.
 
 ===========================================  ==========  ==========  ==========
 Figure (run)                                 tt          ss_cold     ff_hot
