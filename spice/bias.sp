@@ -35,7 +35,7 @@ XRV     VTOP  VREFP VSS   rppd  w=1u   l=31u    b=0
 * cascode gate from a top-gate pair and cascode replica
 * VBC = VTOP - Vgs(pair) + Vds(pair) + Vgs(cascode). Each replica runs near the
 * current density of its core device at the trip point (pair 1.8 uA/um,
-* cascode 4.6 uA/um), and XRRM sets the pair Vds at about 0.16 V.
+* cascode 4.6 uA/um). XRRM adds the pair Vds, 0.11 V at tt.
 XMRP    AVDD  VTOP  RS    VSS  sg13_lv_nmos w=8u    l=0.5u
 XMRS    RS    VBN   VSS   VSS  sg13_lv_nmos w=16u   l=1u    ng=4
 XRRM    RD    RS    VSS   rppd  w=1u   l=49u    b=0

@@ -27,8 +27,8 @@ switch were removed.
 The replica pair (XMRP, 8 um) and the cascode replica (XMRC, 2.7 um) were
 sized for the current densities of their core devices at the trip point (1.8
 and 4.6 uA/um). At tt they carry 19.5 and 9.0 uA (2.4 and 3.3 uA/um), because
-XMP2 is already near triode, and XRRM sets the replica pair's Vds at about
-0.16 V. The tails
+XMP2 is already near triode. The drop across XRRM, which stands for the pair
+Vds, is 0.11 V at tt, 0.08 V at ss_cold and 0.13 V at ff_hot. The tails
 are 96 um by 1 um in the 4 um by 1 um unit of the bias diode XMN0, whose L
 and unit they share, and the tail replica XMRS uses the same unit. The
 operating point of the bias cell is listed below (schematic, bias cell
