@@ -55,26 +55,27 @@ rest       0.26           below 0.63
 
 Each group run of 10 samples took 280 to 440 s of ngspice analysis time.
 
-Where every sample of a group gave the same threshold, its share is below
-the bisection bracket. At ss_cold the groups add up to 3.0 mV, against
-3.40 mV for 30 samples of the second decision on the first circuit. The groups add up to 10.0 mV at ff_hot in
-quadrature, against 12.7 mV for the full run. The difference comes from the
-sampling error of 10 samples (about 25%) and from groups acting together,
-which the split cannot show. At ss_cold the pairs group was run first, and
-the other groups after the corner runs of the resized front end.
+Where every sample of a group gave the same threshold, its share is below the
+bisection bracket. At ss_cold the groups add up to 3.0 mV, against 3.40 mV for
+30 samples of the second decision on the first circuit. The groups add up to
+10.0 mV at ff_hot in quadrature, against 12.7 mV for the full run. The
+difference comes from the sampling error of 10 samples (about 25%) and from
+groups acting together, which the split cannot show. At ss_cold the pairs
+group was run first, and the other groups after the corner runs of the resized
+front end.
 
 3. Sizing drawn from it
 =======================
 
-The cross-coupled pair and the loads hold nearly all of the offset at
-ff_hot, where the preamp gain is lowest, and are still the largest terms
-after the pairs at ss_cold. A 10 mV threshold step in series with the gate of XMXP moved the
-slice threshold by 9.4 mV at ff_hot (schematic, resized cell), so the cross
-pair is hardly divided by the preamp gain at the instant it takes over. The
-cross pair went from 16 um by 0.2 um (3.2 um2) to 32 um by 0.3 um (9.6 um2),
-and each load from 1 um by 5.18 um to 2 um by 10.36 um, the same resistance
-at four times the area. Pairs, cascodes, tails and DAC were left at their
-area. The resized front end gave 2.40 mV at ff_hot, 2.09 mV at tt and
+The cross-coupled pair and the loads hold nearly all of the offset at ff_hot,
+where the preamp gain is lowest, and are still the largest terms after the
+pairs at ss_cold. A 10 mV threshold step in series with the gate of XMXP moved
+the slice threshold by 9.4 mV at ff_hot (schematic, resized cell), so the
+cross pair is hardly divided by the preamp gain at the instant it takes over.
+The cross pair went from 16 um by 0.2 um (3.2 um2) to 32 um by 0.3 um (9.6
+um2), and each load from 1 um by 5.18 um to 2 um by 10.36 um, the same
+resistance at four times the area. Pairs, cascodes, tails and DAC were left at
+their area. The resized front end gave 2.40 mV at ff_hot, 2.09 mV at tt and
 1.82 mV at ss_cold (note on the corner figures). That is less than the split
 predicts for the resizing alone (about 6 mV at ff_hot). The other change of
 that revision, XMDQ held off from the sampling edge on, probably accounts for
