@@ -8,11 +8,27 @@ from pathlib import Path
 TRIPS = range(1, 16)
 BITS = range(4)
 
-# wire estimates, 40 um of trip-point pitch at about 0.15 fF/um
-WIRE_INPUT = "6f"
-WIRE_TAP = "4f"
-WIRE_SPINE = "6f"
-WIRE_BIAS = "6f"
+# ------------------------------------------------------------------ wires
+# Every line runs along the array at a 40 um trip-point pitch. The capacitance
+# is the estimate of about 0.15 fF/um (0.1 fF/um on the narrow taps).
+# Metal3 at 103 mohm/sq is the kit's high-end sheet resistance (typical 88,
+# low-end 73), from the resistance variants of the SG13G2 Magic extraction
+# rules and the Metal3 entry of the SG13G2 interconnect technology file. The
+# high end is used at every corner, because a plain resistor does not follow
+# the cap and res corners.
+PITCH_UM = 40.0
+SHEET_OHM = 0.103
+
+# line: (width in um, capacitance per pitch)
+INPUT = (2.0, "6f")
+SPINE = (2.0, "6f")
+TAP = (0.5, "4f")
+BIAS = (0.5, "6f")
+BIAS_LINES = ("VBN", "VBC", "VBD", "VBDC")
+
+# The inputs and the clock root enter at trip 8, so each half of the line
+# sees half the delay. The bias cell sits beyond trip 1.
+FEED = 8
 
 
 def ports():
@@ -36,6 +52,59 @@ def wrap(words, first, indent="+ ", width=78):
     return lines
 
 
+def ohms(width_um):
+    return SHEET_OHM * PITCH_UM / width_um
+
+
+def segment(name, near, far, line):
+    """One pi segment: half the wire capacitance at each end, metal between."""
+    width, cap = line
+    half = f"{float(cap[:-1]) / 2:g}f"
+    return [f"R{name:<10s} {near:<8s} {far:<8s} {ohms(width):.4g}",
+            f"X{name + 'N':<10s} {near:<8s} VSS      cparasitic c={half}",
+            f"X{name + 'F':<10s} {far:<8s} VSS      cparasitic c={half}"]
+
+
+def node(line, trip, feed):
+    return line if trip == feed else f"{line}_{trip}"
+
+
+def fed_line(line, spec, feed):
+    """A line fed at trip `feed` and chained to both ends of the array."""
+    out = []
+    for k in TRIPS:
+        if k < feed:
+            out += segment(f"W{line}{k}", node(line, k + 1, feed), node(line, k, feed), spec)
+        elif k > feed:
+            out += segment(f"W{line}{k}", node(line, k - 1, feed), node(line, k, feed), spec)
+    return out
+
+
+def bias_line(line):
+    """A bias line from the bias cell, one segment before trip 1."""
+    out = segment(f"W{line}1", line, f"{line}_1", BIAS)
+    for k in TRIPS[1:]:
+        out += segment(f"W{line}{k}", f"{line}_{k - 1}", f"{line}_{k}", BIAS)
+    return out
+
+
+def tap_far(tap):
+    """Node of tap line `tap` at trip 16 - tap, where it is the VRMI input."""
+    return f"T{tap}" if tap == 8 else f"T{tap}_{16 - tap}"
+
+
+def tap_line(tap):
+    """Tap `tap` leaves the ladder beside trip `tap` and runs to trip 16 - tap."""
+    if tap == 8:
+        return [f"{'XWT8':<11s} {'T8':<8s} VSS      cparasitic c={TAP[1]}"]
+    step = 1 if tap < 8 else -1
+    names = [f"T{tap}"] + [f"T{tap}_{k}" for k in range(tap + step, 16 - tap + step, step)]
+    out = []
+    for near, far in zip(names[:-1], names[1:]):
+        out += segment(f"WT{tap}_{far.split('_')[1]}", near, far, TAP)
+    return out
+
+
 def netlist():
     out = [
         "*==============================================================================",
@@ -49,18 +118,22 @@ def netlist():
     out += ["", "* clock root", "XROOT CLK DVDD SPINE CLKB_ROOT CLKD_ROOT DVDD VSS clock_buffer drive=4"]
     out += ["", "* trip points"]
     for k in TRIPS:
-        words = [f"T{k}", f"T{16 - k}", "SPINE", f"SEL{k}", "PD", "CAL"]
+        words = [node("VINP", k, FEED), node("VINM", k, FEED), f"T{k}", tap_far(16 - k),
+                 node("SPINE", k, FEED), f"SEL{k}", "PD", "CAL"]
         words += [f"A{k}C{b}" for b in BITS] + [f"B{k}C{b}" for b in BITS]
-        words += [f"D{k}", "VBN", "VBC", "VBD", "VBDC", "AVDD", "DVDD", "VSS", "trip_point"]
-        out += wrap(words, f"XTP{k:<2d} VINP VINM")
-    out += ["", "* wire loads"]
-    for k in TRIPS:
-        out.append(f"XWIP{k:<2d} VINP  VSS cparasitic c={WIRE_INPUT}")
-        out.append(f"XWIM{k:<2d} VINM  VSS cparasitic c={WIRE_INPUT}")
-        out.append(f"XWT{k:<3d} T{k:<4d} VSS cparasitic c={WIRE_TAP}")
-        out.append(f"XWS{k:<3d} SPINE VSS cparasitic c={WIRE_SPINE}")
-        for line in ("VBN", "VBC", "VBD", "VBDC"):
-            out.append(f"XW{line}{k:<2d} {line:<5s} VSS cparasitic c={WIRE_BIAS}")
+        words += [f"D{k}"] + [f"{line}_{k}" for line in BIAS_LINES]
+        words += ["AVDD", "DVDD", "VSS", "trip_point"]
+        out += wrap(words, f"XTP{k:<2d}")
+    out += ["", "* input lines"]
+    out += fed_line("VINP", INPUT, FEED) + fed_line("VINM", INPUT, FEED)
+    out += ["", "* clock spine"]
+    out += fed_line("SPINE", SPINE, FEED)
+    out += ["", "* tap lines"]
+    for tap in TRIPS:
+        out += tap_line(tap)
+    out += ["", "* bias lines"]
+    for line in BIAS_LINES:
+        out += bias_line(line)
     out.append(".ends waktrim")
     return "\n".join(out) + "\n"
 
