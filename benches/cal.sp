@@ -9,7 +9,7 @@ waktrim cal, trim search in CAL mode and threshold at the found code
 .param x1=0 x15=0
 .param ca1=0 cb1=0 ca15=0 cb15=0
 .param sel1=0 sel15=0
-.param tcode=0.6n
+.param tcode=0.9n
 .param tsel={19*tclk+tcode}
 
 .include $ROOT/spice/front_end.sp
@@ -34,8 +34,9 @@ XROOT clk dvdd_pin spine spine_b spine_d dvdd_pin 0 clock_buffer drive=4
 * With search = 1, CAL is high, the inputs sit at the common mode, twin A
 * steps its code from 0 to 15 on sampling edges 1 to 16, SEL moves to twin B
 * after edge 18, and twin B steps from 0 to 15 on edges 21 to 36. A code
-* changes 0.6 ns after the bench clock falls, once the core tracks again,
-* so the decision being regenerated is never disturbed.
+* changes 0.9 ns after the bench clock falls, which is 0.2 to 0.5 ns after
+* CK falls at the core (the root and slice buffers delay it), so the core
+* tracks again and the decision in the first latch is left alone.
 * With search = 0, CAL is low and every pin holds the code, SEL and input
 * set by the parameters.
 .param ta={2*tclk+tcode}
