@@ -10,7 +10,6 @@ waktrim cal, trim search in CAL mode and threshold at the found code
 .param ca1=0 cb1=0 ca15=0 cb15=0
 .param sel1=0 sel15=0
 .param tcode=0.9n
-.param tsel={19*tclk+tcode}
 
 .include $ROOT/spice/front_end.sp
 .include $ROOT/spice/comparator.sp
@@ -31,16 +30,18 @@ RCLK  clks clk 50
 XROOT clk dvdd_pin spine spine_b spine_d dvdd_pin 0 clock_buffer drive=4
 
 * ------------------------------------------------------------------ search
-* With search = 1, CAL is high, the inputs sit at the common mode, twin A
-* steps its code from 0 to 15 on sampling edges 1 to 16, SEL moves to twin B
-* after edge 18, and twin B steps from 0 to 15 on edges 21 to 36. A code
-* changes 0.9 ns after the bench clock falls, which is 0.2 to 0.5 ns after
-* CK falls at the core (the root and slice buffers delay it), so the core
-* tracks again and the decision in the first latch is left alone.
-* With search = 0, CAL is low and every pin holds the code, SEL and input
-* set by the parameters.
+* With search = 1, CAL is high, the inputs sit at the common mode, and the
+* codes of both twins step from 0 to 15 on sampling edges 1 to 16. SEL picks
+* the twin searched and holds from the operating point on, because a twin
+* woken in the transient decided low for several cycles while its tail bias
+* settled. A code changes 0.9 ns after the bench clock falls, once CK has
+* fallen at the core (the root and slice buffers delay it by about 0.5 ns at
+* tt), so the core tracks again and the decision in the first latch is left
+* alone.
+* With search = 0, CAL is low and every pin holds the code and input set by
+* the parameters.
 .param ta={2*tclk+tcode}
-.param tb={22*tclk+tcode}
+.param tb={ta}
 VA1C0  a1c0  0 pulse({dvdd*(1-search)*(ca1-2*floor(ca1/2))} {dvdd*search+dvdd*(1-search)*(ca1-2*floor(ca1/2))} {ta} 100p 100p {tclk-100p} {2*tclk})
 VA1C1  a1c1  0 pulse({dvdd*(1-search)*(floor(ca1/2)-2*floor(ca1/4))} {dvdd*search+dvdd*(1-search)*(floor(ca1/2)-2*floor(ca1/4))} {ta+tclk} 100p 100p {2*tclk-100p} {4*tclk})
 VA1C2  a1c2  0 pulse({dvdd*(1-search)*(floor(ca1/4)-2*floor(ca1/8))} {dvdd*search+dvdd*(1-search)*(floor(ca1/4)-2*floor(ca1/8))} {ta+3*tclk} 100p 100p {4*tclk-100p} {8*tclk})
@@ -58,8 +59,8 @@ VB15C1 b15c1 0 pulse({dvdd*(1-search)*(floor(cb15/2)-2*floor(cb15/4))} {dvdd*sea
 VB15C2 b15c2 0 pulse({dvdd*(1-search)*(floor(cb15/4)-2*floor(cb15/8))} {dvdd*search+dvdd*(1-search)*(floor(cb15/4)-2*floor(cb15/8))} {tb+3*tclk} 100p 100p {4*tclk-100p} {8*tclk})
 VB15C3 b15c3 0 pulse({dvdd*(1-search)*floor(cb15/8)} {dvdd*search+dvdd*(1-search)*floor(cb15/8)} {tb+7*tclk} 100p 100p {8*tclk-100p} {16*tclk})
 
-VSEL1  sel1  0 pulse({dvdd*(1-search)*sel1} {dvdd*search+dvdd*(1-search)*sel1} {tsel} 100p 100p 1 2)
-VSEL15 sel15 0 pulse({dvdd*(1-search)*sel15} {dvdd*search+dvdd*(1-search)*sel15} {tsel} 100p 100p 1 2)
+VSEL1  sel1  0 {dvdd*sel1}
+VSEL15 sel15 0 {dvdd*sel15}
 VCAL   cal   0 {dvdd*search}
 VPD    pd    0 0
 
@@ -105,64 +106,98 @@ set seed_1b = 0.015
 set seed_15a = -0.015
 set seed_15b = -0.045
 
-* search
+* The search runs from the operating point with search = 1.
+echo "trip twin code decision" > cal_search.dat
+echo "seed 1 a $seed_1a" > cal.par
+echo "seed 1 b $seed_1b" >> cal.par
+echo "seed 15 a $seed_15a" >> cal.par
+echo "seed 15 b $seed_15b" >> cal.par
+
+* search of twin A, DOUT of sampling edge n read 2.25 periods after it
+alterparam sel1 = 0
+alterparam sel15 = 0
+reset
 alter @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1a
 alter @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1b
 alter @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15b
-tran 20p 79n
+tran 20p 39n
 let tclk = v(ptclk)[0]
 let half = v(pdvdd)[0] / 2
 meas tran tfirst when v(xt1.xa.ck)=$&half rise=1
-echo "trip twin code decision" > cal_search.dat
-echo "tclk $&tclk" > cal.par
-echo "seed 1 a $seed_1a" >> cal.par
-echo "seed 1 b $seed_1b" >> cal.par
-echo "seed 15 a $seed_15a" >> cal.par
-echo "seed 15 b $seed_15b" >> cal.par
+let found1 = 16
+let found15 = 16
+let code = 0
+while code < 16
+  let tread = tfirst + (1 + code + 2.25) * tclk
+  meas tran dout1 find v(d1) at=$&tread
+  meas tran dout15 find v(d15) at=$&tread
+  let high1 = dout1 gt half
+  let high15 = dout15 gt half
+  echo "1 0 $&code $&high1" >> cal_search.dat
+  echo "15 0 $&code $&high15" >> cal_search.dat
+  let found1 = found1 - (found1 eq 16) * high1 * (16 - code)
+  let found15 = found15 - (found15 eq 16) * high15 * (16 - code)
+  let code = code + 1
+end
+let found1 = found1 - (found1 eq 0)
+let found15 = found15 - (found15 eq 0)
+set founda1 = $&found1
+set founda15 = $&found15
+
+* search of twin B, DOUT of sampling edge n read 2.25 periods after it
+alterparam sel1 = 1
+alterparam sel15 = 1
+reset
+alter @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1a
+alter @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1b
+alter @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15a
+alter @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15b
+tran 20p 39n
+let tclk = v(ptclk)[0]
+let half = v(pdvdd)[0] / 2
+meas tran tfirst when v(xt1.xb.ck)=$&half rise=1
+let found1 = 16
+let found15 = 16
+let code = 0
+while code < 16
+  let tread = tfirst + (1 + code + 2.25) * tclk
+  meas tran dout1 find v(d1) at=$&tread
+  meas tran dout15 find v(d15) at=$&tread
+  let high1 = dout1 gt half
+  let high15 = dout15 gt half
+  echo "1 1 $&code $&high1" >> cal_search.dat
+  echo "15 1 $&code $&high15" >> cal_search.dat
+  let found1 = found1 - (found1 eq 16) * high1 * (16 - code)
+  let found15 = found15 - (found15 eq 16) * high15 * (16 - code)
+  let code = code + 1
+end
+let found1 = found1 - (found1 eq 0)
+let found15 = found15 - (found15 eq 0)
+set foundb1 = $&found1
+set foundb15 = $&found15
 print @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto]
 print @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto]
 
-* DOUT of sampling edge n is read 2.25 periods after it
-foreach trip 1 15
-  let founda = 16
-  let foundb = 16
-  let code = 0
-  while code < 16
-    let tread = tfirst + (1 + code + 2.25) * tclk
-    meas tran douta find v(d{$trip}) at=$&tread
-    let tread = tfirst + (21 + code + 2.25) * tclk
-    meas tran doutb find v(d{$trip}) at=$&tread
-    let higha = douta gt half
-    let highb = doutb gt half
-    echo "$trip 0 $&code $&higha" >> cal_search.dat
-    echo "$trip 1 $&code $&highb" >> cal_search.dat
-    let founda = founda - (founda eq 16) * higha * (16 - code)
-    let foundb = foundb - (foundb eq 16) * highb * (16 - code)
-    let code = code + 1
-  end
-  let founda = founda - (founda eq 0)
-  let foundb = foundb - (foundb eq 0)
-
-* kept twin: A when it trimmed, else B when it trimmed, else A at the end
-* code of the side it failed on
-  let ina = (founda ge 1) and (founda le 15)
-  let inb = (foundb ge 1) and (foundb le 15)
-  let selected = (1 - ina) * inb
-  let code = ina * founda + (1 - ina) * inb * foundb + (1 - ina) * (1 - inb) * 15 * (founda eq 16)
-  echo "kept $trip $&selected $&code" >> cal.par
-  let sel{$trip} = selected
-  let kept{$trip} = code
-end
-
-* Scalars that must outlive a reset are kept as shell variables, because
-* every run opens a new plot.
+* Kept twin: A when it trimmed, else B when it trimmed, else A at the end
+* code of the side it failed on. Scalars that must outlive a reset are kept
+* as shell variables, because every run opens a new plot.
 set tclk = $&tclk
 set half = $&half
-set sel1 = $&sel1
-set sel15 = $&sel15
-set kept1 = $&kept1
-set kept15 = $&kept15
+let ina = (($founda1) ge 1) and (($founda1) le 15)
+let inb = (($foundb1) ge 1) and (($foundb1) le 15)
+let selected = (1 - ina) * inb
+let code = ina * ($founda1) + (1 - ina) * inb * ($foundb1) + (1 - ina) * (1 - inb) * 15 * (($founda1) eq 16)
+echo "kept 1 $&selected $&code" >> cal.par
+set sel1 = $&selected
+set kept1 = $&code
+let ina = (($founda15) ge 1) and (($founda15) le 15)
+let inb = (($foundb15) ge 1) and (($foundb15) le 15)
+let selected = (1 - ina) * inb
+let code = ina * ($founda15) + (1 - ina) * inb * ($foundb15) + (1 - ina) * (1 - inb) * 15 * (($founda15) eq 16)
+echo "kept 15 $&selected $&code" >> cal.par
+set sel15 = $&selected
+set kept15 = $&code
 
 * threshold at the kept code with CAL low, bisection of the first decision
 echo "trip twin code x decision" > cal_bisect.dat

@@ -123,10 +123,9 @@ class Kick:
     pairs: int
 
 
-def previous_differ(records, index, first, second):
-    """True when the slice or a neighbour decided differently before the two edges."""
-    trips = [index + shift for shift in (-1, 0, 1) if 0 <= index + shift < len(records)]
-    return any(records[k].decision[first - 1] != records[k].decision[second - 1] for k in trips)
+def previous_differ(records, first, second):
+    """True when any slice decided differently before the two edges."""
+    return any(record.decision[first - 1] != record.decision[second - 1] for record in records)
 
 
 def slice_kicks(records, levels, first):
@@ -134,9 +133,11 @@ def slice_kicks(records, levels, first):
     input level after different previous decisions, for every slice.
 
     The input and the ladder move with the input level itself, which is the
-    same for both edges of a pair, so only a shift carried over from earlier
-    decisions remains. Every slice needs one such pair in which its own
-    previous decision differs.
+    same for both edges of a pair, so only a shift carried over from the
+    previous sample remains. A pair counts when any slice decided
+    differently before its two edges, because every slice kicks the shared
+    input lines and the ladder. Every slice needs one such pair in which its
+    own previous decision differs.
     """
     counted = range(first, len(levels))
     groups = {}
@@ -144,12 +145,12 @@ def slice_kicks(records, levels, first):
         groups.setdefault(float(levels[n]), []).append(n)
 
     kicks = []
-    for index, record in enumerate(records):
+    for record in records:
         total = reference = inputs = 0.0
         pairs, own = 0, False
         for edges in groups.values():
             for a, b in combinations(edges, 2):
-                if not previous_differ(records, index, a, b):
+                if not previous_differ(records, a, b):
                     continue
                 pairs += 1
                 own |= record.decision[a - 1] != record.decision[b - 1]
