@@ -31,33 +31,35 @@ XROOT clk dvdd_pin spine spine_b spine_d dvdd_pin 0 clock_buffer drive=4
 
 * ------------------------------------------------------------------ search
 * With search = 1, CAL is high, the inputs sit at the common mode, and the
-* codes of both twins step from 0 to 15 on sampling edges 1 to 16. SEL picks
+* codes of both twins step from 0 to 15, one code every two sampling edges,
+* and the second edge of each code is judged (edges 2, 4, ... 32). SEL picks
 * the twin searched and holds from the operating point on, because a twin
 * woken in the transient decided low for several cycles while its tail bias
 * settled. A code changes 0.9 ns after the bench clock falls, once CK has
 * fallen at the core (the root and slice buffers delay it by about 0.5 ns at
 * tt), so the core tracks again and the decision in the first latch is left
-* alone.
+* alone. Judged on the first edge after the change, 0.5 ns later, the search
+* at tt ended one code high (7.4 mV left at trip 1), and with the change
+* 0.3 ns earlier it did not.
 * With search = 0, CAL is low and every pin holds the code and input set by
 * the parameters.
-.param ta={2*tclk+tcode}
-.param tb={ta}
-VA1C0  a1c0  0 pulse({dvdd*(1-search)*(ca1-2*floor(ca1/2))} {dvdd*search+dvdd*(1-search)*(ca1-2*floor(ca1/2))} {ta} 100p 100p {tclk-100p} {2*tclk})
-VA1C1  a1c1  0 pulse({dvdd*(1-search)*(floor(ca1/2)-2*floor(ca1/4))} {dvdd*search+dvdd*(1-search)*(floor(ca1/2)-2*floor(ca1/4))} {ta+tclk} 100p 100p {2*tclk-100p} {4*tclk})
-VA1C2  a1c2  0 pulse({dvdd*(1-search)*(floor(ca1/4)-2*floor(ca1/8))} {dvdd*search+dvdd*(1-search)*(floor(ca1/4)-2*floor(ca1/8))} {ta+3*tclk} 100p 100p {4*tclk-100p} {8*tclk})
-VA1C3  a1c3  0 pulse({dvdd*(1-search)*floor(ca1/8)} {dvdd*search+dvdd*(1-search)*floor(ca1/8)} {ta+7*tclk} 100p 100p {8*tclk-100p} {16*tclk})
-VB1C0  b1c0  0 pulse({dvdd*(1-search)*(cb1-2*floor(cb1/2))} {dvdd*search+dvdd*(1-search)*(cb1-2*floor(cb1/2))} {tb} 100p 100p {tclk-100p} {2*tclk})
-VB1C1  b1c1  0 pulse({dvdd*(1-search)*(floor(cb1/2)-2*floor(cb1/4))} {dvdd*search+dvdd*(1-search)*(floor(cb1/2)-2*floor(cb1/4))} {tb+tclk} 100p 100p {2*tclk-100p} {4*tclk})
-VB1C2  b1c2  0 pulse({dvdd*(1-search)*(floor(cb1/4)-2*floor(cb1/8))} {dvdd*search+dvdd*(1-search)*(floor(cb1/4)-2*floor(cb1/8))} {tb+3*tclk} 100p 100p {4*tclk-100p} {8*tclk})
-VB1C3  b1c3  0 pulse({dvdd*(1-search)*floor(cb1/8)} {dvdd*search+dvdd*(1-search)*floor(cb1/8)} {tb+7*tclk} 100p 100p {8*tclk-100p} {16*tclk})
-VA15C0 a15c0 0 pulse({dvdd*(1-search)*(ca15-2*floor(ca15/2))} {dvdd*search+dvdd*(1-search)*(ca15-2*floor(ca15/2))} {ta} 100p 100p {tclk-100p} {2*tclk})
-VA15C1 a15c1 0 pulse({dvdd*(1-search)*(floor(ca15/2)-2*floor(ca15/4))} {dvdd*search+dvdd*(1-search)*(floor(ca15/2)-2*floor(ca15/4))} {ta+tclk} 100p 100p {2*tclk-100p} {4*tclk})
-VA15C2 a15c2 0 pulse({dvdd*(1-search)*(floor(ca15/4)-2*floor(ca15/8))} {dvdd*search+dvdd*(1-search)*(floor(ca15/4)-2*floor(ca15/8))} {ta+3*tclk} 100p 100p {4*tclk-100p} {8*tclk})
-VA15C3 a15c3 0 pulse({dvdd*(1-search)*floor(ca15/8)} {dvdd*search+dvdd*(1-search)*floor(ca15/8)} {ta+7*tclk} 100p 100p {8*tclk-100p} {16*tclk})
-VB15C0 b15c0 0 pulse({dvdd*(1-search)*(cb15-2*floor(cb15/2))} {dvdd*search+dvdd*(1-search)*(cb15-2*floor(cb15/2))} {tb} 100p 100p {tclk-100p} {2*tclk})
-VB15C1 b15c1 0 pulse({dvdd*(1-search)*(floor(cb15/2)-2*floor(cb15/4))} {dvdd*search+dvdd*(1-search)*(floor(cb15/2)-2*floor(cb15/4))} {tb+tclk} 100p 100p {2*tclk-100p} {4*tclk})
-VB15C2 b15c2 0 pulse({dvdd*(1-search)*(floor(cb15/4)-2*floor(cb15/8))} {dvdd*search+dvdd*(1-search)*(floor(cb15/4)-2*floor(cb15/8))} {tb+3*tclk} 100p 100p {4*tclk-100p} {8*tclk})
-VB15C3 b15c3 0 pulse({dvdd*(1-search)*floor(cb15/8)} {dvdd*search+dvdd*(1-search)*floor(cb15/8)} {tb+7*tclk} 100p 100p {8*tclk-100p} {16*tclk})
+.param ta={3*tclk+tcode}
+VA1C0  a1c0  0 pulse({dvdd*(1-search)*(ca1-2*floor(ca1/2))} {dvdd*search+dvdd*(1-search)*(ca1-2*floor(ca1/2))} {ta} 100p 100p {2*tclk-100p} {4*tclk})
+VA1C1  a1c1  0 pulse({dvdd*(1-search)*(floor(ca1/2)-2*floor(ca1/4))} {dvdd*search+dvdd*(1-search)*(floor(ca1/2)-2*floor(ca1/4))} {ta+2*tclk} 100p 100p {4*tclk-100p} {8*tclk})
+VA1C2  a1c2  0 pulse({dvdd*(1-search)*(floor(ca1/4)-2*floor(ca1/8))} {dvdd*search+dvdd*(1-search)*(floor(ca1/4)-2*floor(ca1/8))} {ta+6*tclk} 100p 100p {8*tclk-100p} {16*tclk})
+VA1C3  a1c3  0 pulse({dvdd*(1-search)*floor(ca1/8)} {dvdd*search+dvdd*(1-search)*floor(ca1/8)} {ta+14*tclk} 100p 100p {16*tclk-100p} {32*tclk})
+VB1C0  b1c0  0 pulse({dvdd*(1-search)*(cb1-2*floor(cb1/2))} {dvdd*search+dvdd*(1-search)*(cb1-2*floor(cb1/2))} {ta} 100p 100p {2*tclk-100p} {4*tclk})
+VB1C1  b1c1  0 pulse({dvdd*(1-search)*(floor(cb1/2)-2*floor(cb1/4))} {dvdd*search+dvdd*(1-search)*(floor(cb1/2)-2*floor(cb1/4))} {ta+2*tclk} 100p 100p {4*tclk-100p} {8*tclk})
+VB1C2  b1c2  0 pulse({dvdd*(1-search)*(floor(cb1/4)-2*floor(cb1/8))} {dvdd*search+dvdd*(1-search)*(floor(cb1/4)-2*floor(cb1/8))} {ta+6*tclk} 100p 100p {8*tclk-100p} {16*tclk})
+VB1C3  b1c3  0 pulse({dvdd*(1-search)*floor(cb1/8)} {dvdd*search+dvdd*(1-search)*floor(cb1/8)} {ta+14*tclk} 100p 100p {16*tclk-100p} {32*tclk})
+VA15C0 a15c0 0 pulse({dvdd*(1-search)*(ca15-2*floor(ca15/2))} {dvdd*search+dvdd*(1-search)*(ca15-2*floor(ca15/2))} {ta} 100p 100p {2*tclk-100p} {4*tclk})
+VA15C1 a15c1 0 pulse({dvdd*(1-search)*(floor(ca15/2)-2*floor(ca15/4))} {dvdd*search+dvdd*(1-search)*(floor(ca15/2)-2*floor(ca15/4))} {ta+2*tclk} 100p 100p {4*tclk-100p} {8*tclk})
+VA15C2 a15c2 0 pulse({dvdd*(1-search)*(floor(ca15/4)-2*floor(ca15/8))} {dvdd*search+dvdd*(1-search)*(floor(ca15/4)-2*floor(ca15/8))} {ta+6*tclk} 100p 100p {8*tclk-100p} {16*tclk})
+VA15C3 a15c3 0 pulse({dvdd*(1-search)*floor(ca15/8)} {dvdd*search+dvdd*(1-search)*floor(ca15/8)} {ta+14*tclk} 100p 100p {16*tclk-100p} {32*tclk})
+VB15C0 b15c0 0 pulse({dvdd*(1-search)*(cb15-2*floor(cb15/2))} {dvdd*search+dvdd*(1-search)*(cb15-2*floor(cb15/2))} {ta} 100p 100p {2*tclk-100p} {4*tclk})
+VB15C1 b15c1 0 pulse({dvdd*(1-search)*(floor(cb15/2)-2*floor(cb15/4))} {dvdd*search+dvdd*(1-search)*(floor(cb15/2)-2*floor(cb15/4))} {ta+2*tclk} 100p 100p {4*tclk-100p} {8*tclk})
+VB15C2 b15c2 0 pulse({dvdd*(1-search)*(floor(cb15/4)-2*floor(cb15/8))} {dvdd*search+dvdd*(1-search)*(floor(cb15/4)-2*floor(cb15/8))} {ta+6*tclk} 100p 100p {8*tclk-100p} {16*tclk})
+VB15C3 b15c3 0 pulse({dvdd*(1-search)*floor(cb15/8)} {dvdd*search+dvdd*(1-search)*floor(cb15/8)} {ta+14*tclk} 100p 100p {16*tclk-100p} {32*tclk})
 
 VSEL1  sel1  0 {dvdd*sel1}
 VSEL15 sel15 0 {dvdd*sel15}
@@ -113,7 +115,7 @@ echo "seed 1 b $seed_1b" >> cal.par
 echo "seed 15 a $seed_15a" >> cal.par
 echo "seed 15 b $seed_15b" >> cal.par
 
-* search of twin A, DOUT of sampling edge n read 2.25 periods after it
+* search of twin A, DOUT of the judged edge read 2.25 periods after it
 alterparam sel1 = 0
 alterparam sel15 = 0
 reset
@@ -121,7 +123,7 @@ alter @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1a
 alter @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1b
 alter @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15b
-tran 20p 39n
+tran 20p 71n
 let tclk = v(ptclk)[0]
 let half = v(pdvdd)[0] / 2
 meas tran tfirst when v(xt1.xa.ck)=$&half rise=1
@@ -129,7 +131,7 @@ let found1 = 16
 let found15 = 16
 let code = 0
 while code < 16
-  let tread = tfirst + (1 + code + 2.25) * tclk
+  let tread = tfirst + (2 + 2 * code + 2.25) * tclk
   meas tran dout1 find v(d1) at=$&tread
   meas tran dout15 find v(d15) at=$&tread
   let high1 = dout1 gt half
@@ -145,7 +147,7 @@ let found15 = found15 - (found15 eq 0)
 set founda1 = $&found1
 set founda15 = $&found15
 
-* search of twin B, DOUT of sampling edge n read 2.25 periods after it
+* search of twin B, DOUT of the judged edge read 2.25 periods after it
 alterparam sel1 = 1
 alterparam sel15 = 1
 reset
@@ -153,7 +155,7 @@ alter @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1a
 alter @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1b
 alter @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15b
-tran 20p 39n
+tran 20p 71n
 let tclk = v(ptclk)[0]
 let half = v(pdvdd)[0] / 2
 meas tran tfirst when v(xt1.xb.ck)=$&half rise=1
@@ -161,7 +163,7 @@ let found1 = 16
 let found15 = 16
 let code = 0
 while code < 16
-  let tread = tfirst + (1 + code + 2.25) * tclk
+  let tread = tfirst + (2 + 2 * code + 2.25) * tclk
   meas tran dout1 find v(d1) at=$&tread
   meas tran dout15 find v(d15) at=$&tread
   let high1 = dout1 gt half

@@ -5,7 +5,7 @@ waktrim kick, whole ADC, reference gates at the sampling instants
 .param vdd=1.2 dvdd=1.2
 .param tclk=2n
 .param code=8
-.param tstop=29.2n
+.param tstop=33.2n
 
 .include $ROOT/spice/front_end.sp
 .include $ROOT/spice/comparator.sp
@@ -37,27 +37,31 @@ VCB3  cb3 0 {dvdd}
 VCLK  clks 0 pulse(0 {dvdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 RCLK  clks clk 50
 
-* input levels at the 14 sampling edges, differential in mV:
-*   -25 -25 | -400 +400 -400 | +325 +400 +325 | -325 -400 -325 | -125 +125 -125
-* two settling edges, full-scale steps both ways, codes 14 and 1 after each
+* input levels at the 16 sampling edges, differential in mV:
+*   -25 -25 -25 -25 | -400 +400 -400 | +325 +400 +325 | -325 -400 -325 |
+*   -125 +125 -125
+* four settling edges, full-scale steps both ways, codes 14 and 1 after each
 * full scale, then a short staircase up and down. Every level after the
 * settling edges is met twice or more after different previous decisions.
-* The levels sit half an LSB from the trip points. Each changes 0.9 ns after
-* the bench clock edge, about 0.4 ns after the sampling edge at the core at
-* tt (the clock root, spine and slice buffer delay it), while the core
-* regenerates with its pairs off.
-VINP  vinps 0 pwl(0 0.6875 3.90n 0.6875 4.00n 0.5000 5.90n 0.5000
-+ 6.00n 0.9000 7.90n 0.9000 8.00n 0.5000 9.90n 0.5000 10.00n 0.8625
-+ 11.90n 0.8625 12.00n 0.9000 13.90n 0.9000 14.00n 0.8625 15.90n 0.8625
-+ 16.00n 0.5375 17.90n 0.5375 18.00n 0.5000 19.90n 0.5000 20.00n 0.5375
-+ 21.90n 0.5375 22.00n 0.6375 23.90n 0.6375 24.00n 0.7625 25.90n 0.7625
-+ 26.00n 0.6375)
-VINM  vinms 0 pwl(0 0.7125 3.90n 0.7125 4.00n 0.9000 5.90n 0.9000
-+ 6.00n 0.5000 7.90n 0.5000 8.00n 0.9000 9.90n 0.9000 10.00n 0.5375
-+ 11.90n 0.5375 12.00n 0.5000 13.90n 0.5000 14.00n 0.5375 15.90n 0.5375
-+ 16.00n 0.8625 17.90n 0.8625 18.00n 0.9000 19.90n 0.9000 20.00n 0.8625
-+ 21.90n 0.8625 22.00n 0.7625 23.90n 0.7625 24.00n 0.6375 25.90n 0.6375
-+ 26.00n 0.7625)
+* The reference gates drift for several cycles after the clock starts. With
+* one and two settling edges the worst pair at tt held the first judged edge
+* and read 1.65 and 1.08 mV, against 0.74 mV for the later pairs, so four
+* are run. The levels sit half an LSB from the trip
+* points. Each changes 0.9 ns after the bench clock edge, about 0.4 ns after
+* the sampling edge at the core at tt (the clock root, spine and slice buffer
+* delay it), while the core regenerates with its pairs off.
+VINP  vinps 0 pwl(0 0.6875 7.90n 0.6875 8.00n 0.5000 9.90n 0.5000
++ 10.00n 0.9000 11.90n 0.9000 12.00n 0.5000 13.90n 0.5000 14.00n 0.8625
++ 15.90n 0.8625 16.00n 0.9000 17.90n 0.9000 18.00n 0.8625 19.90n 0.8625
++ 20.00n 0.5375 21.90n 0.5375 22.00n 0.5000 23.90n 0.5000 24.00n 0.5375
++ 25.90n 0.5375 26.00n 0.6375 27.90n 0.6375 28.00n 0.7625 29.90n 0.7625
++ 30.00n 0.6375)
+VINM  vinms 0 pwl(0 0.7125 7.90n 0.7125 8.00n 0.9000 9.90n 0.9000
++ 10.00n 0.5000 11.90n 0.5000 12.00n 0.9000 13.90n 0.9000 14.00n 0.5375
++ 15.90n 0.5375 16.00n 0.5000 17.90n 0.5000 18.00n 0.5375 19.90n 0.5375
++ 20.00n 0.8625 21.90n 0.8625 22.00n 0.9000 23.90n 0.9000 24.00n 0.8625
++ 25.90n 0.8625 26.00n 0.7625 27.90n 0.7625 28.00n 0.6375 29.90n 0.6375
++ 30.00n 0.7625)
 RINP  vinps vinp 50
 RINM  vinms vinm 50
 
@@ -235,8 +239,8 @@ wrdata kick.dat vinp vinm ck1 vrp1 vrm1 vip1 vim1 core1 ck2 vrp2 vrm2 vip2
 + vrp14 vrm14 vip14 vim14 core14 ck15 vrp15 vrm15 vip15 vim15 core15
 let period = v(ptclk)[0]
 echo "tclk $&period" > kick.par
-echo "first 2" >> kick.par
-echo "levels -0.025 -0.025 -0.4 0.4 -0.4 0.325 0.4 0.325 -0.325 -0.4 -0.325 -0.125 0.125 -0.125" >> kick.par
+echo "first 4" >> kick.par
+echo "levels -0.025 -0.025 -0.025 -0.025 -0.4 0.4 -0.4 0.325 0.4 0.325 -0.325 -0.4 -0.325 -0.125 0.125 -0.125" >> kick.par
 rusage all
 .endc
 .end
