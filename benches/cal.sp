@@ -9,7 +9,7 @@ waktrim cal, trim search in CAL mode and threshold at the found code
 .param x1=0 x15=0
 .param ca1=0 cb1=0 ca15=0 cb15=0
 .param sel1=0 sel15=0
-.param tcode=0.9n
+.param tcode=1.2n
 
 .include $ROOT/spice/front_end.sp
 .include $ROOT/spice/comparator.sp
@@ -35,12 +35,12 @@ XROOT clk dvdd_pin spine spine_b spine_d dvdd_pin 0 clock_buffer drive=4
 * and the second edge of each code is judged (edges 2, 4, ... 32). SEL picks
 * the twin searched and holds from the operating point on, because a twin
 * woken in the transient decided low for several cycles while its tail bias
-* settled. A code changes 0.9 ns after the bench clock falls, once CK has
-* fallen at the core (the root and slice buffers delay it by about 0.5 ns at
-* tt), so the core tracks again and the decision in the first latch is left
-* alone. Judged on the first edge after the change, 0.5 ns later, the search
-* at tt ended one code high (7.4 mV left at trip 1), and with the change
-* 0.3 ns earlier it did not.
+* settled. A code changes 1.2 ns after the bench clock falls, after CK has
+* fallen at the core (0.49 ns after the bench clock at tt, 0.83 ns at
+* ss_cold), so the first latch has taken the previous decision. Judged on the
+* first edge after a change made 0.9 ns after the bench clock fell, 0.5 ns
+* later, the search at tt ended one code high (7.4 mV left at trip 1), and
+* with the change 0.3 ns earlier it did not.
 * With search = 0, CAL is low and every pin holds the code and input set by
 * the parameters.
 .param ta={3*tclk+tcode}
