@@ -47,9 +47,11 @@ RCLK  clks clk 50
 * one and two settling edges the worst pair at tt held the first judged edge
 * and read 1.65 and 1.08 mV, against 0.74 mV for the later pairs, so four
 * are run. The levels sit half an LSB from the trip
-* points. Each changes 0.9 ns after the bench clock edge, about 0.4 ns after
-* the sampling edge at the core at tt (the clock root, spine and slice buffer
-* delay it), while the core regenerates with its pairs off.
+* points. Each changes 0.9 ns after the bench clock edge, while the core
+* regenerates with its pairs off. CK reaches the core through the clock root,
+* spine and slice buffer 0.52 ns after the bench clock at tt and 0.83 ns at
+* ss_cold, so the step follows the sampling edge by 0.38 and 0.07 ns, and
+* the post script checks every decision against the input.
 VINP  vinps 0 pwl(0 0.6875 7.90n 0.6875 8.00n 0.5000 9.90n 0.5000
 + 10.00n 0.9000 11.90n 0.9000 12.00n 0.5000 13.90n 0.5000 14.00n 0.8625
 + 15.90n 0.8625 16.00n 0.9000 17.90n 0.9000 18.00n 0.8625 19.90n 0.8625
