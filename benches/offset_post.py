@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# offset_post.py    slice offset from the bisection record
+# offset_post.py    slice offsets at trips 1, 8, 15 from bisection
 # ==============================================================================
 
 import sys
@@ -11,17 +11,33 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from waktrim.report import run_post  # noqa: E402
-from waktrim.tables import read_params, read_table, run_folder  # noqa: E402
-from waktrim.threshold import bisection_threshold  # noqa: E402
+from waktrim.tables import MeasurementError, read_params, read_table, run_folder  # noqa: E402
+from waktrim.threshold import decided_threshold, repeat_change  # noqa: E402
+
+TRIPS = (1, 8, 15)
+NAMES = {1: "offset_t1_mv", 8: "offset_mv", 15: "offset_t15_mv"}
 
 
 def measure():
     folder = run_folder()
-    trip_v = read_params(folder / "offset.par", ("trip_v",))["trip_v"]
-    table = read_table(folder / "bisect.dat", ("vin", "decision"))
-    threshold, bracket = bisection_threshold(table["vin"], table["decision"])
-    return [("offset_mv", 1e3 * (threshold - trip_v)),
-            ("bracket_mv", 1e3 * bracket)]
+    names = ["dvdd"] + [f"{kind}_{trip}" for kind in ("trip_v", "core_first", "core_again")
+                        for trip in TRIPS]
+    params = read_params(folder / "offset.par", names + ["tclk"])
+
+    figures, brackets = [], []
+    for trip in TRIPS:
+        table = read_table(folder / f"bisect_{trip}.dat", ("vin", "l1"))
+        try:
+            threshold, bracket = decided_threshold(table, params["dvdd"])
+        except MeasurementError as error:
+            raise MeasurementError(f"trip {trip}: {error}") from None
+        figures.append((NAMES[trip], 1e3 * (threshold - params[f"trip_v_{trip}"])))
+        brackets.append(bracket)
+
+    change = repeat_change([params[f"core_first_{trip}"] for trip in TRIPS],
+                           [params[f"core_again_{trip}"] for trip in TRIPS])
+    figures += [("bracket_mv", 1e3 * max(brackets)), ("repeat_uv", 1e6 * change)]
+    return figures
 
 
 if __name__ == "__main__":

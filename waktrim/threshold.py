@@ -8,6 +8,7 @@ from waktrim.tables import MeasurementError
 
 CODES = 16
 FIT_MARGIN = 0.010
+DECIDED_FRACTION = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -34,6 +35,37 @@ def bisection_threshold(vin, decision):
         raise MeasurementError(f"inconsistent record: {1e3 * high:.3f} mV decided 1 "
                                f"but {1e3 * low:.3f} mV decided 0")
     return 0.5 * (low + high), high - low
+
+
+def latch_decisions(difference, dvdd):
+    """Turn first-latch differences (l1p - l1m) into 0/1 decisions.
+
+    A difference under half of DVDD is a latch that has not decided, which
+    must never count as either answer.
+    """
+    difference = np.asarray(difference, dtype=float)
+    if not dvdd > 0:
+        raise MeasurementError(f"bad DVDD {dvdd}")
+    undecided = np.abs(difference) < DECIDED_FRACTION * dvdd
+    if np.any(undecided):
+        worst = difference[undecided][0]
+        raise MeasurementError(f"first latch undecided ({1e3 * worst:.1f} mV "
+                               f"against {1e3 * dvdd:.0f} mV of DVDD)")
+    return (difference > 0).astype(int)
+
+
+def decided_threshold(table, dvdd):
+    """Return (threshold, bracket) of a `vin l1` bisection record."""
+    return bisection_threshold(table["vin"], latch_decisions(table["l1"], dvdd))
+
+
+def repeat_change(first, again):
+    """Largest change of a value between a first run and its repeat."""
+    first = np.asarray(first, dtype=float)
+    again = np.asarray(again, dtype=float)
+    if first.size == 0 or first.shape != again.shape:
+        raise MeasurementError("repeat check needs one repeat for every first value")
+    return float(np.max(np.abs(again - first)))
 
 
 # ------------------------------------------------------------------------------
