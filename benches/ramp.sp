@@ -47,8 +47,13 @@ VCLK  clks 0 pulse(0 {dvdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 RCLK  clks clk 50
 
 * input ramp, 50 ohm per side
-VINP  vinps 0 pwl(0 {vcm-vspan/4} {tstart} {vcm-vspan/4} {tramp} {vcm+vspan/4} {tstop} {vcm+vspan/4})
-VINM  vinms 0 pwl(0 {vcm+vspan/4} {tstart} {vcm+vspan/4} {tramp} {vcm-vspan/4} {tstop} {vcm-vspan/4})
+* The first two edges sample the top of the ramp and the next two the bottom.
+* This full-scale step marks one sampling edge, from which the post script
+* finds the latency to DOUT.
+VINP  vinps 0 pwl(0 {vcm+vspan/4} {1.75*tclk} {vcm+vspan/4} {1.75*tclk+50p} {vcm-vspan/4}
++ {tstart} {vcm-vspan/4} {tramp} {vcm+vspan/4} {tstop} {vcm+vspan/4})
+VINM  vinms 0 pwl(0 {vcm-vspan/4} {1.75*tclk} {vcm-vspan/4} {1.75*tclk+50p} {vcm+vspan/4}
++ {tstart} {vcm+vspan/4} {tramp} {vcm-vspan/4} {tstop} {vcm-vspan/4})
 RINP  vinps vinp 50
 RINM  vinms vinm 50
 
@@ -133,6 +138,6 @@ let tclk = v(ptclk)[0]
 let settle = v(psettle)[0]
 echo "tclk $&tclk" > ramp.par
 echo "settle $&settle" >> ramp.par
-echo "latency 2.25" >> ramp.par
+rusage totalcputime
 .endc
 .end

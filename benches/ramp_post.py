@@ -17,9 +17,9 @@ from waktrim.tables import read_params, read_table, run_folder  # noqa: E402
 
 def measure():
     folder = run_folder()
-    params = read_params(folder / "ramp.par", ("tclk", "settle", "latency"))
+    params = read_params(folder / "ramp.par", ("tclk", "settle"))
     table = read_table(folder / "ramp.dat", COLUMNS)
-    result = measure_ramp(table, params["tclk"], params["settle"], params["latency"])
+    result = measure_ramp(table, params["tclk"], params["settle"])
     write_codes(folder / "ramp_codes.csv", result)
     return ramp_figures(result)
 

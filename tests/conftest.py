@@ -130,7 +130,7 @@ def time_grid(stop, step, period, delay):
 # ------------------------------------------------------------------------------
 
 RAMP_SETTLE = 3
-RAMP_LATENCY = 2.25
+RAMP_LATENCY = 1.6
 RAMP_SAMPLES = 128
 RAMP_DELAY = 0.3e-9
 RAMP_START = -0.425
@@ -142,13 +142,16 @@ PINS = {"avdd": (1.2, 5e-3), "dvdd": (1.2, 2e-3), "vrefp": (0.9, 0.5e-3),
 DVDD_SPIKE = 10e-3
 
 
-def ramp_record(levels, period=TCLK, samples=RAMP_SAMPLES, falling=False):
+def ramp_record(levels, period=TCLK, samples=RAMP_SAMPLES, falling=False,
+                latency=RAMP_LATENCY):
     """Whole-ADC ramp whose trip k flips exactly when the input sampled at a
     rising clock edge is above levels[k-1].
 
-    Returns (columns, params, sample_inputs). DOUT of the sample taken at
-    edge n is valid from 1.6 to 2.6 periods after that edge, so a read at
-    another latency lands on a neighbouring sample.
+    Returns (columns, params, sample_inputs). The first edge samples the top
+    of full scale and the other settle edges the bottom, as in the deck. DOUT
+    of the sample taken at edge n is valid from latency to latency + 1
+    periods after that edge, so a read at another latency lands on a
+    neighbouring sample.
     """
     levels = np.asarray(levels, dtype=float)
     # Stop 2.5 periods after the last sampled edge, so the edge after it
@@ -156,17 +159,23 @@ def ramp_record(levels, period=TCLK, samples=RAMP_SAMPLES, falling=False):
     stop = RAMP_DELAY + (RAMP_SETTLE + samples + 1.5) * period
     time = time_grid(stop, period / 20, period, RAMP_DELAY)
 
-    # Input ramp across the sampled window
+    # Marker in the settle time, then the ramp across the sampled window
     first_edge = RAMP_DELAY + RAMP_SETTLE * period
     start, end = (RAMP_STOP, RAMP_START) if falling else (RAMP_START, RAMP_STOP)
     slope = (end - start) / ((samples - 1) * period)
-    vin = start + slope * (time - first_edge)
+
+    def input_at(t):
+        marker = np.where(t < RAMP_DELAY + 0.25 * period, RAMP_STOP, RAMP_START)
+        return np.where(t < first_edge - 0.25 * period, marker,
+                        start + slope * (t - first_edge))
+
+    vin = input_at(time)
     edges = RAMP_DELAY + period * np.arange(RAMP_SETTLE + samples + 2)
-    sample_inputs = start + slope * (edges - first_edge)
+    sample_inputs = input_at(edges)
 
     # DOUT, one sample held per period
-    index = np.floor((time - RAMP_DELAY - 1.6 * period) / period).astype(int)
-    held = np.where(index >= 0, sample_inputs[np.clip(index, 0, None)], start)
+    index = np.floor((time - RAMP_DELAY - latency * period) / period).astype(int)
+    held = np.where(index >= 0, sample_inputs[np.clip(index, 0, None)], RAMP_START)
     columns = {"time": time, "vinp": 0.7 + vin / 2, "vinm": 0.7 - vin / 2,
                "ck": clock_wave(time, period, RAMP_DELAY)}
     for k, level in enumerate(levels, 1):
@@ -179,7 +188,7 @@ def ramp_record(levels, period=TCLK, samples=RAMP_SAMPLES, falling=False):
         columns[f"v_{pin}"] = np.full_like(time, volts)
         columns[f"i_{pin}"] = np.full_like(time, amps) + (spike if pin == "dvdd" else 0)
 
-    params = {"tclk": period, "settle": RAMP_SETTLE, "latency": RAMP_LATENCY}
+    params = {"tclk": period, "settle": RAMP_SETTLE}
     usable = sample_inputs[RAMP_SETTLE:RAMP_SETTLE + samples]
     return columns, params, usable
 

@@ -36,6 +36,7 @@ def test_ramp_post(ramp_folder, run_script, figures_of, ramp_power):
     figures = figures_of(result.stdout)
     assert figures["codes_seen"] == [16]
     assert figures["bubbles"] == [0]
+    assert figures["latency_cycles"][0] == pytest.approx(1.6, abs=0.05)
     errors = np.array(figures["transition_error_lsb"])
     assert errors.size == 15
     expected = np.abs(LEVELS - (np.arange(1, 16) - 8) * 0.05) / 0.05
@@ -68,8 +69,8 @@ def test_ramp_post_missing_column(ramp_folder, call_script, table_writer):
 
 def test_ramp_post_missing_parameter(ramp_folder, call_script, par_writer):
     folder = ramp_folder[0]
-    par_writer(folder / "ramp.par", ["tclk 2e-9", "settle 3"])
-    assert_failed(call_script("ramp_post.py", folder), "latency")
+    par_writer(folder / "ramp.par", ["tclk 2e-9"])
+    assert_failed(call_script("ramp_post.py", folder), "settle")
 
 
 def test_ramp_post_nan(ramp_folder, call_script):
@@ -92,7 +93,7 @@ def test_ramp_post_truncated_line(ramp_folder, call_script):
 
 def test_ramp_post_missing_transition(ramp_folder, call_script, table_writer):
     folder, columns, _, _ = ramp_folder
-    columns["dout1"] = np.full_like(columns["time"], 1.2)
+    columns["dout1"] = np.where(columns["time"] > 10e-9, 1.2, columns["dout1"])
     table_writer(folder / "ramp.dat", columns)
     assert_failed(call_script("ramp_post.py", folder), "trip 1", "missing transition")
     assert not (folder / "ramp_codes.csv").exists()

@@ -29,7 +29,7 @@ def record(ramp):
 
 def test_sampling_edges_and_inputs(record):
     columns, params, inputs = record
-    edges, instants, sampled, bits = sample_ramp(columns, **params)
+    edges, instants, sampled, bits = sample_ramp(columns, **params, latency=1.6)
     assert sampled.size == 128
     assert sampled == pytest.approx(inputs, abs=1e-9)
     assert np.array_equal(bits, (inputs[:, None] > LEVELS[None, :]).astype(int))
@@ -50,17 +50,79 @@ def test_transition_levels(record):
 def test_wrong_latency_moves_every_level(record):
     # A read one period early takes the previous sample's bits, which moves
     # every transition by one ramp step (about 0.13 LSB).
+    columns, params, inputs = record
+    right = sample_ramp(columns, **params, latency=1.6)[3]
+    early = sample_ramp(columns, **params, latency=0.6)[3]
+    assert np.array_equal(right, (inputs[:, None] > LEVELS[None, :]).astype(int))
+    assert np.array_equal(early[1:128], right[:127])
+
+
+# ------------------------------------------------------------------------------
+# Latency
+# ------------------------------------------------------------------------------
+
+def test_latency_found_from_marker(record):
     columns, params, _ = record
-    right = measure_ramp(columns, **params).levels
-    early = measure_ramp(columns, params["tclk"], params["settle"], params["latency"] - 1).levels
-    assert np.all(np.abs(early - right - 0.85 / 127) < 1e-6)
+    result = measure_ramp(columns, **params)
+    assert result.latency == pytest.approx(1.6, abs=0.05)
+    assert dict(ramp_figures(result))["latency_cycles"] == result.latency
+
+
+def test_latency_off_by_one_period(ramp):
+    # The transitions stay right because the read follows the latency, but
+    # the latency figure moves by a whole period
+    columns, params, inputs = ramp(LEVELS, latency=2.6)
+    result = measure_ramp(columns, **params)
+    assert result.latency == pytest.approx(2.6, abs=0.05)
+    assert result.levels == pytest.approx([step_midpoint(inputs[:-1], level) for level in LEVELS],
+                                          abs=1e-9)
+    columns, params, _ = ramp(LEVELS, latency=0.6)
+    assert measure_ramp(columns, **params).latency == pytest.approx(0.6, abs=0.05)
+
+
+def test_latency_is_last_bit(record):
+    # One bit slow by a fifth of a period sets the word's latency
+    columns, params, _ = record
+    time = columns["time"]
+    slow = np.interp(time - 0.2 * params["tclk"], time, columns["dout5"])
+    columns["dout5"] = slow
+    assert measure_ramp(columns, **params).latency == pytest.approx(1.8, abs=0.05)
+
+
+def test_latency_one_gigasample(ramp):
+    columns, params, _ = ramp(LEVELS, period=1e-9, latency=1.7)
+    assert measure_ramp(columns, **params).latency == pytest.approx(1.7, abs=0.05)
+
+
+def test_no_marker(record):
+    columns, params, _ = record
+    time = columns["time"]
+    early = time < 3.3 * params["tclk"]
+    columns["vinp"][early] = 0.7 - 0.2125
+    columns["vinm"][early] = 0.7 + 0.2125
+    with pytest.raises(MeasurementError, match="marker"):
+        measure_ramp(columns, **params)
+
+
+def test_marker_word_missing(record):
+    columns, params, _ = record
+    columns["dout9"] = np.where(columns["time"] < 12e-9, 0.0, columns["dout9"])
+    with pytest.raises(MeasurementError, match="dout9 stays low"):
+        measure_ramp(columns, **params)
+
+
+def test_marker_bit_stuck_high(record):
+    columns, params, _ = record
+    columns["dout3"] = np.where(columns["time"] < 12e-9, 1.2, columns["dout3"])
+    with pytest.raises(MeasurementError, match="dout3 does not fall"):
+        measure_ramp(columns, **params)
 
 
 def test_settle_skips_leading_periods(record):
     columns, params, _ = record
-    edges, instants, _, _ = sample_ramp(columns, **params)
+    edges, instants, _, _ = sample_ramp(columns, **params, latency=1.6)
     assert instants[0] == pytest.approx(edges[3], abs=1e-15)
-    edges, later, _, _ = sample_ramp(columns, params["tclk"], 5, params["latency"])
+    edges, later, _, _ = sample_ramp(columns, params["tclk"], 5, 1.6)
     assert later[0] == pytest.approx(edges[5], abs=1e-15)
     assert later.size == 126
 
@@ -104,7 +166,8 @@ def test_bubble_in_record(ramp):
 
 def test_missing_transition(ramp):
     columns, params, _ = ramp(LEVELS)
-    columns["dout12"] = np.zeros_like(columns["time"])
+    # Flat after the marker has passed, so the marker still finds its word
+    columns["dout12"] = np.where(columns["time"] > 10e-9, 0.0, columns["dout12"])
     with pytest.raises(MeasurementError, match="trip 12: missing transition"):
         measure_ramp(columns, **params)
 
@@ -169,7 +232,7 @@ def test_figure_lines(record):
 def test_clock_period_must_match(record):
     columns, params, _ = record
     with pytest.raises(MeasurementError, match="does not match"):
-        measure_ramp(columns, 1e-9, params["settle"], params["latency"])
+        measure_ramp(columns, 1e-9, params["settle"])
 
 
 def test_flat_clock(record):
@@ -182,4 +245,4 @@ def test_flat_clock(record):
 def test_settle_past_record(record):
     columns, params, _ = record
     with pytest.raises(MeasurementError, match="sampling edges"):
-        measure_ramp(columns, params["tclk"], 200, params["latency"])
+        measure_ramp(columns, params["tclk"], 200)

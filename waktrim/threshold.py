@@ -59,6 +59,23 @@ def decided_threshold(table, dvdd):
     return bisection_threshold(table["vin"], latch_decisions(table["l1"], dvdd))
 
 
+def memory_thresholds(table, dvdd):
+    """Return (after_positive, after_negative, bracket) of a memory record.
+
+    Every run samples +FS, vpos, -FS and vneg in turn, so the full-scale
+    samples must have decided 1 and 0 for the thresholds to mean anything.
+    """
+    if np.any(latch_decisions(table["lfirst"], dvdd) != 1):
+        raise MeasurementError("a positive full-scale sample decided 0")
+    if np.any(latch_decisions(table["lsecond"], dvdd) != 0):
+        raise MeasurementError("a negative full-scale sample decided 1")
+    positive, positive_bracket = bisection_threshold(
+        table["vpos"], latch_decisions(table["lpos"], dvdd))
+    negative, negative_bracket = bisection_threshold(
+        table["vneg"], latch_decisions(table["lneg"], dvdd))
+    return positive, negative, max(positive_bracket, negative_bracket)
+
+
 def repeat_change(first, again):
     """Largest change of a value between a first run and its repeat."""
     first = np.asarray(first, dtype=float)
