@@ -128,38 +128,173 @@ def test_plot_ramp_needs_corner_and_codes(ramp_folder, call_script, tmp_path):
 # Offset
 # ------------------------------------------------------------------------------
 
-def write_offset(folder, vin, decision, trip_v, table_writer, par_writer):
-    # Scale column repeated, as wrdata writes it with wr_singlescale
-    (folder / "bisect.dat").write_text(
-        " vin             vin             decision\n"
-        + "".join(f" {v: .8e} {v: .8e} {d: .8e}\n" for v, d in zip(vin, decision)))
-    par_writer(folder / "offset.par", [f"trip_v {trip_v}"])
+OFFSET_LEVELS = {1: -0.3502, 8: 0.0, 15: 0.3502}
+# Known thresholds, unequal and of both signs about their trip levels
+OFFSET_THRESHOLDS = {1: -0.3502 + 0.0113, 8: -0.0047, 15: 0.3502 - 0.0181}
 
 
-def test_offset_post(tmp_path, run_script, figures_of, table_writer, par_writer):
-    vin = [-0.3, -0.2, -0.25, -0.275, -0.2625, -0.25625]
-    decision = [0, 1, 1, 0, 0, 1]
-    write_offset(tmp_path, vin, decision, -0.25, table_writer, par_writer)
+def bisect_record(threshold, centre, span=0.064, points=6, l1=1.2):
+    """The deck's bisection against an ideal comparator, as `vin l1` lines."""
+    low, high, middle = centre - span, centre + span, centre
+    lines = ["vin l1"]
+    for _ in range(points):
+        decided = middle > threshold
+        lines.append(f"{middle:.10g} {l1 if decided else -l1:.6g}")
+        low, high = (low, middle) if decided else (middle, high)
+        middle = 0.5 * (low + high)
+    return lines
+
+
+def write_offset(folder, par_writer, thresholds=OFFSET_THRESHOLDS, again_8=0.0031):
+    for trip, threshold in thresholds.items():
+        par_writer(folder / f"bisect_{trip}.dat",
+                   bisect_record(threshold, (trip - 8) * 0.05))
+    lines = ["tclk 2e-09", "dvdd 1.2"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
+    lines += ["core_first_1 0.0054", "core_first_8 0.0031", "core_first_15 -0.012"]
+    lines += ["core_again_1 0.0054", f"core_again_8 {again_8}", "core_again_15 -0.012"]
+    par_writer(folder / "offset.par", lines)
+
+
+def test_offset_post(tmp_path, run_script, figures_of, par_writer):
+    write_offset(tmp_path, par_writer, again_8=0.0031 + 0.4e-6)
     result = run_script("offset_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert figures["offset_mv"][0] == pytest.approx(-9.375, abs=1e-6)
-    assert figures["bracket_mv"][0] == pytest.approx(6.25, abs=1e-6)
+    # 2 mV brackets, so each figure is within 1 mV of the known offset
+    assert figures["offset_t1_mv"][0] == pytest.approx(11.3, abs=1.0)
+    assert figures["offset_mv"][0] == pytest.approx(-4.7, abs=1.0)
+    assert figures["offset_t15_mv"][0] == pytest.approx(-18.1, abs=1.0)
+    assert figures["bracket_mv"] == [pytest.approx(2.0)]
+    assert figures["repeat_uv"] == [pytest.approx(0.4, abs=1e-3)]
 
 
-def test_offset_post_bad_records(tmp_path, call_script, table_writer, par_writer):
-    write_offset(tmp_path, [0.01, 0.02], [1, 0], 0.0, table_writer, par_writer)
-    assert_failed(call_script("offset_post.py", tmp_path), "inconsistent")
+def test_offset_post_is_per_trip(tmp_path, call_script, figures_of, par_writer):
+    # Trip 1 and 15 thresholds swapped in sign must swap the figures
+    write_offset(tmp_path, par_writer, {1: -0.3502 - 0.0181, 8: 0.0047, 15: 0.3502 + 0.0113})
+    figures = figures_of(call_script("offset_post.py", tmp_path).stdout)
+    assert figures["offset_t1_mv"][0] == pytest.approx(-18.1, abs=1.0)
+    assert figures["offset_mv"][0] == pytest.approx(4.7, abs=1.0)
+    assert figures["offset_t15_mv"][0] == pytest.approx(11.3, abs=1.0)
 
-    (tmp_path / "bisect.dat").write_text(" vin decision\n")
+
+def test_offset_post_undecided_latch(tmp_path, call_script, par_writer):
+    write_offset(tmp_path, par_writer)
+    lines = bisect_record(0.0123, 0.35)
+    lines[3] = lines[3].split()[0] + " 0.31"
+    par_writer(tmp_path / "bisect_15.dat", lines)
+    assert_failed(call_script("offset_post.py", tmp_path), "trip 15", "undecided")
+
+
+def test_offset_post_bad_records(tmp_path, call_script, par_writer):
+    write_offset(tmp_path, par_writer)
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0.01 1.2", "0.02 -1.2"])
+    assert_failed(call_script("offset_post.py", tmp_path), "trip 8", "inconsistent")
+
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0.01 1.2", "0.005 1.2"])
+    assert_failed(call_script("offset_post.py", tmp_path), "no bracket")
+
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1"])
     assert_failed(call_script("offset_post.py", tmp_path), "no data rows")
 
-    (tmp_path / "bisect.dat").write_text(" vin\n 0.01\n")
-    assert_failed(call_script("offset_post.py", tmp_path), "decision")
+    par_writer(tmp_path / "bisect_8.dat", ["vin", "0.01"])
+    assert_failed(call_script("offset_post.py", tmp_path), "l1")
 
-    write_offset(tmp_path, [0.01, 0.02], [0, 1], 0.0, table_writer, par_writer)
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0.01 1.2", "0.005 x"])
+    assert_failed(call_script("offset_post.py", tmp_path), "not a number")
+
+    write_offset(tmp_path, par_writer)
+    (tmp_path / "bisect_1.dat").unlink()
+    assert_failed(call_script("offset_post.py", tmp_path), "bisect_1.dat")
+
+    write_offset(tmp_path, par_writer)
+    lines = (tmp_path / "offset.par").read_text().splitlines()
+    par_writer(tmp_path / "offset.par", [line for line in lines if "again_15" not in line])
+    assert_failed(call_script("offset_post.py", tmp_path), "core_again_15")
+
+    write_offset(tmp_path, par_writer)
     (tmp_path / "offset.par").unlink()
     assert_failed(call_script("offset_post.py", tmp_path), "offset.par")
+
+
+# ------------------------------------------------------------------------------
+# Memory
+# ------------------------------------------------------------------------------
+
+MEMORY_AFTER = {1: (-0.3502 - 0.0016, -0.3502 + 0.0004),
+                8: (-0.0031, -0.0011),
+                15: (0.3502 - 0.0044, 0.3502 - 0.0021)}
+
+
+def memory_record(positive, negative, centre, span=0.020, points=7, first=1.2, second=-1.2):
+    low_p, high_p, low_n, high_n = centre - span, centre + span, centre - span, centre + span
+    mid_p = mid_n = centre
+    lines = ["vpos lpos vneg lneg lfirst lsecond"]
+    for _ in range(points):
+        up_p, up_n = mid_p > positive, mid_n > negative
+        lines.append(f"{mid_p:.10g} {1.2 if up_p else -1.2} {mid_n:.10g} {1.2 if up_n else -1.2}"
+                     f" {first} {second}")
+        low_p, high_p = (low_p, mid_p) if up_p else (mid_p, high_p)
+        low_n, high_n = (low_n, mid_n) if up_n else (mid_n, high_n)
+        mid_p, mid_n = 0.5 * (low_p + high_p), 0.5 * (low_n + high_n)
+    return lines
+
+
+def write_memory(folder, par_writer, after=MEMORY_AFTER):
+    for trip, (positive, negative) in after.items():
+        par_writer(folder / f"memory_{trip}.dat",
+                   memory_record(positive, negative, (trip - 8) * 0.05))
+    lines = ["tclk 2e-09", "dvdd 1.2"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
+    par_writer(folder / "memory.par", lines)
+
+
+def test_memory_post(tmp_path, run_script, figures_of, par_writer):
+    write_memory(tmp_path, par_writer)
+    result = run_script("memory_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    bracket = 0.040 / 2**7 * 1e3
+    assert figures["bracket_mv"] == [pytest.approx(bracket)]
+    assert figures["memory_mv"] == pytest.approx([2.0, 2.0, 2.3], abs=bracket)
+    assert figures["after_positive_mv"] == pytest.approx([-1.6, -3.1, -4.4], abs=bracket / 2)
+    assert figures["after_negative_mv"] == pytest.approx([0.4, -1.1, -2.1], abs=bracket / 2)
+
+
+def test_memory_post_sign_does_not_matter(tmp_path, call_script, figures_of, par_writer):
+    swapped = {trip: (negative, positive) for trip, (positive, negative) in MEMORY_AFTER.items()}
+    write_memory(tmp_path, par_writer, swapped)
+    figures = figures_of(call_script("memory_post.py", tmp_path).stdout)
+    assert figures["memory_mv"] == pytest.approx([2.0, 2.0, 2.3], abs=0.32)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    (-1.2, -1.2, "positive full-scale sample decided 0"),
+    (1.2, 1.2, "negative full-scale sample decided 1"),
+    (1.2, -0.2, "undecided"),
+])
+def test_memory_post_full_scale_checked(tmp_path, call_script, par_writer, first, second,
+                                        message):
+    write_memory(tmp_path, par_writer)
+    lines = memory_record(-0.0031, -0.0011, 0.0)
+    fields = lines[4].split()
+    lines[4] = " ".join(fields[:4] + [str(first), str(second)])
+    par_writer(tmp_path / "memory_8.dat", lines)
+    assert_failed(call_script("memory_post.py", tmp_path), "trip 8", message)
+
+
+def test_memory_post_bad_records(tmp_path, call_script, par_writer):
+    write_memory(tmp_path, par_writer)
+    (tmp_path / "memory_15.dat").unlink()
+    assert_failed(call_script("memory_post.py", tmp_path), "memory_15.dat")
+
+    write_memory(tmp_path, par_writer)
+    par_writer(tmp_path / "memory_1.dat", ["vpos lpos vneg lneg lfirst", "0 1.2 0 1.2 1.2"])
+    assert_failed(call_script("memory_post.py", tmp_path), "lsecond")
+
+    write_memory(tmp_path, par_writer)
+    par_writer(tmp_path / "memory.par", ["tclk 2e-09", "dvdd 1.2"])
+    assert_failed(call_script("memory_post.py", tmp_path), "trip_v_1")
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from waktrim.tables import MeasurementError
-from waktrim.threshold import bisection_threshold, fit_threshold, trim_figures, trim_thresholds
+from waktrim.threshold import (bisection_threshold, fit_threshold, latch_decisions,
+                               repeat_change, trim_figures, trim_thresholds)
 
 
 # ------------------------------------------------------------------------------
@@ -175,3 +176,37 @@ def test_trim_bad_trip_or_code():
     table["code"] = table["code"] + 0.5
     with pytest.raises(MeasurementError, match="not an integer"):
         trim_thresholds(table, (1, 8, 15))
+
+
+# ------------------------------------------------------------------------------
+# First-latch decisions and repeat check
+# ------------------------------------------------------------------------------
+
+def test_latch_decisions():
+    decisions = latch_decisions([1.2, -1.19, 0.61, -0.61], 1.2)
+    assert decisions.tolist() == [1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("values", [[1.2, 0.59], [-0.59, 1.2], [0.0]])
+def test_latch_undecided(values):
+    with pytest.raises(MeasurementError, match="undecided"):
+        latch_decisions(values, 1.2)
+
+
+def test_latch_bad_dvdd():
+    with pytest.raises(MeasurementError, match="DVDD"):
+        latch_decisions([1.2], 0.0)
+
+
+def test_repeat_change_picks_largest():
+    assert repeat_change([1e-3, 2e-3, 3e-3], [1e-3, 2e-3 + 4e-7, 3e-3 - 1e-7]) == \
+        pytest.approx(4e-7)
+    assert repeat_change([1e-3, 2e-3, 3e-3], [1e-3 + 1e-7, 2e-3, 3e-3 - 4e-7]) == \
+        pytest.approx(4e-7)
+    assert repeat_change([5e-3], [5e-3]) == 0
+
+
+@pytest.mark.parametrize("first, again", [([], []), ([1.0, 2.0], [1.0])])
+def test_repeat_change_needs_pairs(first, again):
+    with pytest.raises(MeasurementError):
+        repeat_change(first, again)
