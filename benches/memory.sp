@@ -8,7 +8,7 @@ waktrim memory, thresholds after opposite full-scale decisions, trips 1, 8 and 1
 .param tclk=2n
 .param tr=50p
 .param fs=0.4
-.param span=16m
+.param span=20m
 .param vcm=0.70
 .param vpos1=-0.35
 .param vneg1=-0.35
@@ -75,7 +75,9 @@ RPT   ptclk 0 1meg
 VPS   pspan 0 {span}
 RPS   pspan 0 1meg
 
-.options method=gear reltol=1e-4
+* Direct Newton never converges on this operating point, so it goes
+* straight to gmin stepping (noopiter).
+.options method=gear reltol=1e-4 noopiter
 .save v(ptclk) v(pspan) v(dvdd_pin) v(t1) v(t15)
 + v(xs1.xs.l1p) v(xs1.xs.l1m) v(xs8.xs.l1p) v(xs8.xs.l1m)
 + v(xs15.xs.l1p) v(xs15.xs.l1m)
@@ -137,7 +139,7 @@ echo "vpos lpos vneg lneg lfirst lsecond" > memory_1.dat
 echo "vpos lpos vneg lneg lfirst lsecond" > memory_8.dat
 echo "vpos lpos vneg lneg lfirst lsecond" > memory_15.dat
 
-* bisection, seven points, 0.25 mV final bracket
+* bisection, seven points, 0.31 mV final bracket
 set step = 0
 repeat 7
   if $step > 0

@@ -226,9 +226,10 @@ def ramp_run_writer():
 
 RESOLVE_DELAY = 0.2e-9
 SWING_TIME = 100e-12
+CORE_SWING = 0.25
 
 
-def resolve_record(decisions, starts, lags, period=TCLK, read_levels=None):
+def resolve_record(decisions, starts, lags, period=TCLK, read_levels=None, swings=None):
     """First-latch outputs of a slice for a list of decisions, one an edge.
 
     A change of decision after edge n starts at edge + starts[n]: the output
@@ -236,7 +237,8 @@ def resolve_record(decisions, starts, lags, period=TCLK, read_levels=None):
     falls does the same lags[n] later. The expected resolve time of a changed
     decision is starts[n] + 90 ps + max(lags[n], 0). read_levels, where given,
     overrides both outputs from edge + 0.6 period for one period (a latch
-    stuck half way).
+    stuck half way). The core holds swings[n] (default 0.25 V) toward
+    decision n from 0.3 to 0.7 periods after edge n, across CK falling.
     """
     count = len(decisions)
     stop = RESOLVE_DELAY + (count + 2) * period
@@ -258,11 +260,19 @@ def resolve_record(decisions, starts, lags, period=TCLK, read_levels=None):
         falling[after] = DVDD * (1 - down[after])
         state = decision
 
+    core = np.zeros_like(time)
+    for n, decision in enumerate(decisions):
+        edge = RESOLVE_DELAY + n * period
+        held = (time >= edge + 0.3 * period) & (time < edge + 0.7 * period)
+        swing = CORE_SWING if swings is None else swings[n]
+        core[held] = swing * (1 if decision == 1 else -1)
+
     for n, (p, m) in (read_levels or {}).items():
         window = (time >= RESOLVE_DELAY + (n + 0.6) * period) & \
                  (time < RESOLVE_DELAY + (n + 1.6) * period)
         positive[window], negative[window] = p, m
-    return {"time": time, "ck": ck, "l1p": positive, "l1m": negative}
+    return {"time": time, "ck": ck, "l1p": positive, "l1m": negative,
+            "outp": 0.8 + core / 2, "outm": 0.8 - core / 2}
 
 
 @pytest.fixture

@@ -335,10 +335,23 @@ RESOLVE_PAR = ["tclk 2e-9", "sample 1 0 small", "sample 2 1 small", "sample 3 0 
                "sample 4 1 small", "sample 5 1 step", "sample 7 0 step"]
 
 
-def write_resolve(folder, resolve, table_writer, par_writer, decisions=DECISIONS):
+RESOLVE_THRESHOLDS = {1: -0.3502 + 0.0043, 8: -0.0061, 15: 0.3502 - 0.0027}
+
+
+def write_resolve(folder, resolve, table_writer, par_writer, decisions=DECISIONS,
+                  thresholds=RESOLVE_THRESHOLDS):
+    lines = ["tclk 2e-9", "dvdd 1.2", "small 0.005"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
     for trip in (1, 8, 15):
         table_writer(folder / f"resolve_{trip}.dat", resolve(decisions, STARTS, LAGS))
         par_writer(folder / f"resolve_{trip}.par", RESOLVE_PAR)
+        record = bisect_record(thresholds[trip], (trip - 8) * 0.05, span=0.024)
+        par_writer(folder / f"bisect_{trip}.dat", record)
+        vin = np.array([float(line.split()[0]) for line in record[1:]])
+        up = np.array([float(line.split()[1]) > 0 for line in record[1:]])
+        lines += [f"up_{trip} {vin[~up].max() + 0.005:.10g}",
+                  f"down_{trip} {vin[up].min() - 0.005:.10g}"]
+    par_writer(folder / "resolve.par", lines)
 
 
 def test_resolve_post(tmp_path, resolve, run_script, figures_of, table_writer, par_writer):
@@ -348,7 +361,32 @@ def test_resolve_post(tmp_path, resolve, run_script, figures_of, table_writer, p
     figures = figures_of(result.stdout)
     expected = [1e9 * expected_resolve(n) for n in (1, 2, 3, 4)] * 3
     assert figures["resolve_ns"] == pytest.approx(expected, abs=2e-3)
+    assert figures["core_swing_mv"] == pytest.approx([250] * 12, abs=1e-6)
+    assert figures["threshold_mv"] == pytest.approx([4.3, -6.1, -2.7], abs=0.375)
     assert figures["wrong_decisions"] == [0]
+
+
+def test_resolve_post_undecided_sample(tmp_path, resolve, call_script, figures_of, table_writer,
+                                       par_writer):
+    # A latch stuck half way on small sample 3 at trip 8 prints the window
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    table_writer(tmp_path / "resolve_8.dat",
+                 resolve(DECISIONS, STARTS, LAGS, read_levels={3: (0.65, 0.55)}))
+    result = call_script("resolve_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert len(figures["resolve_ns"]) == 12
+    assert figures["resolve_ns"][4 + 2] == pytest.approx(4.0)
+    assert figures["wrong_decisions"] == [1]
+
+
+def test_resolve_post_small_level_checked(tmp_path, resolve, call_script, table_writer,
+                                          par_writer):
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    lines = (tmp_path / "resolve.par").read_text().splitlines()
+    lines = [line if not line.startswith("up_15") else "up_15 0.3502" for line in lines]
+    par_writer(tmp_path / "resolve.par", lines)
+    assert_failed(call_script("resolve_post.py", tmp_path), "trip 15", "small input up")
 
 
 def test_resolve_post_wrong_decision(tmp_path, resolve, call_script, figures_of, table_writer,
@@ -381,3 +419,21 @@ def test_resolve_post_failures(tmp_path, resolve, call_script, table_writer, par
     table_writer(tmp_path / "resolve_1.dat", record)
     par_writer(tmp_path / "resolve_1.par", RESOLVE_PAR)
     assert_failed(call_script("resolve_post.py", tmp_path), "l1m")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    record = resolve(DECISIONS, STARTS, LAGS)
+    del record["outm"]
+    table_writer(tmp_path / "resolve_8.dat", record)
+    assert_failed(call_script("resolve_post.py", tmp_path), "outm")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    (tmp_path / "bisect_1.dat").unlink()
+    assert_failed(call_script("resolve_post.py", tmp_path), "bisect_1.dat")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0 1.2", "-0.012 0.2"])
+    assert_failed(call_script("resolve_post.py", tmp_path), "trip 8", "undecided")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    (tmp_path / "resolve.par").unlink()
+    assert_failed(call_script("resolve_post.py", tmp_path), "resolve.par")

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from waktrim.resolve import JudgedSample, judge, parse_samples, resolve_time
+from waktrim.resolve import (JudgedSample, check_small_levels, judge, parse_samples,
+                             resolve_time)
 from waktrim.tables import MeasurementError
 
 TCLK = 2e-9
@@ -69,7 +70,7 @@ def test_wrong_decisions_counted(resolve):
                JudgedSample(5, 1, "step"), JudgedSample(7, 0, "small")]
     outcomes = judge(record, TCLK, samples)
     assert [o.wrong for o in outcomes] == [False, False, True, False, True, False]
-    assert outcomes[2].resolve_s is None
+    assert outcomes[2].resolve_s == pytest.approx(2 * TCLK)
     assert outcomes[5].resolve_s == pytest.approx(expected_resolve(7), abs=1e-12)
 
 
@@ -78,14 +79,18 @@ def test_undecided_latch_is_wrong(resolve):
     outcomes = judge(record, TCLK, SAMPLES)
     third = outcomes[2]
     assert third.sample.index == 3
-    assert third.decision is None and third.wrong and third.resolve_s is None
+    # An undecided small sample prints the whole window, so it can never pass
+    assert third.decision is None and third.wrong
+    assert third.resolve_s == pytest.approx(2 * TCLK)
 
 
 def test_output_that_never_reaches_ninety_percent(resolve):
     record = resolve(DECISIONS, STARTS, LAGS)
     record["l1p"] = np.minimum(record["l1p"], 1.0)
-    with pytest.raises(MeasurementError, match="does not reach 90%"):
-        judge(record, TCLK, [JudgedSample(2, 1, "small")])
+    assert judge(record, TCLK, [JudgedSample(2, 1, "small")])[0].resolve_s == \
+        pytest.approx(2 * TCLK)
+    assert resolve_time(record["time"], record["l1p"], record["l1m"], 4.2e-9, 1, 1.2,
+                        4e-9) is None
     # Expected 0 only needs l1m high and l1p low
     assert judge(record, TCLK, [JudgedSample(1, 0, "small")])[0].resolve_s is not None
 
@@ -126,3 +131,55 @@ def test_parse_samples_garbled(line, message):
 def test_parse_samples_none():
     with pytest.raises(MeasurementError, match="no judged sample"):
         parse_samples(par(["tclk 2e-9"]))
+
+
+# ------------------------------------------------------------------------------
+# Core swing at CK falling
+# ------------------------------------------------------------------------------
+
+def test_core_swing_signed_toward_expected(resolve):
+    swings = [0.3, 0.21, 0.12, 0.27, 0.05, 0.4, 0.33, 0.18]
+    record = resolve(DECISIONS, STARTS, LAGS, swings=swings)
+    outcomes = judge(record, TCLK, SAMPLES)
+    for outcome in outcomes:
+        n = outcome.sample.index
+        if outcome.sample.kind == "small":
+            assert outcome.core_swing == pytest.approx(swings[n], abs=1e-9)
+        else:
+            assert outcome.core_swing is None
+
+
+def test_core_swing_against_expected_is_negative(resolve):
+    # Sample 3 decides 0 with the core toward 0, but 1 was expected
+    record = resolve(DECISIONS, STARTS, LAGS, swings=[0.2] * 8)
+    outcome = judge(record, TCLK, [JudgedSample(3, 1, "small")])[0]
+    assert outcome.core_swing == pytest.approx(-0.2, abs=1e-9)
+    assert outcome.wrong and outcome.resolve_s == pytest.approx(2 * TCLK)
+
+
+def test_core_swing_read_at_falling_edge(resolve):
+    # A core that collapses just after CK falling still reads its swing
+    record = resolve(DECISIONS, STARTS, LAGS)
+    time = record["time"]
+    edge = 0.2e-9 + 2 * TCLK
+    after = time > edge + 0.55 * TCLK
+    record["outp"] = np.where(after, 0.8, record["outp"])
+    record["outm"] = np.where(after, 0.8, record["outm"])
+    outcome = judge(record, TCLK, [JudgedSample(2, 1, "small")])[0]
+    assert outcome.core_swing == pytest.approx(0.25, abs=1e-9)
+
+
+def bisection(lines):
+    vin, l1 = zip(*lines)
+    return {"vin": np.array(vin), "l1": np.array(l1)}
+
+
+def test_small_levels_inside_bracket():
+    record = bisection([(0.0, 1.2), (-0.012, -1.2), (-0.006, 1.2), (-0.009, -1.2)])
+    check_small_levels(record, 1.2, -0.009 + 0.005, -0.006 - 0.005, 0.005)
+    with pytest.raises(MeasurementError, match="up"):
+        check_small_levels(record, 1.2, -0.0075 + 0.005, -0.006 - 0.005, 0.005)
+    with pytest.raises(MeasurementError, match="down"):
+        check_small_levels(record, 1.2, -0.009 + 0.005, -0.0075 - 0.005, 0.005)
+    with pytest.raises(MeasurementError, match="no bracket"):
+        check_small_levels(bisection([(0.0, 1.2), (-0.01, 1.2)]), 1.2, 0, 0, 0.005)

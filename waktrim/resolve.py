@@ -7,13 +7,18 @@ from dataclasses import dataclass
 import numpy as np
 
 from waktrim.tables import MeasurementError
-from waktrim.waveform import check_time, rising_edges, sample
+from waktrim.threshold import latch_decisions
+from waktrim.waveform import check_time, crossings, rising_edges, sample
 
 KINDS = ("small", "step")
 
 # A difference below half of DVDD one period after the edge is counted as
 # no decision, so a metastable latch is never read as right.
 DECIDED_FRACTION = 0.5
+
+# A small sample that decides wrong, stays undecided or never reaches 90%
+# is given the whole window as its resolve time, so the row fails on it.
+WINDOW_PERIODS = 2
 
 
 @dataclass
@@ -28,6 +33,7 @@ class Outcome:
     sample: JudgedSample
     decision: int | None
     resolve_s: float | None
+    core_swing: float | None = None
 
     @property
     def wrong(self):
@@ -60,7 +66,7 @@ def resolve_time(time, positive, negative, edge, expected, dvdd, window):
 
     For expected 1 that is l1p above 0.9 x DVDD with l1m below 0.1 x DVDD,
     and the mirror for 0. Both must hold, so the later of the two crossings
-    is taken.
+    is taken. None when that does not happen within the window.
     """
     rising, falling = (positive, negative) if expected == 1 else (negative, positive)
     high, low = 0.9 * dvdd, 0.1 * dvdd
@@ -73,7 +79,7 @@ def resolve_time(time, positive, negative, edge, expected, dvdd, window):
                                "so there is no transition to time")
     hits = np.flatnonzero(done[first:last])
     if hits.size == 0:
-        raise MeasurementError(f"output does not reach 90% within {window:.3g} s of the edge")
+        return None
     i = first + int(hits[0])
 
     def cross(signal, level):
@@ -94,12 +100,20 @@ def resolve_time(time, positive, negative, edge, expected, dvdd, window):
 
 
 def judge(table, tclk, samples):
-    """Return one Outcome a sample, in the order listed."""
+    """Return one Outcome a sample, in the order listed.
+
+    Small samples get a resolve time and the core's differential swing at
+    the next CK falling, signed so that a swing toward the expected
+    decision is positive.
+    """
     if tclk <= 0:
         raise MeasurementError(f"bad tclk {tclk}")
     time = check_time(table["time"])
     edges, dvdd = rising_edges(time, table["ck"])
+    falls = crossings(time, table["ck"], 0.5 * dvdd, rising=False)
     positive, negative = table["l1p"], table["l1m"]
+    core = table["outp"] - table["outm"]
+    window = WINDOW_PERIODS * tclk
 
     outcomes = []
     for item in samples:
@@ -114,12 +128,40 @@ def judge(table, tclk, samples):
         if abs(difference) >= DECIDED_FRACTION * dvdd:
             decision = int(difference > 0)
 
-        resolve_s = None
-        if item.kind == "small" and decision == item.expected:
-            try:
-                resolve_s = resolve_time(time, positive, negative, edge, item.expected,
-                                         dvdd, 2 * tclk)
-            except MeasurementError as error:
-                raise MeasurementError(f"sample {item.index}: {error}") from None
-        outcomes.append(Outcome(item, decision, resolve_s))
+        resolve_s = swing = None
+        if item.kind == "small":
+            resolve_s = window
+            if decision == item.expected:
+                try:
+                    measured = resolve_time(time, positive, negative, edge, item.expected,
+                                            dvdd, window)
+                except MeasurementError as error:
+                    raise MeasurementError(f"sample {item.index}: {error}") from None
+                if measured is not None:
+                    resolve_s = measured
+            fall = falls[(falls > edge) & (falls < edge + tclk)]
+            if fall.size == 0:
+                raise MeasurementError(f"sample {item.index}: no CK falling edge within "
+                                       "a period of its sampling edge")
+            sign = 1 if item.expected == 1 else -1
+            swing = sign * float(sample(time, core, fall[:1])[0])
+        outcomes.append(Outcome(item, decision, resolve_s, swing))
     return outcomes
+
+
+def check_small_levels(record, dvdd, up, down, small):
+    """Check that the small inputs sit `small` inside the decided bracket.
+
+    up must be the highest input that decided 0 plus small, and down the
+    lowest that decided 1 minus small, so the overdrive never exceeds small.
+    """
+    decisions = latch_decisions(record["l1"], dvdd)
+    vin = np.asarray(record["vin"], dtype=float)
+    if not (np.any(decisions == 0) and np.any(decisions == 1)):
+        raise MeasurementError("bisection record holds no bracket")
+    expected_up = vin[decisions == 0].max() + small
+    expected_down = vin[decisions == 1].min() - small
+    for name, value, expected in (("up", up, expected_up), ("down", down, expected_down)):
+        if abs(value - expected) > 1e-6:
+            raise MeasurementError(f"small input {name} is {1e3 * value:.4f} mV, the "
+                                   f"bracket asks for {1e3 * expected:.4f} mV")
