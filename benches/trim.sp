@@ -107,5 +107,6 @@ foreach trip 1 8 15
     let code = code + 1
   end
 end
+rusage totalcputime
 .endc
 .end

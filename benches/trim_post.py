@@ -12,15 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from waktrim.report import run_post  # noqa: E402
 from waktrim.tables import read_table, run_folder  # noqa: E402
-from waktrim.threshold import trim_figures, trim_thresholds  # noqa: E402
+from waktrim.threshold import probe_figures, trim_figures, trim_thresholds  # noqa: E402
 
 TRIPS = (1, 8, 15)
+LEVELS = {1: -0.35, 8: 0.0, 15: 0.35}
 
 
 def measure():
     folder = run_folder()
     table = read_table(folder / "trim.dat", ("trip", "code", "vin", "vout"))
-    return trim_figures(trim_thresholds(table, TRIPS))
+    thresholds = trim_thresholds(table, TRIPS)
+    return trim_figures(thresholds) + probe_figures(thresholds, LEVELS)
 
 
 if __name__ == "__main__":

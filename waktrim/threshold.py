@@ -7,6 +7,7 @@ import numpy as np
 from waktrim.tables import MeasurementError
 
 CODES = 16
+COMPARED_CODES = (0, 7, 8, 15)
 FIT_MARGIN = 0.010
 DECIDED_FRACTION = 0.5
 
@@ -147,3 +148,10 @@ def trim_figures(thresholds):
     figures += [("range_mv", float(1e3 * (levels[0] - levels[-1])))
                 for levels in thresholds.values()]
     return figures
+
+
+def probe_figures(thresholds, trip_levels):
+    """probe_threshold_mv at the compared codes, trip by trip, against each
+    trip's own level, in the order the decided bench prints them."""
+    return [("probe_threshold_mv", float(1e3 * (levels[code] - trip_levels[trip])))
+            for trip, levels in thresholds.items() for code in COMPARED_CODES]
