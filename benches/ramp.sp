@@ -49,7 +49,9 @@ RCLK  clks clk 50
 * input ramp, 50 ohm per side
 * The first two edges sample the top of the ramp and the next two the bottom.
 * This full-scale step marks one sampling edge, from which the post script
-* finds the latency to DOUT.
+* finds the latency to DOUT. The flip-flop captures L2 at CK falling 1.5
+* periods after sampling and DOUT follows through the mux, so the latency row
+* allows 1.5 to 1.75 periods.
 VINP  vinps 0 pwl(0 {vcm+vspan/4} {1.75*tclk} {vcm+vspan/4} {1.75*tclk+50p} {vcm-vspan/4}
 + {tstart} {vcm-vspan/4} {tramp} {vcm+vspan/4} {tstop} {vcm+vspan/4})
 VINM  vinms 0 pwl(0 {vcm-vspan/4} {1.75*tclk} {vcm-vspan/4} {1.75*tclk+50p} {vcm+vspan/4}

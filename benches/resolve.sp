@@ -12,6 +12,12 @@ waktrim resolve, one slice at trips 1, 8 and 15
 .param tck=0
 .param tstop={14*tclk+tck}
 
+* The core must hand the first latch a swing at CK falling that is large
+* against the latch's own offset. Its input pair is 2 um x 0.13 um, so the
+* kit's 3.9 mV um gives 7.6 mV per device and 10.8 mV sigma for the pair. The
+* core_swing row asks for 80 mV, about seven sigma, so the latch's offset can
+* never outvote the core.
+
 * bis = 1 holds each slice at its bisection input, bis = 0 runs the schedule
 .param bis=1
 .param mid1=-0.35

@@ -20,20 +20,37 @@ the benches.
      - Figures
    * - ramp
      - Whole ADC (30 slices, ladder, bias, clock root). SEL low and PD low, so
-       the 15 A twins run and the 15 B twins are powered down. A 128-cycle
-       ramp of VINP - VINM over full scale plus one LSB, 50 ohm per side,
-       clock through 50 ohm with 30 ps edges, 10 fF on every output bit,
-       code 8 on every A twin.
-     - codes_seen, transition_error_lsb of each trip point, bubbles,
-       power_mw and the power of AVDD, DVDD, the reference pins and IBIAS
+       the 15 A twins run and the 15 B twins are powered down. The first two
+       sampling edges see the top of full scale and the next two the bottom,
+       then a 128-cycle ramp of VINP - VINM runs over full scale plus one LSB,
+       50 ohm per side, clock through 50 ohm with 30 ps edges, 10 fF on every
+       output bit, code 8 on every A twin. The latency is the time from the
+       first bottom sample's edge until the last DOUT bit falls, and every
+       word is read half a period after that.
+     - codes_seen, latency_cycles, transition_error_lsb of each trip point,
+       bubbles, power_mw and the power of AVDD, DVDD, the reference pins and
+       IBIAS
    * - offset
-     - One slice at trip 8 with its twin mux as load, references from the
-       ladder, the bias cell with the bias wire load. The first sampling
-       edge's decision is read from the first latch. Two bracket ends at
-       +-40 mV and seven bisection steps, each a fresh transient after
-       alterparam and reset; the first point is then repeated.
-     - offset_mv (one a sample), bracket_mv, repeat_uv (change of the core
-       output when the first point is repeated)
+     - Three slices at trips 1, 8 and 15 with their twin muxes as load,
+       references from the ladder, the bias cell with the bias wire load,
+       code 8. Each slice has its own input sources and bisection. Trip 1
+       runs at 0.675 V common mode and trip 15 at 0.725 V, where their
+       headroom is least, and trip 8 at 0.70 V. Every point is a fresh
+       transient after alterparam and reset that stops before the second
+       sampling edge. The first decision is read from the first latch at 1.25
+       periods. Six points over +-64 mV give a 2 mV bracket. The first point
+       is then repeated as an operating point.
+     - offset_t1_mv, offset_mv (trip 8), offset_t15_mv (one each a sample,
+       against the slice's own ladder taps), bracket_mv, repeat_uv (largest
+       change of a tracking core output when the first point is repeated)
+   * - memory
+     - The three slices of the offset bench at 0.70 V, no mismatch, because
+       memory is the same in every slice. Each run samples +FS, a test input,
+       -FS and a second test input, and each test input has its own bisection
+       (seven points over +-20 mV, a 0.31 mV bracket). The full-scale
+       decisions are checked as well.
+     - memory_mv (difference of the thresholds after the two polarities, one
+       a trip point), after_positive_mv, after_negative_mv, bracket_mv
    * - trim
      - Three slices at trips 1, 8 and 15 on one ladder and bias. The code
        counts from 0 to 15, one code a block of four cycles. Each block holds
@@ -42,15 +59,30 @@ the benches.
        the sampling edge at the core, and the threshold is the zero crossing
        of a straight line through the two probes.
      - step_mv for the 15 steps of each trip (positive when a higher code
-       lowers the threshold), range_mv
+       lowers the threshold), range_mv, probe_threshold_mv at codes 0, 7, 8
+       and 15
+   * - trim_decided
+     - Twelve slices, trips 1, 8 and 15 each at codes 0, 7, 8 and 15, no
+       mismatch. Each threshold is bisected by the first decision as in the
+       offset bench, six points over +-16 mV around the threshold that a
+       4.7 mV step gives, a 0.5 mV bracket.
+     - threshold_mv in the order of probe_threshold_mv, range_mv, bracket_mv
    * - resolve
-     - Three slices at trips 1, 8 and 15, code 8. Each +-5 mV sample follows
-       the opposite full scale. Six more samples alternate +-5 mV with a
-       full-scale step to the other side 0.1, 0.5 and 0.9 ns after the
-       sampling edge at the core; a first short run measures the clock
-       insertion delay that the schedule is shifted by.
+     - Three slices at trips 1, 8 and 15, code 8. Each slice's threshold is
+       first bisected by its first decision (six points over +-24 mV, a
+       0.75 mV bracket). The +5 mV sample is then placed 5 mV above the
+       highest input that decided 0, and the -5 mV sample 5 mV below the
+       lowest input that decided 1, so the overdrive is 5 mV or a little
+       less. Each small sample follows the opposite full scale. Six more
+       samples alternate small inputs with a full-scale step to the other side
+       0.1, 0.5 and 0.9 ns after the sampling edge at the core. The first
+       bisection run measures the clock insertion delay that the schedule is
+       shifted by.
      - resolve_ns (sampling edge to the first latch output at 90% of its
-       swing), wrong_decisions
+       swing, or the whole two-period window when a small sample decides
+       wrong or not at all), core_swing_mv (core differential output at CK
+       falling, signed toward the expected decision), threshold_mv,
+       wrong_decisions
    * - margin
      - Trim DAC and core with the bias cell, trips 1, 8 and 15, common mode
        0.675, 0.70 and 0.725 V, both clock phases, code 8.
