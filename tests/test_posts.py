@@ -311,6 +311,10 @@ def test_trim_post(tmp_path, run_script, figures_of, table_writer):
     assert figures["step_mv"] == pytest.approx(expected, abs=1e-4)
     assert figures["range_mv"] == pytest.approx([1e3 * STEPS[t].sum() for t in (1, 8, 15)],
                                                 abs=1e-4)
+    ideal = {1: -0.35, 8: 0.0, 15: 0.35}
+    expected = [1e3 * (BASES[trip] - np.concatenate([[0.0], np.cumsum(STEPS[trip])])[code]
+                       - ideal[trip]) for trip in (1, 8, 15) for code in (0, 7, 8, 15)]
+    assert figures["probe_threshold_mv"] == pytest.approx(expected, abs=1e-4)
 
 
 def test_trim_post_failures(tmp_path, call_script, table_writer):
@@ -437,3 +441,56 @@ def test_resolve_post_failures(tmp_path, resolve, call_script, table_writer, par
     write_resolve(tmp_path, resolve, table_writer, par_writer)
     (tmp_path / "resolve.par").unlink()
     assert_failed(call_script("resolve_post.py", tmp_path), "resolve.par")
+
+
+# ------------------------------------------------------------------------------
+# Decided trim thresholds
+# ------------------------------------------------------------------------------
+
+# Thresholds of codes 0, 7, 8 and 15 against each trip's level, unequal steps
+DECIDED = {1: (0.0357, 0.0027, -0.0022, -0.0352),
+           8: (0.0361, 0.0031, -0.0018, -0.0348),
+           15: (0.0340, 0.0020, -0.0029, -0.0371)}
+
+
+def write_trim_decided(folder, par_writer, decided=DECIDED):
+    for trip, levels in decided.items():
+        for code, level in zip((0, 7, 8, 15), levels):
+            threshold = OFFSET_LEVELS[trip] + level
+            centre = (trip - 8) * 0.05 + (7.5 - code) * 0.0047
+            par_writer(folder / f"bisect_{trip}_{code}.dat",
+                       bisect_record(threshold, centre, span=0.016))
+    lines = ["tclk 2e-09", "dvdd 1.2"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
+    par_writer(folder / "trim_decided.par", lines)
+
+
+def test_trim_decided_post(tmp_path, run_script, figures_of, par_writer):
+    write_trim_decided(tmp_path, par_writer)
+    result = run_script("trim_decided_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    expected = [1e3 * level for trip in (1, 8, 15) for level in DECIDED[trip]]
+    assert figures["threshold_mv"] == pytest.approx(expected, abs=0.25)
+    assert figures["range_mv"] == pytest.approx([70.9, 70.9, 71.1], abs=0.5)
+    assert figures["bracket_mv"] == [pytest.approx(0.5)]
+
+
+def test_trim_decided_post_bad_records(tmp_path, call_script, par_writer):
+    write_trim_decided(tmp_path, par_writer)
+    (tmp_path / "bisect_15_7.dat").unlink()
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "bisect_15_7.dat")
+
+    write_trim_decided(tmp_path, par_writer)
+    par_writer(tmp_path / "bisect_8_0.dat", ["vin l1", "0.035 1.2", "0.02 1.2"])
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "trip 8 code 0",
+                  "no bracket")
+
+    write_trim_decided(tmp_path, par_writer)
+    par_writer(tmp_path / "bisect_1_8.dat", ["vin l1", "-0.352 0.1"])
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "trip 1 code 8",
+                  "undecided")
+
+    write_trim_decided(tmp_path, par_writer)
+    par_writer(tmp_path / "trim_decided.par", ["tclk 2e-09", "trip_v_1 -0.35"])
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "dvdd")
