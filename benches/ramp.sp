@@ -47,14 +47,17 @@ VCLK  clks 0 pulse(0 {dvdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 RCLK  clks clk 50
 
 * input ramp, 50 ohm per side
-* The first two edges sample the top of the ramp and the next two the bottom.
-* This full-scale step marks one sampling edge, from which the post script
-* finds the latency to DOUT. The flip-flop captures L2 at CK falling 1.5
-* periods after sampling and DOUT follows through the mux, so the latency row
-* allows 1.5 to 1.75 periods.
-VINP  vinps 0 pwl(0 {vcm+vspan/4} {1.75*tclk} {vcm+vspan/4} {1.75*tclk+50p} {vcm-vspan/4}
+* The core samples on CLK falling, so its first edge is at one period. That
+* edge sees the top of full scale and the next two the bottom. This step
+* marks one sampling edge, from which the post script finds the latency to
+* DOUT. It comes a quarter period after the first edge, so the input settles
+* for three quarters of a period even at 1 GS/s. The flip-flop captures L2 at
+* CK falling 1.5 periods after sampling and DOUT follows through the mux. The
+* latency row allows up to 2 periods, so a word is valid for at least half of
+* its period.
+VINP  vinps 0 pwl(0 {vcm+vspan/4} {1.25*tclk} {vcm+vspan/4} {1.25*tclk+50p} {vcm-vspan/4}
 + {tstart} {vcm-vspan/4} {tramp} {vcm+vspan/4} {tstop} {vcm+vspan/4})
-VINM  vinms 0 pwl(0 {vcm-vspan/4} {1.75*tclk} {vcm-vspan/4} {1.75*tclk+50p} {vcm+vspan/4}
+VINM  vinms 0 pwl(0 {vcm-vspan/4} {1.25*tclk} {vcm-vspan/4} {1.25*tclk+50p} {vcm+vspan/4}
 + {tstart} {vcm+vspan/4} {tramp} {vcm-vspan/4} {tstop} {vcm-vspan/4})
 RINP  vinps vinp 50
 RINM  vinms vinm 50

@@ -135,3 +135,37 @@ minutes. It is bounded by the slowest 500 MS/s ramp. Its CPU time adds up to
 about 280 minutes, so on 2 cores it would take about 140 minutes and exceed the
 120-minute limit of continuous integration. Fewer devices in the slice are
 the next step.
+
+The slice benches were then changed to judge the first decision, to cover
+trips 1 and 15 and to bisect every threshold that a figure depends on. Their
+CPU times below are ngspice's own totals (rusage totalcputime at the end of
+each deck), taken while the machine ran five to seven other simulations.
+
+=========================================  ========  ==================
+Bench                                      Runs      CPU time per run
+=========================================  ========  ==================
+offset, tt (3 samples)                     3         64 to 81 s
+offset, ff_hot (30 samples)                30        55 to 76 s (30.5 min in all)
+memory, tt                                 1         3.1 min
+memory, ff_hot                             1         3.0 min
+resolve, tt                                1         2.3 min
+trim, tt                                   1         6.7 min
+trim_decided, tt                           1         4.0 min
+=========================================  ========  ==================
+
+The offset bench holds its aim of 60 s a sample at ff_hot only on average
+(61 s). Memory, resolve and margin together take about 6 minutes a corner,
+against an aim of 5, and trim with trim_decided about 11 minutes a corner,
+against an aim of 4. Most of a slice-bench run is the operating point, which
+needs gmin stepping every time (about 3.5 s of 9 s for three slices), and the
+regeneration after the first sampling edge.
+
+3. Runs outside CI
+==================
+
+Two make targets run benches with mismatch that CI does not run.
+``make offset-300`` runs the offset bench with 300 samples at ff_hot and
+copies its table to build/offset_300_ff_hot.md. It was not run for this
+revision. ``make resolve-seeds`` runs the resolve bench at ff_hot with five
+mismatch samples beside its nominal run. The resolve rows have no samples, so
+``--samples`` gives the bench mismatch models without a row of its own.
