@@ -47,11 +47,11 @@ VCLK  clks 0 pulse(0 {dvdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 RCLK  clks clk 50
 
 * input ramp, 50 ohm per side
-* The core samples on CLK falling, so its first edge is at one period. That
-* edge sees the top of full scale and the next two the bottom. This step
-* marks one sampling edge, from which the post script finds the latency to
-* DOUT. It comes a quarter period after the first edge, so the input settles
-* for three quarters of a period even at 1 GS/s. The flip-flop captures L2 at
+* The clock reaches the cores about 0.52 ns after CLK rises (1.52 ns at
+* 500 MS/s, 1.02 ns at 1 GS/s). The first core edge sees the top of full
+* scale and the next two the bottom. This step marks one sampling edge, from
+* which the post script finds the latency to DOUT. It comes at 1.25 periods,
+* so the input settles for over 0.75 ns before the marked edge at both rates. The flip-flop captures L2 at
 * CK falling 1.5 periods after sampling and DOUT follows through the mux. The
 * latency row allows up to 2 periods, so a word is valid for at least half of
 * its period.

@@ -7,7 +7,7 @@ waktrim resolve, one slice at trips 1, 8 and 15
 .param vcm=0.70
 .param fs=0.4
 .param small=5m
-.param span=24m
+.param span=48m
 .param tr=50p
 .param tck=0
 .param tstop={14*tclk+tck}
@@ -173,9 +173,9 @@ echo "vin l1" > bisect_8.dat
 echo "vin l1" > bisect_15.dat
 
 * threshold of each slice by its first decision, as in the offset bench,
-* six points to a 0.75 mV bracket
+* seven points to a 0.75 mV bracket
 set step = 0
-repeat 6
+repeat 7
   alterparam mid1 = $mid1
   alterparam mid8 = $mid8
   alterparam mid15 = $mid15
