@@ -51,10 +51,10 @@ RCLK  clks clk 50
 * 500 MS/s, 1.02 ns at 1 GS/s). The first core edge sees the top of full
 * scale and the next two the bottom. This step marks one sampling edge, from
 * which the post script finds the latency to DOUT. It comes at 1.25 periods,
-* so the input settles for over 0.75 ns before the marked edge at both rates. The flip-flop captures L2 at
-* CK falling 1.5 periods after sampling and DOUT follows through the mux. The
-* latency row allows up to 2 periods, so a word is valid for at least half of
-* its period.
+* so the input settles for over 0.75 ns before the marked edge at both rates.
+* The flip-flop captures L2 at CK falling 1.5 periods after sampling and DOUT
+* follows through the mux. The latency row allows up to 2 periods, so a word
+* is valid for at least half of its period.
 VINP  vinps 0 pwl(0 {vcm+vspan/4} {1.25*tclk} {vcm+vspan/4} {1.25*tclk+50p} {vcm-vspan/4}
 + {tstart} {vcm-vspan/4} {tramp} {vcm+vspan/4} {tstop} {vcm+vspan/4})
 VINM  vinms 0 pwl(0 {vcm-vspan/4} {1.25*tclk} {vcm-vspan/4} {1.25*tclk+50p} {vcm+vspan/4}
