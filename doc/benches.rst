@@ -20,9 +20,9 @@ the benches.
      - Figures
    * - ramp
      - Whole ADC (30 slices, ladder, bias, clock root). SEL low and PD low, so
-       the 15 A twins run and the 15 B twins are powered down. The first two
-       sampling edges see the top of full scale and the next two the bottom,
-       then a 128-cycle ramp of VINP - VINM runs over full scale plus one LSB,
+       the 15 A twins run and the 15 B twins are powered down. The first
+       sampling edge at the cores sees the top of full scale and the next two
+       the bottom, then a 128-cycle ramp of VINP - VINM runs over full scale plus one LSB,
        50 ohm per side, clock through 50 ohm with 30 ps edges, 10 fF on every
        output bit, code 8 on every A twin. The latency is the time from the
        first bottom sample's edge until the last DOUT bit falls, and every
@@ -69,7 +69,7 @@ the benches.
      - threshold_mv in the order of probe_threshold_mv, range_mv, bracket_mv
    * - resolve
      - Three slices at trips 1, 8 and 15, code 8. Each slice's threshold is
-       first bisected by its first decision (six points over +-24 mV, a
+       first bisected by its first decision (seven points over +-48 mV, a
        0.75 mV bracket). The +5 mV sample is then placed 5 mV above the
        highest input that decided 0, and the -5 mV sample 5 mV below the
        lowest input that decided 1, so the overdrive is 5 mV or a little
@@ -148,7 +148,7 @@ offset, tt (3 samples)                     3         64 to 81 s
 offset, ff_hot (30 samples)                30        55 to 76 s (30.5 min in all)
 memory, tt                                 1         3.1 min
 memory, ff_hot                             1         3.0 min
-resolve, tt                                1         2.3 min
+resolve, tt, six bisection points         1         2.3 min
 trim, tt                                   1         6.7 min
 trim_decided, tt                           1         4.0 min
 =========================================  ========  ==================
@@ -169,3 +169,24 @@ copies its table to build/offset_300_ff_hot.md. It was not run for this
 revision. ``make resolve-seeds`` runs the resolve bench at ff_hot with five
 mismatch samples beside its nominal run. The resolve rows have no samples, so
 ``--samples`` gives the bench mismatch models without a row of its own.
+
+The resolve bench was run this way at ff_hot (schematic, seven bisection
+points over +-48 mV). The table lists each run's worst figures over its six
+small samples and its wrong decisions over all eight judged samples.
+
+==========  ==================  ====================  =================  ===========
+Run         Thresholds (mV)     Longest resolve_ns    Least swing (mV)   Wrong
+==========  ==================  ====================  =================  ===========
+nominal     -2.6, -1.9, -1.9    1.087                 271                0
+seed 1      16.3, -12.4, 0.2    4 (window)            -27                7
+seed 2      -5.0, -13.9, -21.3  4 (window)            -66                7
+seed 3      11.0, 7.9, -28.2    4 (window)            -250               4
+seed 4      -8.7, 8.6, -5.5     4 (window)            -45                4
+seed 5      4.4, -1.9, -2.2     1.088                 234                0
+==========  ==================  ====================  =================  ===========
+
+The thresholds are those of trips 1, 8 and 15 against their ladder taps. In
+four of the five mismatch samples one small input decided wrong, so the
+resolve and core_swing rows would fail at ff_hot with mismatch (design note on
+the threshold moved by the last decision). Each run took 149 to 171 s of CPU,
+the nominal one 120 s.

@@ -22,6 +22,14 @@ known to about 0.3 mV. Every threshold after a positive decision is the lower
 one, so a decision makes the next decision of the same sign easier. ss_cold
 was not run.
 
+With mismatch the memory is larger. The resolve bench at ff_hot with five
+mismatch samples (``make resolve-seeds``) places each small input 5 mV (or up
+to 0.75 mV less) beyond the slice's first-decision threshold, after the
+opposite full scale. In four of the five samples one small input at one trip
+point decided wrong, with the core swung 27 to 250 mV the wrong way at CK
+falling, so the threshold after the opposite decision had moved by more than
+4 mV.
+
 2. Cause
 ========
 
