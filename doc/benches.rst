@@ -172,7 +172,8 @@ mismatch samples beside its nominal run. The resolve rows have no samples, so
 
 The resolve bench was run this way at ff_hot (schematic, seven bisection
 points over +-48 mV). The table lists each run's worst figures over its six
-small samples and its wrong decisions over all eight judged samples.
+small samples and its wrong decisions over the 24 judged samples (eight at
+each trip point, the late-step samples included).
 
 ==========  ==================  ====================  =================  ===========
 Run         Thresholds (mV)     Longest resolve_ns    Least swing (mV)   Wrong
