@@ -149,6 +149,7 @@ offset, ff_hot (30 samples)                30        55 to 76 s (30.5 min in all
 memory, tt                                 1         3.1 min
 memory, ff_hot                             1         3.0 min
 resolve, tt, six bisection points         1         2.3 min
+resolve, tt, seven bisection points       1         2.8 min
 trim, tt                                   1         6.7 min
 trim_decided, tt                           1         4.0 min
 =========================================  ========  ==================
