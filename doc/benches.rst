@@ -152,10 +152,18 @@ resolve, tt, six bisection points         1         2.3 min
 resolve, tt, seven bisection points       1         2.8 min
 trim, tt                                   1         6.7 min
 trim_decided, tt                           1         4.0 min
+ramp, tt, 500 MS/s, 8 cycles               1         8.0 min
+ramp, tt, 500 MS/s, 4 cycles               1         5.8 min
+ramp, tt, 1 GS/s, 4 cycles                 1         3.8 min
 =========================================  ========  ==================
 
+The 128-cycle ramp at tt was started with the marker and stopped by its
+60-minute time-out after 59 minutes of CPU. The short ramps served to check
+the latency, which came out at 1.68 periods at 500 MS/s and 1.86 periods at
+1 GS/s, about 0.36 ns after the flip-flop's capture edge in both.
+
 The offset bench holds its aim of 60 s a sample at ff_hot only on average
-(61 s). Memory, resolve and margin together take about 6 minutes a corner,
+(61 s). Memory, resolve and margin together take about 6.5 minutes a corner,
 against an aim of 5, and trim with trim_decided about 11 minutes a corner,
 against an aim of 4. Most of a slice-bench run is the operating point, which
 needs gmin stepping every time (about 3.5 s of 9 s for three slices), and the
