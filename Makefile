@@ -7,8 +7,10 @@ CONFIG  := signoff/waktrim.toml
 CORNER  ?= tt
 SAMPLES ?= 30
 SIM     := build/signoff/waktrim.sim
+JOBS    ?= 2
 
-.PHONY: all deps netlist ramp offset trim resolve margin offset-split pytest signoff test clean
+.PHONY: all deps netlist ramp offset trim trim_decided resolve memory margin \
+        offset-split offset-300 resolve-seeds crossings pytest signoff test clean
 
 all: ramp
 
@@ -31,12 +33,31 @@ ramp: deps netlist
 	$(PYTHON) benches/plot_ramp.py $(SIM).ramp/spec/ramp/$(CORNER) build/ramp_$(CORNER).png \
 	    --title "waktrim ramp, schematic, $(CORNER), 500 MS/s"
 
-offset trim resolve margin: deps netlist
+offset trim trim_decided resolve memory margin: deps netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# ------------------------------------------------------------------ runs outside CI
 # offset sigma with mismatch on one device group at a time, in build/split/
 offset-split: deps netlist
 	$(PYTHON) benches/offset_split.py --corner $(CORNER) --samples $(SAMPLES)
+
+# The 300-sample offset run at ff_hot takes about 5 CPU hours.
+offset-300: deps netlist
+	$(SIGNOFF) sim $(CONFIG) offset --corner ff_hot --samples 300 -j $(JOBS) \
+	    --out build/signoff/offset_300
+	cp build/signoff/offset_300/spec/table.md build/offset_300_ff_hot.md
+
+# The resolve rows have no samples, so --samples gives the bench mismatch
+# without a row of its own.
+resolve-seeds: deps netlist
+	$(SIGNOFF) sim $(CONFIG) resolve --corner ff_hot --samples 5 -j $(JOBS) \
+	    --out build/signoff/resolve_seeds
+	cp build/signoff/resolve_seeds/spec/table.md build/resolve_seeds_ff_hot.md
+
+# block benches at the range crossings, common mode 25 mV off both ways
+crossings: deps netlist
+	$(SIGNOFF) sim benches/crossings.toml margin resolve memory -j $(JOBS) \
+	    --at vcm=0.675,0.725 --out build/signoff/crossings
 
 # ------------------------------------------------------------------ tests
 pytest: deps

@@ -47,8 +47,18 @@ VCLK  clks 0 pulse(0 {dvdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 RCLK  clks clk 50
 
 * input ramp, 50 ohm per side
-VINP  vinps 0 pwl(0 {vcm-vspan/4} {tstart} {vcm-vspan/4} {tramp} {vcm+vspan/4} {tstop} {vcm+vspan/4})
-VINM  vinms 0 pwl(0 {vcm+vspan/4} {tstart} {vcm+vspan/4} {tramp} {vcm-vspan/4} {tstop} {vcm-vspan/4})
+* The clock reaches the cores about 0.52 ns after CLK rises (1.52 ns at
+* 500 MS/s, 1.02 ns at 1 GS/s). The first core edge sees the top of full
+* scale and the next two the bottom. This step marks one sampling edge, from
+* which the post script finds the latency to DOUT. It comes at 1.25 periods,
+* so the input settles for over 0.75 ns before the marked edge at both rates.
+* The flip-flop captures L2 at CK falling 1.5 periods after sampling and DOUT
+* follows through the mux. The latency row allows up to 2 periods, so a word
+* is valid for at least half of its period.
+VINP  vinps 0 pwl(0 {vcm+vspan/4} {1.25*tclk} {vcm+vspan/4} {1.25*tclk+50p} {vcm-vspan/4}
++ {tstart} {vcm-vspan/4} {tramp} {vcm+vspan/4} {tstop} {vcm+vspan/4})
+VINM  vinms 0 pwl(0 {vcm-vspan/4} {1.25*tclk} {vcm-vspan/4} {1.25*tclk+50p} {vcm+vspan/4}
++ {tstart} {vcm+vspan/4} {tramp} {vcm-vspan/4} {tstop} {vcm-vspan/4})
 RINP  vinps vinp 50
 RINM  vinms vinm 50
 
@@ -133,6 +143,6 @@ let tclk = v(ptclk)[0]
 let settle = v(psettle)[0]
 echo "tclk $&tclk" > ramp.par
 echo "settle $&settle" >> ramp.par
-echo "latency 2.25" >> ramp.par
+rusage totalcputime
 .endc
 .end

@@ -20,20 +20,37 @@ the benches.
      - Figures
    * - ramp
      - Whole ADC (30 slices, ladder, bias, clock root). SEL low and PD low, so
-       the 15 A twins run and the 15 B twins are powered down. A 128-cycle
-       ramp of VINP - VINM over full scale plus one LSB, 50 ohm per side,
-       clock through 50 ohm with 30 ps edges, 10 fF on every output bit,
-       code 8 on every A twin.
-     - codes_seen, transition_error_lsb of each trip point, bubbles,
-       power_mw and the power of AVDD, DVDD, the reference pins and IBIAS
+       the 15 A twins run and the 15 B twins are powered down. The first
+       sampling edge at the cores sees the top of full scale and the next two
+       the bottom, then a 128-cycle ramp of VINP - VINM runs over full scale plus one LSB,
+       50 ohm per side, clock through 50 ohm with 30 ps edges, 10 fF on every
+       output bit, code 8 on every A twin. The latency is the time from the
+       first bottom sample's edge until the last DOUT bit falls, and every
+       word is read half a period after that.
+     - codes_seen, latency_cycles, transition_error_lsb of each trip point,
+       bubbles, power_mw and the power of AVDD, DVDD, the reference pins and
+       IBIAS
    * - offset
-     - One slice at trip 8 with its twin mux as load, references from the
-       ladder, the bias cell with the bias wire load. The first sampling
-       edge's decision is read from the first latch. Two bracket ends at
-       +-40 mV and seven bisection steps, each a fresh transient after
-       alterparam and reset; the first point is then repeated.
-     - offset_mv (one a sample), bracket_mv, repeat_uv (change of the core
-       output when the first point is repeated)
+     - Three slices at trips 1, 8 and 15 with their twin muxes as load,
+       references from the ladder, the bias cell with the bias wire load,
+       code 8. Each slice has its own input sources and bisection. Trip 1
+       runs at 0.675 V common mode and trip 15 at 0.725 V, where their
+       headroom is least, and trip 8 at 0.70 V. Every point is a fresh
+       transient after alterparam and reset that stops before the second
+       sampling edge. The first decision is read from the first latch at 1.25
+       periods. Six points over +-64 mV give a 2 mV bracket. The first point
+       is then repeated as an operating point.
+     - offset_t1_mv, offset_mv (trip 8), offset_t15_mv (one each a sample,
+       against the slice's own ladder taps), bracket_mv, repeat_uv (largest
+       change of a tracking core output when the first point is repeated)
+   * - memory
+     - The three slices of the offset bench at 0.70 V, no mismatch, because
+       memory is the same in every slice. Each run samples +FS, a test input,
+       -FS and a second test input, and each test input has its own bisection
+       (seven points over +-20 mV, a 0.31 mV bracket). The full-scale
+       decisions are checked as well.
+     - memory_mv (difference of the thresholds after the two polarities, one
+       a trip point), after_positive_mv, after_negative_mv, bracket_mv
    * - trim
      - Three slices at trips 1, 8 and 15 on one ladder and bias. The code
        counts from 0 to 15, one code a block of four cycles. Each block holds
@@ -42,15 +59,30 @@ the benches.
        the sampling edge at the core, and the threshold is the zero crossing
        of a straight line through the two probes.
      - step_mv for the 15 steps of each trip (positive when a higher code
-       lowers the threshold), range_mv
+       lowers the threshold), range_mv, probe_threshold_mv at codes 0, 7, 8
+       and 15
+   * - trim_decided
+     - Twelve slices, trips 1, 8 and 15 each at codes 0, 7, 8 and 15, no
+       mismatch. Each threshold is bisected by the first decision as in the
+       offset bench, six points over +-16 mV around the threshold that a
+       4.7 mV step gives, a 0.5 mV bracket.
+     - threshold_mv in the order of probe_threshold_mv, range_mv, bracket_mv
    * - resolve
-     - Three slices at trips 1, 8 and 15, code 8. Each +-5 mV sample follows
-       the opposite full scale. Six more samples alternate +-5 mV with a
-       full-scale step to the other side 0.1, 0.5 and 0.9 ns after the
-       sampling edge at the core; a first short run measures the clock
-       insertion delay that the schedule is shifted by.
+     - Three slices at trips 1, 8 and 15, code 8. Each slice's threshold is
+       first bisected by its first decision (seven points over +-48 mV, a
+       0.75 mV bracket). The +5 mV sample is then placed 5 mV above the
+       highest input that decided 0, and the -5 mV sample 5 mV below the
+       lowest input that decided 1, so the overdrive is 5 mV or a little
+       less. Each small sample follows the opposite full scale. Six more
+       samples alternate small inputs with a full-scale step to the other side
+       0.1, 0.5 and 0.9 ns after the sampling edge at the core. The first
+       bisection run measures the clock insertion delay that the schedule is
+       shifted by.
      - resolve_ns (sampling edge to the first latch output at 90% of its
-       swing), wrong_decisions
+       swing, or the whole two-period window when a small sample decides
+       wrong or not at all), core_swing_mv (core differential output at CK
+       falling, signed toward the expected decision), threshold_mv,
+       wrong_decisions
    * - margin
      - Trim DAC and core with the bias cell, trips 1, 8 and 15, common mode
        0.675, 0.70 and 0.725 V, both clock phases, code 8.
@@ -103,3 +135,68 @@ minutes. It is bounded by the slowest 500 MS/s ramp. Its CPU time adds up to
 about 280 minutes, so on 2 cores it would take about 140 minutes and exceed the
 120-minute limit of continuous integration. Fewer devices in the slice are
 the next step.
+
+The slice benches were then changed to judge the first decision, to cover
+trips 1 and 15 and to bisect every threshold that a figure depends on. Their
+CPU times below are ngspice's own totals (rusage totalcputime at the end of
+each deck), taken while the machine ran five to seven other simulations.
+
+=========================================  ========  ==================
+Bench                                      Runs      CPU time per run
+=========================================  ========  ==================
+offset, tt (3 samples)                     3         64 to 81 s
+offset, ff_hot (30 samples)                30        55 to 76 s (30.5 min in all)
+memory, tt                                 1         3.1 min
+memory, ff_hot                             1         3.0 min
+resolve, tt, six bisection points         1         2.3 min
+resolve, tt, seven bisection points       1         2.8 min
+trim, tt                                   1         6.7 min
+trim_decided, tt                           1         4.0 min
+ramp, tt, 500 MS/s, 8 cycles               1         8.0 min
+ramp, tt, 500 MS/s, 4 cycles               1         5.8 min
+ramp, tt, 1 GS/s, 4 cycles                 1         3.8 min
+=========================================  ========  ==================
+
+The 128-cycle ramp at tt was started with the marker and stopped by its
+60-minute time-out after 59 minutes of CPU. The short ramps served to check
+the latency, which came out at 1.68 periods at 500 MS/s and 1.86 periods at
+1 GS/s, about 0.36 ns after the flip-flop's capture edge in both.
+
+The offset bench holds its aim of 60 s a sample at ff_hot only on average
+(61 s). Memory, resolve and margin together take about 6.5 minutes a corner,
+against an aim of 5, and trim with trim_decided about 11 minutes a corner,
+against an aim of 4. Most of a slice-bench run is the operating point, which
+needs gmin stepping every time (about 3.5 s of 9 s for three slices), and the
+regeneration after the first sampling edge.
+
+3. Runs outside CI
+==================
+
+Two make targets run benches with mismatch that CI does not run.
+``make offset-300`` runs the offset bench with 300 samples at ff_hot and
+copies its table to build/offset_300_ff_hot.md. It was not run for this
+revision. ``make resolve-seeds`` runs the resolve bench at ff_hot with five
+mismatch samples beside its nominal run. The resolve rows have no samples, so
+``--samples`` gives the bench mismatch models without a row of its own.
+
+The resolve bench was run this way at ff_hot (schematic, seven bisection
+points over +-48 mV). The table lists each run's worst figures over its six
+small samples and its wrong decisions over the 24 judged samples (eight at
+each trip point, the late-step samples included).
+
+==========  ==================  ====================  =================  ===========
+Run         Thresholds (mV)     Longest resolve_ns    Least swing (mV)   Wrong
+==========  ==================  ====================  =================  ===========
+nominal     -2.6, -1.9, -1.9    1.087                 271                0
+seed 1      16.3, -12.4, 0.2    4 (window)            -27                7
+seed 2      -5.0, -13.9, -21.3  4 (window)            -66                7
+seed 3      11.0, 7.9, -28.2    4 (window)            -250               4
+seed 4      -8.7, 8.6, -5.5     4 (window)            -45                4
+seed 5      4.4, -1.9, -2.2     1.088                 234                0
+==========  ==================  ====================  =================  ===========
+
+The thresholds are those of trips 1, 8 and 15 against their ladder taps. In
+four of the five mismatch samples one small input decided wrong, so the
+resolve and core_swing rows would fail at ff_hot with mismatch (design note on
+the threshold moved by the last decision). Each run took 149 to 171 s of CPU,
+the nominal one 120 s.

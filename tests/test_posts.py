@@ -36,6 +36,7 @@ def test_ramp_post(ramp_folder, run_script, figures_of, ramp_power):
     figures = figures_of(result.stdout)
     assert figures["codes_seen"] == [16]
     assert figures["bubbles"] == [0]
+    assert figures["latency_cycles"][0] == pytest.approx(1.6, abs=0.05)
     errors = np.array(figures["transition_error_lsb"])
     assert errors.size == 15
     expected = np.abs(LEVELS - (np.arange(1, 16) - 8) * 0.05) / 0.05
@@ -68,8 +69,8 @@ def test_ramp_post_missing_column(ramp_folder, call_script, table_writer):
 
 def test_ramp_post_missing_parameter(ramp_folder, call_script, par_writer):
     folder = ramp_folder[0]
-    par_writer(folder / "ramp.par", ["tclk 2e-9", "settle 3"])
-    assert_failed(call_script("ramp_post.py", folder), "latency")
+    par_writer(folder / "ramp.par", ["tclk 2e-9"])
+    assert_failed(call_script("ramp_post.py", folder), "settle")
 
 
 def test_ramp_post_nan(ramp_folder, call_script):
@@ -92,7 +93,7 @@ def test_ramp_post_truncated_line(ramp_folder, call_script):
 
 def test_ramp_post_missing_transition(ramp_folder, call_script, table_writer):
     folder, columns, _, _ = ramp_folder
-    columns["dout1"] = np.full_like(columns["time"], 1.2)
+    columns["dout1"] = np.where(columns["time"] > 10e-9, 1.2, columns["dout1"])
     table_writer(folder / "ramp.dat", columns)
     assert_failed(call_script("ramp_post.py", folder), "trip 1", "missing transition")
     assert not (folder / "ramp_codes.csv").exists()
@@ -127,38 +128,173 @@ def test_plot_ramp_needs_corner_and_codes(ramp_folder, call_script, tmp_path):
 # Offset
 # ------------------------------------------------------------------------------
 
-def write_offset(folder, vin, decision, trip_v, table_writer, par_writer):
-    # Scale column repeated, as wrdata writes it with wr_singlescale
-    (folder / "bisect.dat").write_text(
-        " vin             vin             decision\n"
-        + "".join(f" {v: .8e} {v: .8e} {d: .8e}\n" for v, d in zip(vin, decision)))
-    par_writer(folder / "offset.par", [f"trip_v {trip_v}"])
+OFFSET_LEVELS = {1: -0.3502, 8: 0.0, 15: 0.3502}
+# Known thresholds, unequal and of both signs about their trip levels
+OFFSET_THRESHOLDS = {1: -0.3502 + 0.0113, 8: -0.0047, 15: 0.3502 - 0.0181}
 
 
-def test_offset_post(tmp_path, run_script, figures_of, table_writer, par_writer):
-    vin = [-0.3, -0.2, -0.25, -0.275, -0.2625, -0.25625]
-    decision = [0, 1, 1, 0, 0, 1]
-    write_offset(tmp_path, vin, decision, -0.25, table_writer, par_writer)
+def bisect_record(threshold, centre, span=0.064, points=6, l1=1.2):
+    """The deck's bisection against an ideal comparator, as `vin l1` lines."""
+    low, high, middle = centre - span, centre + span, centre
+    lines = ["vin l1"]
+    for _ in range(points):
+        decided = middle > threshold
+        lines.append(f"{middle:.10g} {l1 if decided else -l1:.6g}")
+        low, high = (low, middle) if decided else (middle, high)
+        middle = 0.5 * (low + high)
+    return lines
+
+
+def write_offset(folder, par_writer, thresholds=OFFSET_THRESHOLDS, again_8=0.0031):
+    for trip, threshold in thresholds.items():
+        par_writer(folder / f"bisect_{trip}.dat",
+                   bisect_record(threshold, (trip - 8) * 0.05))
+    lines = ["tclk 2e-09", "dvdd 1.2"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
+    lines += ["core_first_1 0.0054", "core_first_8 0.0031", "core_first_15 -0.012"]
+    lines += ["core_again_1 0.0054", f"core_again_8 {again_8}", "core_again_15 -0.012"]
+    par_writer(folder / "offset.par", lines)
+
+
+def test_offset_post(tmp_path, run_script, figures_of, par_writer):
+    write_offset(tmp_path, par_writer, again_8=0.0031 + 0.4e-6)
     result = run_script("offset_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert figures["offset_mv"][0] == pytest.approx(-9.375, abs=1e-6)
-    assert figures["bracket_mv"][0] == pytest.approx(6.25, abs=1e-6)
+    # 2 mV brackets, so each figure is within 1 mV of the known offset
+    assert figures["offset_t1_mv"][0] == pytest.approx(11.3, abs=1.0)
+    assert figures["offset_mv"][0] == pytest.approx(-4.7, abs=1.0)
+    assert figures["offset_t15_mv"][0] == pytest.approx(-18.1, abs=1.0)
+    assert figures["bracket_mv"] == [pytest.approx(2.0)]
+    assert figures["repeat_uv"] == [pytest.approx(0.4, abs=1e-3)]
 
 
-def test_offset_post_bad_records(tmp_path, call_script, table_writer, par_writer):
-    write_offset(tmp_path, [0.01, 0.02], [1, 0], 0.0, table_writer, par_writer)
-    assert_failed(call_script("offset_post.py", tmp_path), "inconsistent")
+def test_offset_post_is_per_trip(tmp_path, call_script, figures_of, par_writer):
+    # Trip 1 and 15 thresholds swapped in sign must swap the figures
+    write_offset(tmp_path, par_writer, {1: -0.3502 - 0.0181, 8: 0.0047, 15: 0.3502 + 0.0113})
+    figures = figures_of(call_script("offset_post.py", tmp_path).stdout)
+    assert figures["offset_t1_mv"][0] == pytest.approx(-18.1, abs=1.0)
+    assert figures["offset_mv"][0] == pytest.approx(4.7, abs=1.0)
+    assert figures["offset_t15_mv"][0] == pytest.approx(11.3, abs=1.0)
 
-    (tmp_path / "bisect.dat").write_text(" vin decision\n")
+
+def test_offset_post_undecided_latch(tmp_path, call_script, par_writer):
+    write_offset(tmp_path, par_writer)
+    lines = bisect_record(0.0123, 0.35)
+    lines[3] = lines[3].split()[0] + " 0.31"
+    par_writer(tmp_path / "bisect_15.dat", lines)
+    assert_failed(call_script("offset_post.py", tmp_path), "trip 15", "undecided")
+
+
+def test_offset_post_bad_records(tmp_path, call_script, par_writer):
+    write_offset(tmp_path, par_writer)
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0.01 1.2", "0.02 -1.2"])
+    assert_failed(call_script("offset_post.py", tmp_path), "trip 8", "inconsistent")
+
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0.01 1.2", "0.005 1.2"])
+    assert_failed(call_script("offset_post.py", tmp_path), "no bracket")
+
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1"])
     assert_failed(call_script("offset_post.py", tmp_path), "no data rows")
 
-    (tmp_path / "bisect.dat").write_text(" vin\n 0.01\n")
-    assert_failed(call_script("offset_post.py", tmp_path), "decision")
+    par_writer(tmp_path / "bisect_8.dat", ["vin", "0.01"])
+    assert_failed(call_script("offset_post.py", tmp_path), "l1")
 
-    write_offset(tmp_path, [0.01, 0.02], [0, 1], 0.0, table_writer, par_writer)
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0.01 1.2", "0.005 x"])
+    assert_failed(call_script("offset_post.py", tmp_path), "not a number")
+
+    write_offset(tmp_path, par_writer)
+    (tmp_path / "bisect_1.dat").unlink()
+    assert_failed(call_script("offset_post.py", tmp_path), "bisect_1.dat")
+
+    write_offset(tmp_path, par_writer)
+    lines = (tmp_path / "offset.par").read_text().splitlines()
+    par_writer(tmp_path / "offset.par", [line for line in lines if "again_15" not in line])
+    assert_failed(call_script("offset_post.py", tmp_path), "core_again_15")
+
+    write_offset(tmp_path, par_writer)
     (tmp_path / "offset.par").unlink()
     assert_failed(call_script("offset_post.py", tmp_path), "offset.par")
+
+
+# ------------------------------------------------------------------------------
+# Memory
+# ------------------------------------------------------------------------------
+
+MEMORY_AFTER = {1: (-0.3502 - 0.0016, -0.3502 + 0.0004),
+                8: (-0.0031, -0.0011),
+                15: (0.3502 - 0.0044, 0.3502 - 0.0021)}
+
+
+def memory_record(positive, negative, centre, span=0.020, points=7, first=1.2, second=-1.2):
+    low_p, high_p, low_n, high_n = centre - span, centre + span, centre - span, centre + span
+    mid_p = mid_n = centre
+    lines = ["vpos lpos vneg lneg lfirst lsecond"]
+    for _ in range(points):
+        up_p, up_n = mid_p > positive, mid_n > negative
+        lines.append(f"{mid_p:.10g} {1.2 if up_p else -1.2} {mid_n:.10g} {1.2 if up_n else -1.2}"
+                     f" {first} {second}")
+        low_p, high_p = (low_p, mid_p) if up_p else (mid_p, high_p)
+        low_n, high_n = (low_n, mid_n) if up_n else (mid_n, high_n)
+        mid_p, mid_n = 0.5 * (low_p + high_p), 0.5 * (low_n + high_n)
+    return lines
+
+
+def write_memory(folder, par_writer, after=MEMORY_AFTER):
+    for trip, (positive, negative) in after.items():
+        par_writer(folder / f"memory_{trip}.dat",
+                   memory_record(positive, negative, (trip - 8) * 0.05))
+    lines = ["tclk 2e-09", "dvdd 1.2"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
+    par_writer(folder / "memory.par", lines)
+
+
+def test_memory_post(tmp_path, run_script, figures_of, par_writer):
+    write_memory(tmp_path, par_writer)
+    result = run_script("memory_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    bracket = 0.040 / 2**7 * 1e3
+    assert figures["bracket_mv"] == [pytest.approx(bracket)]
+    assert figures["memory_mv"] == pytest.approx([2.0, 2.0, 2.3], abs=bracket)
+    assert figures["after_positive_mv"] == pytest.approx([-1.6, -3.1, -4.4], abs=bracket / 2)
+    assert figures["after_negative_mv"] == pytest.approx([0.4, -1.1, -2.1], abs=bracket / 2)
+
+
+def test_memory_post_sign_does_not_matter(tmp_path, call_script, figures_of, par_writer):
+    swapped = {trip: (negative, positive) for trip, (positive, negative) in MEMORY_AFTER.items()}
+    write_memory(tmp_path, par_writer, swapped)
+    figures = figures_of(call_script("memory_post.py", tmp_path).stdout)
+    assert figures["memory_mv"] == pytest.approx([2.0, 2.0, 2.3], abs=0.32)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    (-1.2, -1.2, "positive full-scale sample decided 0"),
+    (1.2, 1.2, "negative full-scale sample decided 1"),
+    (1.2, -0.2, "undecided"),
+])
+def test_memory_post_full_scale_checked(tmp_path, call_script, par_writer, first, second,
+                                        message):
+    write_memory(tmp_path, par_writer)
+    lines = memory_record(-0.0031, -0.0011, 0.0)
+    fields = lines[4].split()
+    lines[4] = " ".join(fields[:4] + [str(first), str(second)])
+    par_writer(tmp_path / "memory_8.dat", lines)
+    assert_failed(call_script("memory_post.py", tmp_path), "trip 8", message)
+
+
+def test_memory_post_bad_records(tmp_path, call_script, par_writer):
+    write_memory(tmp_path, par_writer)
+    (tmp_path / "memory_15.dat").unlink()
+    assert_failed(call_script("memory_post.py", tmp_path), "memory_15.dat")
+
+    write_memory(tmp_path, par_writer)
+    par_writer(tmp_path / "memory_1.dat", ["vpos lpos vneg lneg lfirst", "0 1.2 0 1.2 1.2"])
+    assert_failed(call_script("memory_post.py", tmp_path), "lsecond")
+
+    write_memory(tmp_path, par_writer)
+    par_writer(tmp_path / "memory.par", ["tclk 2e-09", "dvdd 1.2"])
+    assert_failed(call_script("memory_post.py", tmp_path), "trip_v_1")
 
 
 # ------------------------------------------------------------------------------
@@ -175,6 +311,10 @@ def test_trim_post(tmp_path, run_script, figures_of, table_writer):
     assert figures["step_mv"] == pytest.approx(expected, abs=1e-4)
     assert figures["range_mv"] == pytest.approx([1e3 * STEPS[t].sum() for t in (1, 8, 15)],
                                                 abs=1e-4)
+    ideal = {1: -0.35, 8: 0.0, 15: 0.35}
+    expected = [1e3 * (BASES[trip] - np.concatenate([[0.0], np.cumsum(STEPS[trip])])[code]
+                       - ideal[trip]) for trip in (1, 8, 15) for code in (0, 7, 8, 15)]
+    assert figures["probe_threshold_mv"] == pytest.approx(expected, abs=1e-4)
 
 
 def test_trim_post_failures(tmp_path, call_script, table_writer):
@@ -199,10 +339,23 @@ RESOLVE_PAR = ["tclk 2e-9", "sample 1 0 small", "sample 2 1 small", "sample 3 0 
                "sample 4 1 small", "sample 5 1 step", "sample 7 0 step"]
 
 
-def write_resolve(folder, resolve, table_writer, par_writer, decisions=DECISIONS):
+RESOLVE_THRESHOLDS = {1: -0.3502 + 0.0043, 8: -0.0061, 15: 0.3502 - 0.0027}
+
+
+def write_resolve(folder, resolve, table_writer, par_writer, decisions=DECISIONS,
+                  thresholds=RESOLVE_THRESHOLDS):
+    lines = ["tclk 2e-9", "dvdd 1.2", "small 0.005"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
     for trip in (1, 8, 15):
         table_writer(folder / f"resolve_{trip}.dat", resolve(decisions, STARTS, LAGS))
         par_writer(folder / f"resolve_{trip}.par", RESOLVE_PAR)
+        record = bisect_record(thresholds[trip], (trip - 8) * 0.05, span=0.024)
+        par_writer(folder / f"bisect_{trip}.dat", record)
+        vin = np.array([float(line.split()[0]) for line in record[1:]])
+        up = np.array([float(line.split()[1]) > 0 for line in record[1:]])
+        lines += [f"up_{trip} {vin[~up].max() + 0.005:.10g}",
+                  f"down_{trip} {vin[up].min() - 0.005:.10g}"]
+    par_writer(folder / "resolve.par", lines)
 
 
 def test_resolve_post(tmp_path, resolve, run_script, figures_of, table_writer, par_writer):
@@ -212,7 +365,32 @@ def test_resolve_post(tmp_path, resolve, run_script, figures_of, table_writer, p
     figures = figures_of(result.stdout)
     expected = [1e9 * expected_resolve(n) for n in (1, 2, 3, 4)] * 3
     assert figures["resolve_ns"] == pytest.approx(expected, abs=2e-3)
+    assert figures["core_swing_mv"] == pytest.approx([250] * 12, abs=1e-6)
+    assert figures["threshold_mv"] == pytest.approx([4.3, -6.1, -2.7], abs=0.375)
     assert figures["wrong_decisions"] == [0]
+
+
+def test_resolve_post_undecided_sample(tmp_path, resolve, call_script, figures_of, table_writer,
+                                       par_writer):
+    # A latch stuck half way on small sample 3 at trip 8 prints the window
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    table_writer(tmp_path / "resolve_8.dat",
+                 resolve(DECISIONS, STARTS, LAGS, read_levels={3: (0.65, 0.55)}))
+    result = call_script("resolve_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert len(figures["resolve_ns"]) == 12
+    assert figures["resolve_ns"][4 + 2] == pytest.approx(4.0)
+    assert figures["wrong_decisions"] == [1]
+
+
+def test_resolve_post_small_level_checked(tmp_path, resolve, call_script, table_writer,
+                                          par_writer):
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    lines = (tmp_path / "resolve.par").read_text().splitlines()
+    lines = [line if not line.startswith("up_15") else "up_15 0.3502" for line in lines]
+    par_writer(tmp_path / "resolve.par", lines)
+    assert_failed(call_script("resolve_post.py", tmp_path), "trip 15", "small input up")
 
 
 def test_resolve_post_wrong_decision(tmp_path, resolve, call_script, figures_of, table_writer,
@@ -245,3 +423,74 @@ def test_resolve_post_failures(tmp_path, resolve, call_script, table_writer, par
     table_writer(tmp_path / "resolve_1.dat", record)
     par_writer(tmp_path / "resolve_1.par", RESOLVE_PAR)
     assert_failed(call_script("resolve_post.py", tmp_path), "l1m")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    record = resolve(DECISIONS, STARTS, LAGS)
+    del record["outm"]
+    table_writer(tmp_path / "resolve_8.dat", record)
+    assert_failed(call_script("resolve_post.py", tmp_path), "outm")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    (tmp_path / "bisect_1.dat").unlink()
+    assert_failed(call_script("resolve_post.py", tmp_path), "bisect_1.dat")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    par_writer(tmp_path / "bisect_8.dat", ["vin l1", "0 1.2", "-0.012 0.2"])
+    assert_failed(call_script("resolve_post.py", tmp_path), "trip 8", "undecided")
+
+    write_resolve(tmp_path, resolve, table_writer, par_writer)
+    (tmp_path / "resolve.par").unlink()
+    assert_failed(call_script("resolve_post.py", tmp_path), "resolve.par")
+
+
+# ------------------------------------------------------------------------------
+# Decided trim thresholds
+# ------------------------------------------------------------------------------
+
+# Thresholds of codes 0, 7, 8 and 15 against each trip's level, unequal steps
+DECIDED = {1: (0.0357, 0.0027, -0.0022, -0.0352),
+           8: (0.0361, 0.0031, -0.0018, -0.0348),
+           15: (0.0340, 0.0020, -0.0029, -0.0371)}
+
+
+def write_trim_decided(folder, par_writer, decided=DECIDED):
+    for trip, levels in decided.items():
+        for code, level in zip((0, 7, 8, 15), levels):
+            threshold = OFFSET_LEVELS[trip] + level
+            centre = (trip - 8) * 0.05 + (7.5 - code) * 0.0047
+            par_writer(folder / f"bisect_{trip}_{code}.dat",
+                       bisect_record(threshold, centre, span=0.016))
+    lines = ["tclk 2e-09", "dvdd 1.2"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
+    par_writer(folder / "trim_decided.par", lines)
+
+
+def test_trim_decided_post(tmp_path, run_script, figures_of, par_writer):
+    write_trim_decided(tmp_path, par_writer)
+    result = run_script("trim_decided_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    expected = [1e3 * level for trip in (1, 8, 15) for level in DECIDED[trip]]
+    assert figures["threshold_mv"] == pytest.approx(expected, abs=0.25)
+    assert figures["range_mv"] == pytest.approx([70.9, 70.9, 71.1], abs=0.5)
+    assert figures["bracket_mv"] == [pytest.approx(0.5)]
+
+
+def test_trim_decided_post_bad_records(tmp_path, call_script, par_writer):
+    write_trim_decided(tmp_path, par_writer)
+    (tmp_path / "bisect_15_7.dat").unlink()
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "bisect_15_7.dat")
+
+    write_trim_decided(tmp_path, par_writer)
+    par_writer(tmp_path / "bisect_8_0.dat", ["vin l1", "0.035 1.2", "0.02 1.2"])
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "trip 8 code 0",
+                  "no bracket")
+
+    write_trim_decided(tmp_path, par_writer)
+    par_writer(tmp_path / "bisect_1_8.dat", ["vin l1", "-0.352 0.1"])
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "trip 1 code 8",
+                  "undecided")
+
+    write_trim_decided(tmp_path, par_writer)
+    par_writer(tmp_path / "trim_decided.par", ["tclk 2e-09", "trip_v_1 -0.35"])
+    assert_failed(call_script("trim_decided_post.py", tmp_path), "dvdd")

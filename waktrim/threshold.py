@@ -7,7 +7,9 @@ import numpy as np
 from waktrim.tables import MeasurementError
 
 CODES = 16
+COMPARED_CODES = (0, 7, 8, 15)
 FIT_MARGIN = 0.010
+DECIDED_FRACTION = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -34,6 +36,54 @@ def bisection_threshold(vin, decision):
         raise MeasurementError(f"inconsistent record: {1e3 * high:.3f} mV decided 1 "
                                f"but {1e3 * low:.3f} mV decided 0")
     return 0.5 * (low + high), high - low
+
+
+def latch_decisions(difference, dvdd):
+    """Turn first-latch differences (l1p - l1m) into 0/1 decisions.
+
+    A difference under half of DVDD is a latch that has not decided, which
+    must never count as either answer.
+    """
+    difference = np.asarray(difference, dtype=float)
+    if not dvdd > 0:
+        raise MeasurementError(f"bad DVDD {dvdd}")
+    undecided = np.abs(difference) < DECIDED_FRACTION * dvdd
+    if np.any(undecided):
+        worst = difference[undecided][0]
+        raise MeasurementError(f"first latch undecided ({1e3 * worst:.1f} mV "
+                               f"against {1e3 * dvdd:.0f} mV of DVDD)")
+    return (difference > 0).astype(int)
+
+
+def decided_threshold(table, dvdd):
+    """Return (threshold, bracket) of a `vin l1` bisection record."""
+    return bisection_threshold(table["vin"], latch_decisions(table["l1"], dvdd))
+
+
+def memory_thresholds(table, dvdd):
+    """Return (after_positive, after_negative, bracket) of a memory record.
+
+    Every run samples +FS, vpos, -FS and vneg in turn, so the full-scale
+    samples must have decided 1 and 0 for the thresholds to mean anything.
+    """
+    if np.any(latch_decisions(table["lfirst"], dvdd) != 1):
+        raise MeasurementError("a positive full-scale sample decided 0")
+    if np.any(latch_decisions(table["lsecond"], dvdd) != 0):
+        raise MeasurementError("a negative full-scale sample decided 1")
+    positive, positive_bracket = bisection_threshold(
+        table["vpos"], latch_decisions(table["lpos"], dvdd))
+    negative, negative_bracket = bisection_threshold(
+        table["vneg"], latch_decisions(table["lneg"], dvdd))
+    return positive, negative, max(positive_bracket, negative_bracket)
+
+
+def repeat_change(first, again):
+    """Largest change of a value between a first run and its repeat."""
+    first = np.asarray(first, dtype=float)
+    again = np.asarray(again, dtype=float)
+    if first.size == 0 or first.shape != again.shape:
+        raise MeasurementError("repeat check needs one repeat for every first value")
+    return float(np.max(np.abs(again - first)))
 
 
 # ------------------------------------------------------------------------------
@@ -98,3 +148,10 @@ def trim_figures(thresholds):
     figures += [("range_mv", float(1e3 * (levels[0] - levels[-1])))
                 for levels in thresholds.values()]
     return figures
+
+
+def probe_figures(thresholds, trip_levels):
+    """probe_threshold_mv at the compared codes, trip by trip, against each
+    trip's own level, in the order the decided bench prints them."""
+    return [("probe_threshold_mv", float(1e3 * (levels[code] - trip_levels[trip])))
+            for trip, levels in thresholds.items() for code in COMPARED_CODES]
