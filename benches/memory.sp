@@ -83,8 +83,9 @@ RPS   pspan 0 1meg
 + v(xs15.xs.l1p) v(xs15.xs.l1m)
 
 * Sample n is held by the first latch from CK falling at n + 1 periods to
-* the next CK falling, and read at n + 1.25 periods.
-.tran 20p {4.3*tclk} 0 100p
+* the next CK falling, and read at n + 1.75 periods, late enough for the
+* core clock's delay at ss_cold.
+.tran 20p {4.8*tclk} 0 100p
 
 .control
 set num_threads=1
@@ -101,13 +102,13 @@ echo "trip_v_1 $&taps" >> memory.par
 echo "trip_v_8 0" >> memory.par
 let taps = v(t15)[0] - v(t1)[0]
 echo "trip_v_15 $&taps" >> memory.par
-let t = 1.25 * tclk
+let t = 1.75 * tclk
 set tfirst = $&t
-let t = 2.25 * tclk
+let t = 2.75 * tclk
 set tpos = $&t
-let t = 3.25 * tclk
+let t = 3.75 * tclk
 set tsecond = $&t
-let t = 4.25 * tclk
+let t = 4.75 * tclk
 set tneg = $&t
 
 * brackets, one after each full-scale polarity

@@ -76,9 +76,10 @@ RPS   pspan 0 1meg
 
 * The first sampling edge (CK rising at 0.5 periods) is the one judged. The
 * first latch decides at CK falling (1 period) and holds until the next CK
-* falling. It is read at 1.25 periods and the run stops before the second
-* sampling edge, which would cost a third more CPU and kick the latch.
-.tran 20p {1.3*tclk} 0 100p
+* falling. It is read at 1.75 periods, because at ss_cold the core clock
+* falls 0.33 ns late and the latch is still moving at 1.25 periods, and the
+* run stops just after the read.
+.tran 20p {1.8*tclk} 0 100p
 
 .control
 set num_threads=1
@@ -90,7 +91,7 @@ set num_threads=1
 run
 let tclk = v(ptclk)[0]
 let span = v(pspan)[0]
-let tread = 1.25 * tclk
+let tread = 1.75 * tclk
 set tread = $&tread
 let dvdd = v(dvdd_pin)[0]
 let taps = v(t1)[0] - v(t15)[0]

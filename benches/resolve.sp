@@ -133,9 +133,9 @@ let tclk = v(ptclk)
 let span = v(pspan)
 let small = v(psmall)
 let dvdd = v(dvdd_pin)
-let t = 1.3 * tclk
+let t = 1.8 * tclk
 set tbisect = $&t
-let t = 1.25 * tclk
+let t = 1.75 * tclk
 set tread = $&t
 let t = 0.5 * tclk
 set half = $&t
