@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# trim_post.py    trim step and range at trip points 1, 8, 15
+# trim_post.py    decided trim steps at trip points 1, 8, 15
 # ==============================================================================
 
 import sys
@@ -11,18 +11,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from waktrim.report import run_post  # noqa: E402
-from waktrim.tables import read_table, run_folder  # noqa: E402
-from waktrim.threshold import probe_figures, trim_figures, trim_thresholds  # noqa: E402
+from waktrim.tables import read_params, read_table, run_folder  # noqa: E402
+from waktrim.threshold import trim_figures, trim_thresholds  # noqa: E402
 
 TRIPS = (1, 8, 15)
-LEVELS = {1: -0.35, 8: 0.0, 15: 0.35}
 
 
 def measure():
     folder = run_folder()
-    table = read_table(folder / "trim.dat", ("trip", "code", "vin", "vout"))
-    thresholds = trim_thresholds(table, TRIPS)
-    return trim_figures(thresholds) + probe_figures(thresholds, LEVELS)
+    params = read_params(folder / "trim.par",
+                         ["tclk", "dvdd"] + [f"trip_v_{trip}" for trip in TRIPS])
+    table = read_table(folder / "trim.dat", ("trip", "code", "vin", "l1"))
+    thresholds, bracket = trim_thresholds(table, TRIPS, params["dvdd"])
+    levels = [("threshold_mv", float(1e3 * (level - params[f"trip_v_{trip}"])))
+              for trip in TRIPS for level in thresholds[trip]]
+    return trim_figures(thresholds) + levels + [("bracket_mv", 1e3 * bracket)]
 
 
 if __name__ == "__main__":

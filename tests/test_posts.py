@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from test_resolve import DECISIONS, LAGS, STARTS, expected_resolve
-from test_threshold import BASES, STEPS, trim_table
+from test_threshold import STEPS, TRIP_LEVELS, trim_levels, trim_record
 
 LEVELS = (np.arange(1, 16) - 8) * 0.05 + 0.004 * np.sin(np.arange(15))
 
@@ -301,34 +301,63 @@ def test_memory_post_bad_records(tmp_path, call_script, par_writer):
 # Trim
 # ------------------------------------------------------------------------------
 
-def test_trim_post(tmp_path, run_script, figures_of, table_writer):
-    table, _ = trim_table(STEPS, BASES)
-    table_writer(tmp_path / "trim.dat", table)
+def write_trim(folder, table_writer, par_writer, levels=None, polarity=1):
+    levels = trim_levels(polarity=polarity) if levels is None else levels
+    table_writer(folder / "trim.dat", trim_record(levels, polarity=polarity))
+    lines = ["tclk 2e-09", "dvdd 1.2"]
+    lines += [f"trip_v_{trip} {level}" for trip, level in TRIP_LEVELS.items()]
+    par_writer(folder / "trim.par", lines)
+    return levels
+
+
+def test_trim_post(tmp_path, run_script, figures_of, table_writer, par_writer):
+    levels = write_trim(tmp_path, table_writer, par_writer)
     result = run_script("trim_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
     expected = np.concatenate([1e3 * STEPS[trip] for trip in (1, 8, 15)])
-    assert figures["step_mv"] == pytest.approx(expected, abs=1e-4)
+    assert figures["step_mv"] == pytest.approx(expected, abs=0.1501)
     assert figures["range_mv"] == pytest.approx([1e3 * STEPS[t].sum() for t in (1, 8, 15)],
-                                                abs=1e-4)
-    ideal = {1: -0.35, 8: 0.0, 15: 0.35}
-    expected = [1e3 * (BASES[trip] - np.concatenate([[0.0], np.cumsum(STEPS[trip])])[code]
-                       - ideal[trip]) for trip in (1, 8, 15) for code in (0, 7, 8, 15)]
-    assert figures["probe_threshold_mv"] == pytest.approx(expected, abs=1e-4)
+                                                abs=0.1501)
+    expected = [1e3 * (level - TRIP_LEVELS[trip]) for trip in (1, 8, 15)
+                for level in levels[trip]]
+    assert figures["threshold_mv"] == pytest.approx(expected, abs=0.0751)
+    assert figures["bracket_mv"] == [pytest.approx(0.15)]
 
 
-def test_trim_post_failures(tmp_path, call_script, table_writer):
-    table, _ = trim_table(STEPS, BASES)
-    table["vout"] = -table["vout"]
+def test_trim_post_reversed_dac(tmp_path, run_script, figures_of, table_writer, par_writer):
+    write_trim(tmp_path, table_writer, par_writer, polarity=-1)
+    result = run_script("trim_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    steps = np.array(figures_of(result.stdout)["step_mv"])
+    assert steps == pytest.approx(-np.concatenate([1e3 * STEPS[t] for t in (1, 8, 15)]),
+                                  abs=0.1501)
+
+
+def test_trim_post_failures(tmp_path, call_script, table_writer, par_writer):
+    levels = trim_levels()
+    levels[15] = levels[15] - 0.03
+    write_trim(tmp_path, table_writer, par_writer, levels)
+    assert_failed(call_script("trim_post.py", tmp_path), "trip 15 code 0", "no bracket")
+
+    write_trim(tmp_path, table_writer, par_writer)
+    lines = (tmp_path / "trim.dat").read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    (tmp_path / "trim.dat").write_text("\n".join(lines) + "\n")
+    assert_failed(call_script("trim_post.py", tmp_path), "trim.dat")
+
+    table = trim_record(trim_levels())
+    del table["l1"]
     table_writer(tmp_path / "trim.dat", table)
-    assert_failed(call_script("trim_post.py", tmp_path), "falls")
+    assert_failed(call_script("trim_post.py", tmp_path), "l1")
 
-    del table["vout"]
-    table_writer(tmp_path / "trim.dat", table)
-    assert_failed(call_script("trim_post.py", tmp_path), "vout")
-
+    write_trim(tmp_path, table_writer, par_writer)
     (tmp_path / "trim.dat").unlink()
     assert_failed(call_script("trim_post.py", tmp_path), "not found")
+
+    write_trim(tmp_path, table_writer, par_writer)
+    par_writer(tmp_path / "trim.par", ["tclk 2e-09", "trip_v_1 -0.35"])
+    assert_failed(call_script("trim_post.py", tmp_path), "dvdd")
 
 
 # ------------------------------------------------------------------------------
@@ -441,56 +470,3 @@ def test_resolve_post_failures(tmp_path, resolve, call_script, table_writer, par
     write_resolve(tmp_path, resolve, table_writer, par_writer)
     (tmp_path / "resolve.par").unlink()
     assert_failed(call_script("resolve_post.py", tmp_path), "resolve.par")
-
-
-# ------------------------------------------------------------------------------
-# Decided trim thresholds
-# ------------------------------------------------------------------------------
-
-# Thresholds of codes 0, 7, 8 and 15 against each trip's level, unequal steps
-DECIDED = {1: (0.0357, 0.0027, -0.0022, -0.0352),
-           8: (0.0361, 0.0031, -0.0018, -0.0348),
-           15: (0.0340, 0.0020, -0.0029, -0.0371)}
-
-
-def write_trim_decided(folder, par_writer, decided=DECIDED):
-    for trip, levels in decided.items():
-        for code, level in zip((0, 7, 8, 15), levels):
-            threshold = OFFSET_LEVELS[trip] + level
-            centre = (trip - 8) * 0.05 + (7.5 - code) * 0.0047
-            par_writer(folder / f"bisect_{trip}_{code}.dat",
-                       bisect_record(threshold, centre, span=0.016))
-    lines = ["tclk 2e-09", "dvdd 1.2"]
-    lines += [f"trip_v_{trip} {level}" for trip, level in OFFSET_LEVELS.items()]
-    par_writer(folder / "trim_decided.par", lines)
-
-
-def test_trim_decided_post(tmp_path, run_script, figures_of, par_writer):
-    write_trim_decided(tmp_path, par_writer)
-    result = run_script("trim_decided_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = figures_of(result.stdout)
-    expected = [1e3 * level for trip in (1, 8, 15) for level in DECIDED[trip]]
-    assert figures["threshold_mv"] == pytest.approx(expected, abs=0.25)
-    assert figures["range_mv"] == pytest.approx([70.9, 70.9, 71.1], abs=0.5)
-    assert figures["bracket_mv"] == [pytest.approx(0.5)]
-
-
-def test_trim_decided_post_bad_records(tmp_path, call_script, par_writer):
-    write_trim_decided(tmp_path, par_writer)
-    (tmp_path / "bisect_15_7.dat").unlink()
-    assert_failed(call_script("trim_decided_post.py", tmp_path), "bisect_15_7.dat")
-
-    write_trim_decided(tmp_path, par_writer)
-    par_writer(tmp_path / "bisect_8_0.dat", ["vin l1", "0.035 1.2", "0.02 1.2"])
-    assert_failed(call_script("trim_decided_post.py", tmp_path), "trip 8 code 0",
-                  "no bracket")
-
-    write_trim_decided(tmp_path, par_writer)
-    par_writer(tmp_path / "bisect_1_8.dat", ["vin l1", "-0.352 0.1"])
-    assert_failed(call_script("trim_decided_post.py", tmp_path), "trip 1 code 8",
-                  "undecided")
-
-    write_trim_decided(tmp_path, par_writer)
-    par_writer(tmp_path / "trim_decided.par", ["tclk 2e-09", "trip_v_1 -0.35"])
-    assert_failed(call_script("trim_decided_post.py", tmp_path), "dvdd")

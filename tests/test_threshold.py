@@ -1,13 +1,13 @@
 # ==============================================================================
-# test_threshold.py    bisection threshold and trim fit
+# test_threshold.py    bisection thresholds and trim steps
 # ==============================================================================
 
 import numpy as np
 import pytest
 
 from waktrim.tables import MeasurementError
-from waktrim.threshold import (bisection_threshold, fit_threshold, latch_decisions,
-                               repeat_change, trim_figures, trim_thresholds)
+from waktrim.threshold import (bisection_threshold, latch_decisions, repeat_change,
+                               trim_figures, trim_thresholds)
 
 
 # ------------------------------------------------------------------------------
@@ -68,114 +68,119 @@ def test_bisection_bad_records(vin, decision, message):
 # Trim
 # ------------------------------------------------------------------------------
 
-GAIN = 25.0
-
-
-def test_fit_threshold_known_crossing():
-    vin = np.repeat([0.010, 0.013, 0.016], 3)
-    vout = GAIN * (vin - 0.0141) + np.tile([-2e-3, 0.0, 2e-3], 3)
-    assert fit_threshold(vin, vout) == pytest.approx(0.0141, abs=1e-9)
-
-
-def test_fit_threshold_margin():
-    vin = np.array([0.0, 0.002])
-    assert fit_threshold(vin, GAIN * (vin - 0.0119)) == pytest.approx(0.0119)
-    assert fit_threshold(vin, GAIN * (vin + 0.0099)) == pytest.approx(-0.0099)
-    with pytest.raises(MeasurementError, match="outside"):
-        fit_threshold(vin, GAIN * (vin - 0.0121))
-    with pytest.raises(MeasurementError, match="outside"):
-        fit_threshold(vin, GAIN * (vin + 0.0101))
-
-
-def test_fit_threshold_bad_records():
-    with pytest.raises(MeasurementError, match="distinct"):
-        fit_threshold([0.01, 0.01, 0.01], [-0.1, 0.0, 0.1])
-    with pytest.raises(MeasurementError, match="falls"):
-        fit_threshold([0.0, 0.01], [0.1, -0.1])
-
-
-def trim_table(steps, bases, codes=range(16), vin_offsets=(-0.003, 0.0, 0.003), cycles=2,
-               polarity=1):
-    """Rows of trim.dat for thresholds base - polarity x cumulative steps."""
-    rows = []
-    thresholds = {}
-    for trip, base in bases.items():
-        levels = base - polarity * np.concatenate([[0.0], np.cumsum(steps[trip])])
-        thresholds[trip] = levels
-        for code in codes:
-            # The bench centres its inputs on a nominal 4 mV step
-            centre = base - polarity * 0.004 * code
-            for offset in vin_offsets:
-                for _ in range(cycles):
-                    vin = centre + offset
-                    rows.append((trip, code, vin, GAIN * (vin - levels[code])))
-    data = np.array(rows)
-    table = {"trip": data[:, 0], "code": data[:, 1], "vin": data[:, 2], "vout": data[:, 3]}
-    return table, thresholds
-
-
+TRIP_LEVELS = {1: -0.3502, 8: 0.0, 15: 0.3502}
 STEPS = {1: 0.001 * np.linspace(3.2, 4.6, 15),
-         8: 0.001 * np.array([4.0, 4.1, 3.9] * 5),
-         15: 0.001 * np.linspace(4.8, 3.4, 15)}
-BASES = {1: -0.35 + 0.031, 8: -0.004, 15: 0.35 + 0.027}
+         8: 0.001 * np.array([4.0, 5.1, 3.9] * 5),
+         15: 0.001 * np.linspace(5.8, 3.4, 15)}
+OFFSETS = {1: 0.0031, 8: -0.0042, 15: 0.0017}
+
+
+def trim_levels(steps=STEPS, polarity=1):
+    """Thresholds in V by trip and code, code 0 highest for polarity 1."""
+    levels = {}
+    for trip, trip_steps in steps.items():
+        middle = TRIP_LEVELS[trip] + OFFSETS[trip]
+        falls = np.concatenate([[0.0], np.cumsum(trip_steps)])
+        levels[trip] = middle + polarity * (0.5 * falls[-1] - falls)
+    return levels
+
+
+def trim_record(levels, codes=range(16), points=8, span=0.0192, polarity=1, l1=1.2):
+    """`trip code vin l1` rows of the deck's bisection against ideal slices.
+
+    Each bracket is centred as in the deck, on a 4.5 mV step from the trip's
+    ideal level, with the sign of polarity.
+    """
+    ideal = {1: -0.35, 8: 0.0, 15: 0.35}
+    rows = []
+    for point in range(points):
+        for trip, thresholds in levels.items():
+            for code in codes:
+                centre = ideal[trip] + polarity * (7.5 - code) * 0.0045
+                low, high, middle = centre - span, centre + span, centre
+                for _ in range(point):
+                    decided = middle > thresholds[code]
+                    low, high = (low, middle) if decided else (middle, high)
+                    middle = 0.5 * (low + high)
+                decided = middle > thresholds[code]
+                rows.append((trip, code, middle, l1 if decided else -l1))
+    data = np.array(rows)
+    return {"trip": data[:, 0], "code": data[:, 1], "vin": data[:, 2], "l1": data[:, 3]}
+
+
+BRACKET = 2 * 0.0192 / 2**8
 
 
 def test_trim_steps_known():
-    table, thresholds = trim_table(STEPS, BASES)
-    found = trim_thresholds(table, (1, 8, 15))
+    levels = trim_levels()
+    found, bracket = trim_thresholds(trim_record(levels), (1, 8, 15), 1.2)
+    assert bracket == pytest.approx(BRACKET)
     for trip in (1, 8, 15):
-        assert found[trip] == pytest.approx(thresholds[trip], abs=1e-9)
+        assert np.all(np.abs(found[trip] - levels[trip]) <= BRACKET / 2)
     figures = trim_figures(found)
     steps = [value for name, value in figures if name == "step_mv"]
     ranges = [value for name, value in figures if name == "range_mv"]
     assert len(steps) == 45
-    assert steps == pytest.approx(np.concatenate([1e3 * STEPS[t] for t in (1, 8, 15)]), abs=1e-6)
-    assert ranges == pytest.approx([1e3 * STEPS[t].sum() for t in (1, 8, 15)], abs=1e-6)
+    assert steps == pytest.approx(np.concatenate([1e3 * STEPS[t] for t in (1, 8, 15)]),
+                                  abs=1e3 * BRACKET)
+    assert ranges == pytest.approx([1e3 * STEPS[t].sum() for t in (1, 8, 15)],
+                                   abs=1e3 * BRACKET)
 
 
 def test_trim_reversed_polarity_gives_negative_steps():
-    table, _ = trim_table(STEPS, BASES, polarity=-1)
-    figures = trim_figures(trim_thresholds(table, (1, 8, 15)))
-    steps = np.array([value for name, value in figures if name == "step_mv"])
+    levels = trim_levels(polarity=-1)
+    found, _ = trim_thresholds(trim_record(levels, polarity=-1), (1, 8, 15), 1.2)
+    steps = np.array([value for name, value in trim_figures(found) if name == "step_mv"])
     assert np.all(steps < -3)
-    assert steps[:15] == pytest.approx(-1e3 * STEPS[1], abs=1e-6)
+    assert steps[:15] == pytest.approx(-1e3 * STEPS[1], abs=1e3 * BRACKET)
 
 
 def test_trim_rows_in_any_order():
-    table, thresholds = trim_table(STEPS, BASES)
+    levels = trim_levels()
+    table = trim_record(levels)
     order = np.random.default_rng(3).permutation(table["vin"].size)
     shuffled = {name: column[order] for name, column in table.items()}
-    assert trim_thresholds(shuffled, (1, 8, 15))[15] == pytest.approx(thresholds[15], abs=1e-9)
+    found, _ = trim_thresholds(shuffled, (1, 8, 15), 1.2)
+    assert np.all(np.abs(found[15] - levels[15]) <= BRACKET / 2)
+
+
+def test_trim_bracket_never_closes():
+    levels = trim_levels()
+    levels[8] = levels[8].copy()
+    levels[8][3] += 0.025
+    with pytest.raises(MeasurementError, match="trip 8 code 3: no bracket"):
+        trim_thresholds(trim_record(levels), (1, 8, 15), 1.2)
+
+
+def test_trim_undecided_latch():
+    table = trim_record(trim_levels())
+    table["l1"][50] = 0.3
+    with pytest.raises(MeasurementError, match="undecided"):
+        trim_thresholds(table, (1, 8, 15), 1.2)
 
 
 def test_trim_missing_code():
-    table, _ = trim_table(STEPS, BASES, codes=[c for c in range(16) if c != 11])
+    table = trim_record(trim_levels(), codes=[c for c in range(16) if c != 11])
     with pytest.raises(MeasurementError, match="trip 1 code 11: no rows"):
-        trim_thresholds(table, (1, 8, 15))
+        trim_thresholds(table, (1, 8, 15), 1.2)
 
 
 def test_trim_missing_trip():
-    table, _ = trim_table(STEPS, {1: BASES[1], 15: BASES[15]})
+    levels = trim_levels()
+    del levels[8]
     with pytest.raises(MeasurementError, match="trip 8 code 0: no rows"):
-        trim_thresholds(table, (1, 8, 15))
-
-
-def test_trim_single_input_value():
-    table, _ = trim_table(STEPS, BASES, vin_offsets=(0.0,))
-    with pytest.raises(MeasurementError, match="distinct"):
-        trim_thresholds(table, (1, 8, 15))
+        trim_thresholds(trim_record(levels), (1, 8, 15), 1.2)
 
 
 def test_trim_bad_trip_or_code():
-    table, _ = trim_table(STEPS, BASES)
-    table["trip"] = table["trip"].copy()
+    table = trim_record(trim_levels())
     table["trip"][5] = 2
     with pytest.raises(MeasurementError, match="unexpected trip"):
-        trim_thresholds(table, (1, 8, 15))
-    table, _ = trim_table(STEPS, BASES)
+        trim_thresholds(table, (1, 8, 15), 1.2)
+    table = trim_record(trim_levels())
     table["code"] = table["code"] + 0.5
     with pytest.raises(MeasurementError, match="not an integer"):
-        trim_thresholds(table, (1, 8, 15))
+        trim_thresholds(table, (1, 8, 15), 1.2)
 
 
 # ------------------------------------------------------------------------------

@@ -7,8 +7,6 @@ import numpy as np
 from waktrim.tables import MeasurementError
 
 CODES = 16
-COMPARED_CODES = (0, 7, 8, 15)
-FIT_MARGIN = 0.010
 DECIDED_FRACTION = 0.5
 
 
@@ -90,23 +88,6 @@ def repeat_change(first, again):
 # Trim
 # ------------------------------------------------------------------------------
 
-def fit_threshold(vin, vout):
-    """Zero crossing of a least-squares line of vout against vin."""
-    vin = np.asarray(vin, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if np.unique(vin).size < 2:
-        raise MeasurementError("fewer than two distinct input values")
-    slope, intercept = np.polyfit(vin, vout, 1)
-    if not slope > 0:
-        raise MeasurementError(f"vout falls with vin (slope {slope:.4g})")
-    crossing = -intercept / slope
-    if not vin.min() - FIT_MARGIN <= crossing <= vin.max() + FIT_MARGIN:
-        raise MeasurementError(f"zero crossing {1e3 * crossing:.2f} mV lies over "
-                               f"{1e3 * FIT_MARGIN:.0f} mV outside the measured inputs "
-                               f"({1e3 * vin.min():.2f} to {1e3 * vin.max():.2f} mV)")
-    return float(crossing)
-
-
 def _integers(values, name):
     rounded = np.rint(values)
     if np.any(np.abs(values - rounded) > 1e-6):
@@ -114,8 +95,9 @@ def _integers(values, name):
     return rounded.astype(int)
 
 
-def trim_thresholds(table, trips):
-    """Return {trip: array of 16 thresholds in V, indexed by code}."""
+def trim_thresholds(table, trips, dvdd):
+    """Return ({trip: 16 thresholds in V, indexed by code}, widest bracket)
+    of a `trip code vin l1` bisection record."""
     trip_column = _integers(table["trip"], "trip")
     code_column = _integers(table["code"], "code")
     unknown = sorted(set(trip_column) - set(trips))
@@ -124,7 +106,7 @@ def trim_thresholds(table, trips):
     if np.any((code_column < 0) | (code_column >= CODES)):
         raise MeasurementError("code outside 0 to 15")
 
-    thresholds = {}
+    thresholds, brackets = {}, []
     for trip in trips:
         levels = np.empty(CODES)
         for code in range(CODES):
@@ -132,11 +114,13 @@ def trim_thresholds(table, trips):
             if not np.any(rows):
                 raise MeasurementError(f"trip {trip} code {code}: no rows")
             try:
-                levels[code] = fit_threshold(table["vin"][rows], table["vout"][rows])
+                decisions = latch_decisions(table["l1"][rows], dvdd)
+                levels[code], bracket = bisection_threshold(table["vin"][rows], decisions)
             except MeasurementError as error:
                 raise MeasurementError(f"trip {trip} code {code}: {error}") from None
+            brackets.append(bracket)
         thresholds[trip] = levels
-    return thresholds
+    return thresholds, max(brackets)
 
 
 def trim_figures(thresholds):
@@ -148,10 +132,3 @@ def trim_figures(thresholds):
     figures += [("range_mv", float(1e3 * (levels[0] - levels[-1])))
                 for levels in thresholds.values()]
     return figures
-
-
-def probe_figures(thresholds, trip_levels):
-    """probe_threshold_mv at the compared codes, trip by trip, against each
-    trip's own level, in the order the decided bench prints them."""
-    return [("probe_threshold_mv", float(1e3 * (levels[code] - trip_levels[trip])))
-            for trip, levels in thresholds.items() for code in COMPARED_CODES]
