@@ -52,21 +52,17 @@ the benches.
      - memory_mv (difference of the thresholds after the two polarities, one
        a trip point), after_positive_mv, after_negative_mv, bracket_mv
    * - trim
-     - Three slices at trips 1, 8 and 15 on one ladder and bias. The code
-       counts from 0 to 15, one code a block of four cycles. Each block holds
-       -45 mV, -15 mV, -45 mV and +15 mV around the expected threshold, so
-       both probes follow a low decision. The core output is read 20 ps before
-       the sampling edge at the core, and the threshold is the zero crossing
-       of a straight line through the two probes.
+     - 48 slices, one for each code at trips 1, 8 and 15, on one ladder and
+       bias, no mismatch. Each slice holds its code from the operating point
+       and has its own input sources and bisection, as in the offset bench.
+       Eight points over +-19.2 mV give a 0.15 mV bracket, centred on the
+       threshold that a 4.5 mV step from the middle code gives, so steps of
+       3 to 6 mV are bracketed at every code. The first decision is read from
+       the first latch at 1.45 periods, and the run stops before the second
+       sampling edge.
      - step_mv for the 15 steps of each trip (positive when a higher code
-       lowers the threshold), range_mv, probe_threshold_mv at codes 0, 7, 8
-       and 15
-   * - trim_decided
-     - Twelve slices, trips 1, 8 and 15 each at codes 0, 7, 8 and 15, no
-       mismatch. Each threshold is bisected by the first decision as in the
-       offset bench, six points over +-16 mV around the threshold that a
-       4.7 mV step gives, a 0.5 mV bracket.
-     - threshold_mv in the order of probe_threshold_mv, range_mv, bracket_mv
+       lowers the threshold), range_mv, threshold_mv of every code against
+       the trip's own ladder taps, bracket_mv
    * - resolve
      - Three slices at trips 1, 8 and 15, code 8. Each slice's threshold is
        first bisected by its first decision (seven points over +-48 mV, a

@@ -5,10 +5,11 @@ Benches: two-probe trim thresholds against decisions
 1. Observation
 ==============
 
-At tt (schematic, no mismatch) the trim bench's two-probe thresholds at codes
-0, 7, 8 and 15 were compared with thresholds bisected by the first decision
-in the trim_decided bench. The table lists both, against each trip's ideal
-level.
+The trim_step row was judged from the trim bench's two-probe thresholds. At
+tt (schematic, no mismatch, front end as of commit 402b308) these were compared
+at codes 0, 7, 8 and 15 with thresholds bisected by the first decision in a
+separate decided-threshold bench. The table lists both, against each trip's
+ideal level.
 
 =====  ======  ==============  ==============
 Trip   Code    Two probes      Decided
@@ -27,24 +28,26 @@ Trip   Code    Two probes      Decided
 15     15      -33.08 mV       -35.25 mV
 =====  ======  ==============  ==============
 
-The decided range from code 0 to code 15 is 70.5 to 71.5 mV, against 61.9 to
-62.5 mV from two probes, so the two-probe step is about 12% low. Near the
-middle codes the two agree within 2.4 mV. The decided bracket is 0.5 mV.
+The decided range from code 0 to code 15 was 70.5 to 71.5 mV, against 61.9 to
+62.5 mV from two probes, so the two-probe step was about 12% low. On the front
+end of revision 9f19299 at ff_hot the decided thresholds at codes 0, 7, 8 and
+15 were +40.5, +3.1, -2.1 and -39.5 mV at every trip (80 mV, 5.3 mV a step),
+while the two-probe steps read 4.14 to 4.80 mV. The row passed at ff_hot
+although the decided step was beyond its 5 mV limit.
 
 2. Cause
 ========
 
-Not confirmed. The probes read the core's track-phase output 20 ps before the
-sampling edge and extrapolate a straight line over up to 10 mV, while a
-decision also includes the regeneration, the first latch and the residue of
-the previous decision. The two benches also differ in history: in the trim
-bench the code changes every four cycles during the run, while the decided
-bench holds each code from the operating point.
+The probes read the core's track-phase output 20 ps before the sampling edge
+and extrapolate a straight line through two inputs up to 30 mV apart. The DAC
+current also acts on the core while it regenerates, and that part of the
+threshold never shows in the track-phase output. A figure built from a probe
+can therefore not follow the threshold that the first latch decides on.
 
 3. Fix
 ======
 
-The trim_step row is still judged from the two-probe figures. The decided
-thresholds are printed beside them at every corner, so a change that moves the
-two apart is seen. At tt a decided step of about 4.7 mV stays inside the 3 to
-5 mV limits.
+The trim bench now bisects the first decision of every code at trips 1, 8 and
+15, one slice for each of the 48 pairs, with a 0.15 mV bracket. trim_step is
+judged from these decided steps, and the two-probe method and the separate
+decided-threshold bench are removed. The results are in section 4.
