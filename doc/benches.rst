@@ -146,8 +146,8 @@ memory, tt                                 1         3.1 min
 memory, ff_hot                             1         3.0 min
 resolve, tt, six bisection points         1         2.3 min
 resolve, tt, seven bisection points       1         2.8 min
-trim, tt                                   1         6.7 min
-trim_decided, tt                           1         4.0 min
+trim, tt, two probes                       1         6.7 min
+trim, tt, 48 slices by decision            1         21.2 min
 ramp, tt, 500 MS/s, 8 cycles               1         8.0 min
 ramp, tt, 500 MS/s, 4 cycles               1         5.8 min
 ramp, tt, 1 GS/s, 4 cycles                 1         3.8 min
@@ -160,8 +160,11 @@ the latency, which came out at 1.68 periods at 500 MS/s and 1.86 periods at
 
 The offset bench holds its aim of 60 s a sample at ff_hot only on average
 (61 s). Memory, resolve and margin together take about 6.5 minutes a corner,
-against an aim of 5, and trim with trim_decided about 11 minutes a corner,
-against an aim of 4. Most of a slice-bench run is the operating point, which
+against an aim of 5, and the decided trim bench about 21 minutes a corner,
+against an aim of 4. Each of its eight points takes about 2.7 minutes, of which
+about a third is the operating point of the 48 slices. The trim time is the
+user time of the whole process, because rusage totalcputime in this ngspice
+build prints elapsed time (1286 s against 1270 s of CPU at tt). Most of a slice-bench run is the operating point, which
 needs gmin stepping every time (about 3.5 s of 9 s for three slices), and the
 regeneration after the first sampling edge.
 

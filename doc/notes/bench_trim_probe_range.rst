@@ -51,3 +51,28 @@ The trim bench now bisects the first decision of every code at trips 1, 8 and
 15, one slice for each of the 48 pairs, with a 0.15 mV bracket. trim_step is
 judged from these decided steps, and the two-probe method and the separate
 decided-threshold bench are removed. The results are in section 4.
+
+4. Results
+==========
+
+The decided trim bench at tt (schematic, no mismatch, revision d48305c) gave
+steps of 4.80 to 5.10 mV at every trip, so trim_step is missed at tt. The
+table lists the ranges.
+
+=====  ==============  ==============  ==============
+Trip   Code 0          Code 15         Range
+=====  ==============  ==============  ==============
+1      37.12 mV        -36.38 mV       73.5 mV
+8      36.98 mV        -36.23 mV       73.2 mV
+15     37.13 mV        -36.37 mV       73.5 mV
+=====  ==============  ==============  ==============
+
+Every bracket shares one grid, so each step reads 4.80, 4.95 or 5.10 mV and
+is known to 0.15 mV. The mean step is 4.9 mV. The runs at ss_cold and ff_hot
+were not completed.
+
+With the planted fault that swaps the weights of DAC bits 2 and 3 (tt,
+schematic, first decision read at 1.25 periods), codes 8 and 9 never bracket
+at any trip, so the post script fails and trim_step is not measured. Among the
+other codes the threshold falls by 24.2 to 24.3 mV from code 3 to 4 and from
+code 11 to 12, and rises by 24.3 mV from code 7 to code 10.
