@@ -68,8 +68,10 @@ Trip   Code 0          Code 15         Range
 =====  ==============  ==============  ==============
 
 Every bracket shares one grid, so each step reads 4.80, 4.95 or 5.10 mV and
-is known to 0.15 mV. The mean step is 4.9 mV. The runs at ss_cold and ff_hot
-were not completed.
+is known to 0.15 mV. The mean step is 4.9 mV. The run at ss_cold was stopped
+after five of its eight points (1.2 mV bracket), when the range was 67.5 to
+68.7 mV at the three trips and every first latch had decided by 1.45 periods.
+ff_hot was not run with this bench.
 
 With the planted fault that swaps the weights of DAC bits 2 and 3 (tt,
 schematic, first decision read at 1.25 periods), codes 8 and 9 never bracket
