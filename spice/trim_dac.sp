@@ -17,14 +17,15 @@ XMU3    D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u    m=8
 XMFT    FOOT  EN    VSS   VSS  sg13_lv_nmos w=8u    l=0.13u
 
 * steering, bit high to DACP
+* Width follows the bit current, so every sink sees the same switch drop.
 XMS0P   D0    C0    SP    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XMS0M   D0    C0B   SM    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XMS1P   D1    C1    SP    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XMS1M   D1    C1B   SM    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XMS2P   D2    C2    SP    VSS  sg13_lv_nmos w=1u    l=0.13u
-XMS2M   D2    C2B   SM    VSS  sg13_lv_nmos w=1u    l=0.13u
-XMS3P   D3    C3    SP    VSS  sg13_lv_nmos w=2u    l=0.13u
-XMS3M   D3    C3B   SM    VSS  sg13_lv_nmos w=2u    l=0.13u
+XMS1P   D1    C1    SP    VSS  sg13_lv_nmos w=1u    l=0.13u
+XMS1M   D1    C1B   SM    VSS  sg13_lv_nmos w=1u    l=0.13u
+XMS2P   D2    C2    SP    VSS  sg13_lv_nmos w=2u    l=0.13u
+XMS2M   D2    C2B   SM    VSS  sg13_lv_nmos w=2u    l=0.13u
+XMS3P   D3    C3    SP    VSS  sg13_lv_nmos w=4u    l=0.13u
+XMS3M   D3    C3B   SM    VSS  sg13_lv_nmos w=4u    l=0.13u
 
 * output cascodes
 * wide, so they stay saturated with DACP low in regeneration
