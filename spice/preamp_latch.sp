@@ -76,7 +76,7 @@ XMNN1   EQB   TRACK EQMID VSS  sg13_lv_nmos w=3u    l=0.13u ng=1
 XMNN2   EQMID QDLY  VSS   VSS  sg13_lv_nmos w=3u    l=0.13u ng=1
 
 * output equalizer
-XMEQ    OUTP  EQB   OUTM  AVDD sg13_lv_pmos w=16u   l=0.13u ng=4
+XMEQ    OUTP  EQB   OUTM  AVDD sg13_lv_pmos w=8u    l=0.13u ng=2
 
 * enable
 XMEP    ENB   EN    AVDD  AVDD sg13_lv_pmos w=0.5u  l=0.13u ng=1

@@ -19,14 +19,10 @@ XMPSET  set_b      reset_b    DVDD       DVDD  sg13_lv_pmos w=2u    l=0.13u ng=1
 XMPRST  reset_b    set_b      DVDD       DVDD  sg13_lv_pmos w=2u    l=0.13u ng=1
 
 * reset switches
+* The pair drains have no reset switch of their own. They charge to about
+* DVDD - Vth through the cross-coupled NMOS while CK is low.
 XMRSET  set_b      CK         DVDD       DVDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1
 XMRRST  reset_b    CK         DVDD       DVDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1
-
-* pair-drain equalizer
-* The pair drains recharge to about DVDD - Vth through the cross-coupled NMOS
-* while CK is low. Left apart, the one that was low rose faster and stepped
-* the core output it faces through Cgd, by the previous decision.
-XMRFT   foot_set   CK         foot_reset DVDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * side detectors
 * Skewed high (wide PMOS, narrow NMOS) so they fire early on a falling latch node.

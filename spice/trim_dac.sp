@@ -46,10 +46,10 @@ XMI3N   C3B   C3    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
 * Both halves are weak near a 0.7 V tap at ss_cold, so the gate is wide. L is
 * 0.25 um because the decision kick on VRP and VRM settles through this
 * resistance and was still 0.6 mV at the next sampling edge at ss_cold with 0.5 um.
-XMRPN   VRPI  CALB  VRP   VSS  sg13_lv_nmos w=24u   l=0.25u ng=4
-XMRPP   VRPI  CAL   VRP   AVDD sg13_lv_pmos w=48u   l=0.25u ng=8
-XMRMN   VRMI  CALB  VRM   VSS  sg13_lv_nmos w=24u   l=0.25u ng=4
-XMRMP   VRMI  CAL   VRM   AVDD sg13_lv_pmos w=48u   l=0.25u ng=8
+XMRPN   VRPI  CALB  VRP   VSS  sg13_lv_nmos w=24u   l=0.5u  ng=4
+XMRPP   VRPI  CAL   VRP   AVDD sg13_lv_pmos w=48u   l=0.5u  ng=8
+XMRMN   VRMI  CALB  VRM   VSS  sg13_lv_nmos w=24u   l=0.5u  ng=4
+XMRMP   VRMI  CAL   VRM   AVDD sg13_lv_pmos w=48u   l=0.5u  ng=8
 
 * shunt switches, on with CAL high
 XMHPN   VIP   CAL   VRP   VSS  sg13_lv_nmos w=4u    l=0.5u
