@@ -43,9 +43,9 @@ XMI3P   C3B   C3    AVDD  AVDD sg13_lv_pmos w=0.5u  l=0.13u
 XMI3N   C3B   C3    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
 * series reference switches, on with CAL low
-* Both halves are weak near a 0.7 V tap at ss_cold, so the gate is wide. L is
-* 0.25 um because the decision kick on VRP and VRM settles through this
-* resistance and was still 0.6 mV at the next sampling edge at ss_cold with 0.5 um.
+* Both halves are weak near a 0.7 V tap at ss_cold, so the gate is wide (0.55 kohm there).
+* At L 0.25 um the reference kick settled faster, but a full-scale step 0.1 ns
+* after sampling overturned a trip 1 decision at ss_cold.
 XMRPN   VRPI  CALB  VRP   VSS  sg13_lv_nmos w=24u   l=0.5u  ng=4
 XMRPP   VRPI  CAL   VRP   AVDD sg13_lv_pmos w=48u   l=0.5u  ng=8
 XMRMN   VRMI  CALB  VRM   VSS  sg13_lv_nmos w=24u   l=0.5u  ng=4
