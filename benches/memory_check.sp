@@ -183,6 +183,6 @@ let out_of_range = vecmax(edges)
 let count = undecided[0]
 echo "out_of_range = $&out_of_range"
 echo "undecided = $&count"
-rusage cputime
+rusage all
 .endc
 .end
