@@ -76,3 +76,12 @@ memory at ss_cold unchanged (3.13 mV). An earlier and stronger pair-drain
 short at the start of tracking, and a TRACK driver that keeps its rise time,
 are the next steps. The threshold after opposite full-scale decisions with
 mismatch is left to the memory bench.
+
+With the testbench of the note on decision memory at the trip point (six
+slices, trips 1, 8 and 15, two full-scale samples, 0.14 mV bracket), the
+memory of this cell at ss_cold was 2.81, 3.80 and 2.53 mV at trips 1, 8 and
+15 (run mem_before_ss, schematic). A reset of the first latch's pair drains,
+shorter series reference switches and a wider output equaliser were tried
+there. None brought the memory near 1 mV, and together they overturned a late
+full-scale step at ss_cold, so all were backed out. That note gives the
+figures.
