@@ -133,13 +133,13 @@ Memory, trip 8 (memF_tt)                     1.41        not run     not run
 Memory, trip 15 (memF_tt)                    1.13        not run     not run
 Resolve time (resolveF_*)                    1.122 ns    1.209 ns    1.082 ns
 Wrong decisions, late steps (resolveF_*)     0           0           0
-Trim step, trips 1, 8 and 15 (trimF_*)       TT_STEP     3.68-4.23   4.18-4.75
-Trim range (trimF_*)                         TT_RANGE    56.5-57.4   69.2-69.9
-Least margin, trip-point inputs (marginF_*)  3.8 mV      -30.2 mV    FF_TRIP
-Least margin, all cases (marginF_*)          -66.1 mV    -87.2 mV    FF_LEAST
-DAC sinks (marginF_*)                        111.5 mV    173.3 mV    FF_SINK
-Worst series reference switch (marginF_*)    262 ohm     507 ohm     FF_RON
-Cascode draw in regeneration (marginF_*)     6.0 uA      5.5 uA      FF_DRAW
+Trim step, trips 1, 8 and 15 (trimF_*)       3.77-4.53   3.68-4.23   4.18-4.75
+Trim range (trimF_*)                         61.8-62.7   56.5-57.4   69.2-69.9
+Least margin, trip-point inputs (marginF_*)  3.8 mV      -30.2 mV    13.0 mV
+Least margin, all cases (marginF_*)          -66.1 mV    -87.2 mV    -62.2 mV
+DAC sinks (marginF_*)                        111.5 mV    173.3 mV    28.0 mV
+Worst series reference switch (marginF_*)    262 ohm     507 ohm     180 ohm
+Cascode draw in regeneration (marginF_*)     6.0 uA      5.5 uA      7.5 uA
 Offset sigma, 10 samples (offsetF_ff_hot)    not run     not run     1.76 mV
 Offset mean, 10 samples (offsetF_ff_hot)     not run     not run     -3.94 mV
 ===========================================  ==========  ==========  ==========
@@ -179,7 +179,7 @@ Run                               tt          ss_cold     ff_hot
 ================================  ==========  ==========  ==========
 memory check, wall                342 s       not run     not run
 resolve, wall                     98 s        88 s        103 s
-trim, wall                        TT_TRIMW    382 s       385 s
+trim, wall                        384 s       382 s       385 s
 margin, 27 cases, CPU             125 s       131 s       FF_MCPU
 offset, 10 samples, CPU           not run     not run     415 s
 ================================  ==========  ==========  ==========

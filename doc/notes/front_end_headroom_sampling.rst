@@ -65,8 +65,12 @@ fallback for that case.
 
 At ff_hot the sink of bit 3 keeps 26 mV with the input at the trip point,
 against 38 mV for bit 0, because the steering switches are 0.5, 0.5, 1 and
-2 um for currents of 3, 6, 12 and 24 uA. Switches of 0.5, 1, 2 and 4 um would
-give every bit the same drop. This change was not made in this revision.
+2 um for currents of 3, 6, 12 and 24 uA. The switches are now 0.5, 1, 2 and
+4 um, so every bit sees the same drop. The least sink margin then rose to
+111.5 mV at tt, 173.3 mV at ss_cold and 28.0 mV at ff_hot (runs marginF_tt,
+marginF_ss_cold and marginF_ff_hot, schematic), so the sinks still miss
+30 mV at ff_hot by 2 mV. The least margin over all cases was -66.1, -87.2
+and -62.2 mV in the same runs.
 
 4. Attempts
 ===========
