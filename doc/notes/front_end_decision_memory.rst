@@ -180,6 +180,6 @@ Run                               tt          ss_cold     ff_hot
 memory check, wall                342 s       not run     not run
 resolve, wall                     98 s        88 s        103 s
 trim, wall                        384 s       382 s       385 s
-margin, 27 cases, CPU             125 s       131 s       128 s  
+margin, 27 cases, CPU             125 s       131 s       128 s
 offset, 10 samples, CPU           not run     not run     415 s
 ================================  ==========  ==========  ==========
