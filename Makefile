@@ -10,7 +10,7 @@ SIM     := build/signoff/waktrim.sim
 JOBS    ?= 2
 
 .PHONY: all deps netlist ramp offset trim resolve memory margin \
-        offset-split offset-300 resolve-seeds crossings pytest signoff test clean
+        offset-split offset-300 resolve-seeds crossings fault-polarity pytest signoff test clean
 
 all: ramp
 
@@ -58,6 +58,14 @@ resolve-seeds: deps netlist
 crossings: deps netlist
 	$(SIGNOFF) sim benches/crossings.toml margin resolve memory -j $(JOBS) \
 	    --at vcm=0.675,0.725 --out build/signoff/crossings
+
+# the cal bench at tt on a copy with the trim DAC's polarity reversed
+fault-polarity: deps netlist
+	rm -rf build/fault_polarity
+	mkdir -p build/fault_polarity
+	git archive HEAD | tar -x -C build/fault_polarity
+	cd build/fault_polarity && patch -p1 < ../../tests/faults/trim_polarity_reversed.patch \
+	    && $(SIGNOFF) sim signoff/waktrim.toml cal --corner tt --out build/signoff/cal_polarity
 
 # ------------------------------------------------------------------ tests
 pytest: deps

@@ -7,9 +7,10 @@ waktrim trim, threshold of every code at trips 1, 8 and 15 by the first decision
 .param vcm=0.70
 
 * Each bracket is centred on the threshold that a 4.5 mV step from the
-* middle code gives, and spans 3 to 6 mV steps at every code.
+* middle code gives. It spans 0.6 to 8.4 mV steps, wide enough that a DAC
+* with two bits' weights traded still brackets every code.
 .param step=4.5m
-.param span=19.2m
+.param span=30m
 
 * bisection inputs, one a slice
 .param vd1c0={-0.35+7.5*step}
@@ -437,9 +438,9 @@ let low = mid - {$first}.span
 let high = mid + {$first}.span
 setplot $first
 
-* bisection, eight points, span / 128 final bracket
+* bisection, nine points, span / 256 final bracket
 set point = 0
-repeat 8
+repeat 9
   if $point > 0
     let k = 0
     foreach trip 1 8 15

@@ -55,7 +55,7 @@ the benches.
      - 48 slices, one for each code at trips 1, 8 and 15, on one ladder and
        bias, no mismatch. Each slice holds its code from the operating point
        and has its own input sources and bisection, as in the offset bench.
-       Eight points over +-19.2 mV give a 0.15 mV bracket, centred on the
+       Nine points over +-30 mV give a 0.12 mV bracket, centred on the
        threshold that a 4.5 mV step from the middle code gives, so steps of
        3 to 6 mV are bracketed at every code. The first decision is read from
        the first latch at 1.45 periods, and the run stops before the second

@@ -18,8 +18,9 @@ XMN1    N1D   NB    VSS   VSS  sg13_lv_nmos w=32u   l=1u    ng=8
 XMN1C   PG    IBIAS N1D   VSS  sg13_lv_nmos w=4u    l=0.5u
 XMP0    PG    PG    AVDD  AVDD sg13_lv_pmos w=32u   l=1u    ng=8
 
-* DAC unit and cascode, 12 uA through four units
-XMP1    VBDC  PG    AVDD  AVDD sg13_lv_pmos w=7.68u l=1u    ng=2
+* DAC unit and cascode, 10.2 uA through four units
+* A 2.55 uA unit, because the decided step at 3 uA read up to 5.1 mV at tt.
+XMP1    VBDC  PG    AVDD  AVDD sg13_lv_pmos w=6.53u l=1u    ng=2
 * wider than the output cascodes so the unit sinks keep 0.3 V at ss_cold
 XMDC    VBDC  VBDC  VBD   VSS  sg13_lv_nmos w=20u   l=0.5u  ng=2
 XMDD    VBD   VBD   DFOOT VSS  sg13_lv_nmos w=8u    l=2u    ng=4

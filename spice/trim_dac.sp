@@ -5,7 +5,7 @@
 .subckt trim_dac C0 C1 C2 C3 VRPI VRMI VRP VRM VIP VIM CAL EN DACP DACM VBD
 + VBDC AVDD VSS
 
-* binary sinks, 3 uA unit
+* binary sinks, 2.55 uA unit
 * 4 um2 per unit for about 2% current mismatch (1 sigma). One instance a bit,
 * because the kit draws one mismatch per instance and scales it with m, w and l.
 XMU0    D0    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u
@@ -17,14 +17,15 @@ XMU3    D3    VBD   FOOT  VSS  sg13_lv_nmos w=2u    l=2u    m=8
 XMFT    FOOT  EN    VSS   VSS  sg13_lv_nmos w=8u    l=0.13u
 
 * steering, bit high to DACP
+* Width follows the bit current, so every sink sees the same switch drop.
 XMS0P   D0    C0    SP    VSS  sg13_lv_nmos w=0.5u  l=0.13u
 XMS0M   D0    C0B   SM    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XMS1P   D1    C1    SP    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XMS1M   D1    C1B   SM    VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XMS2P   D2    C2    SP    VSS  sg13_lv_nmos w=1u    l=0.13u
-XMS2M   D2    C2B   SM    VSS  sg13_lv_nmos w=1u    l=0.13u
-XMS3P   D3    C3    SP    VSS  sg13_lv_nmos w=2u    l=0.13u
-XMS3M   D3    C3B   SM    VSS  sg13_lv_nmos w=2u    l=0.13u
+XMS1P   D1    C1    SP    VSS  sg13_lv_nmos w=1u    l=0.13u
+XMS1M   D1    C1B   SM    VSS  sg13_lv_nmos w=1u    l=0.13u
+XMS2P   D2    C2    SP    VSS  sg13_lv_nmos w=2u    l=0.13u
+XMS2M   D2    C2B   SM    VSS  sg13_lv_nmos w=2u    l=0.13u
+XMS3P   D3    C3    SP    VSS  sg13_lv_nmos w=4u    l=0.13u
+XMS3M   D3    C3B   SM    VSS  sg13_lv_nmos w=4u    l=0.13u
 
 * output cascodes
 * wide, so they stay saturated with DACP low in regeneration
@@ -43,6 +44,8 @@ XMI3N   C3B   C3    VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
 
 * series reference switches, on with CAL low
 * Both halves are weak near a 0.7 V tap at ss_cold, so the gate is wide (0.55 kohm there).
+* At L 0.25 um the reference kick settled faster, but a full-scale step 0.1 ns
+* after sampling overturned a trip 1 decision at ss_cold.
 XMRPN   VRPI  CALB  VRP   VSS  sg13_lv_nmos w=24u   l=0.5u  ng=4
 XMRPP   VRPI  CAL   VRP   AVDD sg13_lv_pmos w=48u   l=0.5u  ng=8
 XMRMN   VRMI  CALB  VRM   VSS  sg13_lv_nmos w=24u   l=0.5u  ng=4
