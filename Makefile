@@ -9,7 +9,7 @@ SAMPLES ?= 30
 SIM     := build/signoff/waktrim.sim
 JOBS    ?= 2
 
-.PHONY: all deps netlist ramp offset trim resolve memory margin \
+.PHONY: all deps netlist ramp offset trim resolve memory margin kick cal \
         offset-split offset-300 resolve-seeds crossings fault-polarity pytest signoff test clean
 
 all: ramp
@@ -33,7 +33,7 @@ ramp: deps netlist
 	$(PYTHON) benches/plot_ramp.py $(SIM).ramp/spec/ramp/$(CORNER) build/ramp_$(CORNER).png \
 	    --title "waktrim ramp, schematic, $(CORNER), 500 MS/s"
 
-offset trim resolve memory margin: deps netlist
+offset trim resolve memory margin kick cal: deps netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------ runs outside CI

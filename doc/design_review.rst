@@ -6,12 +6,15 @@ waktrim design review: findings and cover
 ========
 
 The architecture was reviewed before design work by readers who had no part
-in the plan and worked concrete cases by hand. A second review of the plan
-added cases S1 to S3. The results are from the sign-off run of the
-schematic on revision 27f7b00 at tt, ss_cold and ff_hot. Each finding below names its failing case, its
-severity, the fix taken into the circuit or the benches, and the bench or run
-that covers it. "Not run yet" marks a test that belongs to a part of the
-macro that is not built.
+in the plan and worked concrete cases by hand (R1 to R11). A second review of
+the plan added cases S1 to S3. A review of the first circuit, its benches and
+its run times added R12 to R23, R28 and R29, and a review of the plan of work
+after it added R24 to R27, which belong to the layout, the model and the
+calibration logic. Each finding below names its failing case, its severity,
+the fix taken into the circuit or the benches, and the bench or run that
+covers it. The results are schematic figures from the sign-off run named in
+the README's results table, unless a row names another run. "Not run yet"
+marks a test that belongs to a part of the macro that is not built.
 
 2. Findings
 ===========
@@ -142,3 +145,125 @@ The table lists every finding in the order of the review.
      - Each +-5 mV sample follows the opposite full scale.
      - resolve bench, both signs, trips 1, 8 and 15.
      - every small sample decided correctly, worst resolve 1.09 ns at ff_hot to 1.21 ns at ss_cold.
+   * - R12
+     - The offset bench read the second decision, which carries the memory
+       of the first, and gave 13.2 mV sigma at ff_hot once the first decision
+       was judged.
+     - serious
+     - The first decision is read while the first latch holds it, and the
+       run stops just after. The front end was resized from an offset split
+       by device group (cross-coupled pair 9.6 um2, loads four times the
+       area).
+     - offset bench, 30 samples at every corner (offset_sigma). The
+       300-sample make target at ff_hot is not run yet.
+     - <R12>
+   * - R13
+     - The offset was measured at trip 8 only.
+     - serious
+     - Trips 1 and 15 are bisected in the same deck at their worst common
+       mode (0.675 V and 0.725 V).
+     - own rows offset_sigma_t1 and offset_sigma_t15, 30 samples at every
+       corner.
+     - <R13>
+   * - R14
+     - The pair-drain short conducted through regeneration and carried the
+       previous decision into the threshold, up to 4 mV at ff_hot.
+     - serious
+     - The short is gated by the output equaliser pulse, so it conducts only
+       at the start of tracking.
+     - memory bench at trips 1, 8 and 15, nominal, every corner (own row
+       decision_memory, 1 mV); margin bench (own row regen_cascode_draw).
+     - <R14>
+   * - R15
+     - The headroom row judged the cascodes at the end of regeneration and
+       left the tails out; the replica gate at 3/4 of AVDD left the cascodes
+       16 to 21 mV at ff_hot.
+     - serious
+     - Every signal-path device is judged at the sampling instant with
+       full-scale inputs both ways; tails of L 1 um from the bias diode's
+       unit; the replica gate at VREFP plus 25 mV.
+     - margin bench at every corner (own rows headroom, regen_cascode_draw,
+       ref_switch).
+     - <R15>
+   * - R16
+     - Tail starvation at the end trips leaves a threshold error that a CAL
+       search cannot see.
+     - moderate
+     - Tails of L 1 um (R15).
+     - cal bench at trips 1 and 15, every corner (own row cal_residual).
+     - <R16>
+   * - R17
+     - resolve_ns mostly measured the clock, at a fixed 5 mV from the ideal
+       level, and a missing sample printed nothing.
+     - moderate
+     - The small inputs sit 5 mV beyond the slice's own bisected threshold,
+       the core swing at CK falling is printed, and an undecided sample
+       prints the full window.
+     - resolve bench at every corner (rows resolve, late_step, core_swing);
+       make resolve-seeds over five mismatch seeds at ff_hot, outside CI.
+     - <R17>
+   * - R18
+     - Input load, kick and wire resistance were not measured.
+     - moderate
+     - Input, tap, spine and bias wires as pi segments per trip point with
+       the Metal3 sheet resistance.
+     - kick bench, whole ADC with 15 active and 15 disabled slices (own row
+       kick, 1 mV).
+     - <R18>
+   * - R19
+     - CAL mode was never run on transistors.
+     - moderate
+     - None needed in the circuit.
+     - cal bench, trips 1 and 15, seeded offsets in and out of range, every
+       corner (own rows cal_code_t1a to cal_code_t15b and cal_residual). A
+       reversed DAC polarity was run once on a copy at tt.
+     - <R19>
+   * - R20
+     - The trim threshold was a two-probe extrapolation never checked
+       against decisions.
+     - moderate
+     - The trim bench bisects the first decision at all 16 codes of trips
+       1, 8 and 15; the decided step read up to 5.1 mV at tt with a 3 uA
+       unit, so the unit is now 2.55 uA.
+     - trim bench at every corner (trim_step); the planted fault of traded
+       DAC weights.
+     - <R20>
+   * - R21
+     - The model bench's own transistor ramp was under-budgeted.
+     - moderate
+     - A short whole-ADC ramp for the agreement row.
+     - not run yet (model not built).
+     - not run yet.
+   * - R22
+     - CI time.
+     - serious
+     - DAC sinks as four instances with m = 1, 2, 4 and 8 (152 to 141 PSP
+       devices a slice), slice benches stopped after the first decision.
+       The 30-minute aim is missed: each 128-cycle ramp takes about an hour
+       of CPU.
+     - CPU time of every bench in the benches document.
+     - <R22>
+   * - R23
+     - Latency a constant in the deck; codes_present and resolve called met
+       though not extracted; the worst switch resistance started at 0; the
+       slice benches lacked the other slices' gate load and the root clock.
+     - low
+     - The ramp finds its latency from a full-scale marker (own row
+       ramp_latency); the README says schematic; the worst switch
+       resistance starts at -1e12 ohm. The slice benches' clock still does
+       not come through the root buffer and spine.
+     - ramp bench; margin bench.
+     - <R23>
+   * - R28
+     - New sample rows would run at tt alone.
+     - moderate
+     - Every sample row lists all three corners.
+     - offset_sigma_t1, offset_sigma_t15 and mismatch_held at every corner.
+     - all three corners run.
+   * - R29
+     - The ramp's time-out left 12% of margin.
+     - serious
+     - Every time-out is at least 1.5 times the bench's recorded time (ramp
+       100 minutes).
+     - bench record in the benches document.
+     - <R29>
