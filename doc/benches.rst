@@ -36,9 +36,10 @@ the benches.
        code 8. Each slice has its own input sources and bisection. Trip 1
        runs at 0.675 V common mode and trip 15 at 0.725 V, where their
        headroom is least, and trip 8 at 0.70 V. Every point is a fresh
-       transient after alterparam and reset that stops before the second
-       sampling edge. The first decision is read from the first latch at 1.25
-       periods. Six points over +-64 mV give a 2 mV bracket. The first point
+       transient after alterparam and reset that stops just after the first
+       decision is read from the first latch at 1.75 periods, while the latch
+       still holds it (at ss_cold the core clock falls 0.33 ns late, and at
+       1.25 periods the latch was still moving). Six points over +-64 mV give a 2 mV bracket. The first point
        is then repeated as an operating point.
      - offset_t1_mv, offset_mv (trip 8), offset_t15_mv (one each a sample,
        against the slice's own ladder taps), bracket_mv, repeat_uv (largest
@@ -80,106 +81,75 @@ the benches.
        falling, signed toward the expected decision), threshold_mv,
        wrong_decisions
    * - margin
-     - Trim DAC and core with the bias cell, trips 1, 8 and 15, common mode
-       0.675, 0.70 and 0.725 V, both clock phases, code 8.
-     - least_margin_mv and Vds - Vdsat by device group and case,
-       switch_ron_ohm (worst series reference switch)
+     - Trim DAC and core with their first latch, the bias cell with the gate
+       load of the other slices, no mismatch. Trips 1, 8 and 15, common mode
+       0.675, 0.70 and 0.725 V, each with the input 10 mV above the trip and
+       at full scale both ways, code 8. Every signal-path device (pairs,
+       cascodes, tails, DAC sinks and DAC cascodes) is judged 20 ps before CK
+       rises at the core, the cross-coupled pair once it carries half the
+       tail current.
+     - least_margin_mv (Vds - Vdsat, 30 mV or more asked), the same by
+       device group and case, cascode_draw_ua (what the cascode on the high
+       output draws beyond its DAC share while the core regenerates),
+       switch_ron_ohm (worst series reference switch, 200 ps before the edge)
+   * - kick
+     - Whole ADC as in the ramp bench, 16 sampling edges of full-scale steps
+       and a short staircase up and down (kick and CAL benches document).
+     - kick_mv (decision-dependent change of input minus reference at the
+       sampling instant), wrong_decisions
+   * - cal
+     - Trips 1 and 15 as trip_point cells with their ladder taps, the bias
+       cell and the root clock buffer, offsets seeded in and out of the trim
+       range, CAL search from code 0 upward, then the threshold with CAL low
+       at the code found (kick and CAL benches document).
+     - code of each twin, residual_mv of the kept twins
 
 2. Run time
 ===========
 
-Every ngspice run uses one thread. The whole ADC was timed first over a
-4-cycle ramp (11 clock cycles with settling and tail, 22 ns), with the first
-version of the digital cells (about 5,500 PSP devices), KLU and reltol 1e-3,
-while four such runs shared the machine. The table lists those times.
+Every ngspice run uses one thread, so the time of a run on a core of its own
+is its CPU time. Device evaluation takes about 90% of a whole-ADC transient
+(an 8 ns profile of the ramp deck at tt spent 100 s of its 110 s of transient
+analysis loading devices, with 4.0 Newton iterations per time point and 25% of
+the time points rejected), so the time follows the device count. The slice
+was cut from 152 to 141 PSP devices (the DAC sinks as four instances with m =
+1, 2, 4 and 8), and the whole ADC holds 4,525. The wire pi segments changed
+the time of that profile by less than 4%. The ramp deck keeps KLU and reltol
+1e-3, the slice benches reltol 1e-4, and every deck keeps gear and the
+default trtol, because trap and a looser trtol changed decisions.
 
-=====================================  ===========
-Run                                    CPU time
-=====================================  ===========
-4-cycle ramp, tt, 500 MS/s             7.0 min
-4-cycle ramp, ss_cold, 500 MS/s        6.8 min
-4-cycle ramp, tt, 1 GS/s (11 ns)       4.5 min
-=====================================  ===========
+The table lists the time of each run in the continuous-integration run of
+revision RREV on 8 cores. It is ngspice's own figure at the end of each run
+(rusage, which in this build prints the elapsed time of the run), taken while
+8 runs shared the 8 cores, so it is within a few percent of the CPU time. The
+time-out of each bench in signoff/waktrim.toml is given beside it.
 
-Device evaluation takes about 90% of the time of a whole-ADC run, so the time
-follows the device count. A 3 ns whole-ADC transient took 173 s with the
-default solver at reltol 1e-4, 105 s with KLU and 59 s with KLU at reltol
-1e-3, which is why the ramp deck runs at 1e-3 with KLU. The slice benches keep
-1e-4. Device bypass and looser absolute tolerances gained nothing. The digital
-cells were then cut from 103 to 72 devices (design notes on the digital
-cells).
+CPUTABLE
 
-The sign-off run of revision 27f7b00 on 8 cores gave the times below, each
-the wall time of one single-threaded run while the machine was fully loaded.
-
-======================================  ========  ==================
-Bench                                   Runs      CPU time per run
-======================================  ========  ==================
-ramp, tt, 500 MS/s                      1         50.4 min
-ramp, ss_cold, 500 MS/s                 1         43.4 min
-ramp, ff_hot, 500 MS/s                  1         53.2 min
-ramp, tt, 1 GS/s                        1         32.1 min
-offset (30 samples at each corner)      90        32 to 59 s (65 min in all)
-trim                                    3         4.8 to 5.2 min
-resolve                                 3         1.4 min
-margin                                  3         0.6 min
-planted fault (trim at every corner)    3         5.5 min
-======================================  ========  ==================
-
-The whole run took 61 minutes on 8 cores, which misses the aim of 30
-minutes. It is bounded by the slowest 500 MS/s ramp. Its CPU time adds up to
-about 280 minutes, so on 2 cores it would take about 140 minutes and exceed the
-120-minute limit of continuous integration. Fewer devices in the slice are
-the next step.
-
-The slice benches were then changed to judge the first decision, to cover
-trips 1 and 15 and to bisect every threshold that a figure depends on. Their
-CPU times below are ngspice's own totals (rusage totalcputime at the end of
-each deck), taken while the machine ran five to seven other simulations.
-
-=========================================  ========  ==================
-Bench                                      Runs      CPU time per run
-=========================================  ========  ==================
-offset, tt (3 samples)                     3         64 to 81 s
-offset, ff_hot (30 samples)                30        55 to 76 s (30.5 min in all)
-memory, tt                                 1         3.1 min
-memory, ff_hot                             1         3.0 min
-resolve, tt, six bisection points         1         2.3 min
-resolve, tt, seven bisection points       1         2.8 min
-trim, tt, two probes                       1         6.7 min
-trim, tt, 48 slices by decision            1         21.2 min
-ramp, tt, 500 MS/s, 8 cycles               1         8.0 min
-ramp, tt, 500 MS/s, 4 cycles               1         5.8 min
-ramp, tt, 1 GS/s, 4 cycles                 1         3.8 min
-=========================================  ========  ==================
-
-The 128-cycle ramp at tt was started with the marker and stopped by its
-60-minute time-out after 59 minutes of CPU. The short ramps served to check
-the latency, which came out at 1.68 periods at 500 MS/s and 1.86 periods at
-1 GS/s, about 0.36 ns after the flip-flop's capture edge in both.
-
-The offset bench holds its aim of 60 s a sample at ff_hot only on average
-(61 s). Memory, resolve and margin together take about 6.5 minutes a corner,
-against an aim of 5, and the decided trim bench about 21 minutes a corner,
-against an aim of 4. Each of its eight points takes about 2.7 minutes, of which
-about a third is the operating point of the 48 slices. The trim time is the
-user time of the whole process, because rusage totalcputime in this ngspice
-build prints elapsed time (1286 s against 1270 s of CPU at tt). Most of a slice-bench run is the operating point, which
-needs gmin stepping every time (about 3.5 s of 9 s for three slices), and the
-regeneration after the first sampling edge.
+The 128-cycle ramp misses its target of 40 CPU minutes at tt, and the whole
+run misses the aim of 30 minutes and the budget of 60 minutes on 8 cores. The
+three 500 MS/s ramps each take about an hour of CPU, and the planted fault
+reruns the trim bench at every corner only after every other run has ended,
+so the run takes about CIMIN minutes. Its CPU time adds up to about CPUSUM
+minutes, so a 2-core machine would need more than the 120-minute limit of
+continuous integration. The decided trim bench (about 21 minutes a corner) and
+the CAL bench (about 15 minutes a corner) are over their budgets of 4 and 3
+minutes, because every bisection point of their many slices starts from a
+gmin-stepped operating point.
 
 3. Runs outside CI
 ==================
 
 Two make targets run benches with mismatch that CI does not run.
 ``make offset-300`` runs the offset bench with 300 samples at ff_hot and
-copies its table to build/offset_300_ff_hot.md. It was not run for this
-revision. ``make resolve-seeds`` runs the resolve bench at ff_hot with five
+copies its table to build/offset_300_ff_hot.md. It has not been run. ``make resolve-seeds`` runs the resolve bench at ff_hot with five
 mismatch samples beside its nominal run. The resolve rows have no samples, so
 ``--samples`` gives the bench mismatch models without a row of its own.
 
 The resolve bench was run this way at ff_hot (schematic, seven bisection
-points over +-48 mV). The table lists each run's worst figures over its six
+points over +-48 mV), on the front end before its rework (before the
+offset split and the pair-drain short in the equaliser window), and it has
+not been run again on the current front end. The table lists each run's worst figures over its six
 small samples and its wrong decisions over the 24 judged samples (eight at
 each trip point, the late-step samples included).
 
@@ -199,3 +169,21 @@ four of the five mismatch samples one small input decided wrong, so the
 resolve and core_swing rows would fail at ff_hot with mismatch (design note on
 the threshold moved by the last decision). Each run took 149 to 171 s of CPU,
 the nominal one 120 s.
+
+The other runs outside continuous integration stand as follows.
+
+==========================  ====================================================
+Target                      State
+==========================  ====================================================
+make offset-split           run at ff_hot and ss_cold, 10 samples a group, on the
+                            front end before its rework (design note on the
+                            offset split)
+make fault-polarity         the same patch was run once at tt on a copy before
+                            the target was written and before the DAC unit was
+                            lowered: the twins seeded in range were high at
+                            code 0, so
+                            cal_code_t1b and cal_code_t15a failed and 78.5 and
+                            51.2 mV were left (kick and CAL benches document)
+make crossings              not run
+make offset-300             not run
+==========================  ====================================================

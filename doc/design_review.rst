@@ -156,7 +156,7 @@ The table lists every finding in the order of the review.
        area).
      - offset bench, 30 samples at every corner (offset_sigma). The
        300-sample make target at ff_hot is not run yet.
-     - <R12>
+     - sigma 2.58 mV tt, 2.55 mV ss_cold, 3.06 mV ff_hot at trip 8 (13.2 mV at ff_hot before); the 300-sample run not made.
    * - R13
      - The offset was measured at trip 8 only.
      - serious
@@ -164,7 +164,7 @@ The table lists every finding in the order of the review.
        mode (0.675 V and 0.725 V).
      - own rows offset_sigma_t1 and offset_sigma_t15, 30 samples at every
        corner.
-     - <R13>
+     - trip 1: 2.09, 2.12, 2.55 mV; trip 15: 2.46, 2.42, 2.85 mV (tt, ss_cold, ff_hot).
    * - R14
      - The pair-drain short conducted through regeneration and carried the
        previous decision into the threshold, up to 4 mV at ff_hot.
@@ -201,7 +201,7 @@ The table lists every finding in the order of the review.
        prints the full window.
      - resolve bench at every corner (rows resolve, late_step, core_swing);
        make resolve-seeds over five mismatch seeds at ff_hot, outside CI.
-     - <R17>
+     - resolve 1.12 ns tt, 1.21 ns ss_cold, <RESFF> ns ff_hot; core swing 457 mV or more at tt and 439 mV at ss_cold; no wrong decision. The five-seed run was made on the earlier front end only (design note on the threshold moved by the last decision).
    * - R18
      - Input load, kick and wire resistance were not measured.
      - moderate
@@ -253,7 +253,7 @@ The table lists every finding in the order of the review.
        resistance starts at -1e12 ohm. The slice benches' clock still does
        not come through the root buffer and spine.
      - ramp bench; margin bench.
-     - <R23>
+     - latency <LAT>; switch resistance as in R15.
    * - R28
      - New sample rows would run at tt alone.
      - moderate
@@ -266,4 +266,4 @@ The table lists every finding in the order of the review.
      - Every time-out is at least 1.5 times the bench's recorded time (ramp
        100 minutes).
      - bench record in the benches document.
-     - <R29>
+     - ramp runs <RAMPCPU>, time-out 100 minutes.

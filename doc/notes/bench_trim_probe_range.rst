@@ -78,3 +78,18 @@ schematic, first decision read at 1.25 periods), codes 8 and 9 never bracket
 at any trip, so the post script fails and trim_step is not measured. Among the
 other codes the threshold falls by 24.2 to 24.3 mV from code 3 to 4 and from
 code 11 to 12, and rises by 24.3 mV from code 7 to code 10.
+
+5. DAC unit lowered
+===================
+
+A decided step of up to 5.10 mV at tt misses trim_step, and the earlier
+decided runs put ff_hot near 5.3 mV. The DAC unit was lowered from 3 uA to
+2.55 uA (XMP1 in the bias cell, 10.2 uA through the four units of the DAC
+reference), which scales every step by 0.85. The bracket was widened at the
+same time to +-30 mV with nine points (0.12 mV), so that a DAC with the
+weights of two bits traded still brackets every code and the planted fault
+prints failing steps instead of stopping the post script. The trim bench on
+the schematic then gave steps of 3.80 to 4.15 mV at ss_cold and 4.50 to
+4.73 mV at ff_hot (one signoff sim run of the working tree before the
+trim DAC's steering switches were resized, 1098 s and 1307 s). The sign-off
+figures at every corner are in the README's results table.
