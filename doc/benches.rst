@@ -119,12 +119,26 @@ the time of that profile by less than 4%. The ramp deck keeps KLU and reltol
 default trtol, because trap and a looser trtol changed decisions.
 
 The table lists the time of each run in the continuous-integration run of
-revision RREV on 8 cores. It is ngspice's own figure at the end of each run
+revision 925a75b on 8 cores. It is ngspice's own figure at the end of each run
 (rusage, which in this build prints the elapsed time of the run), taken while
 8 runs shared the 8 cores, so it is within a few percent of the CPU time. The
 time-out of each bench in signoff/waktrim.toml is given beside it.
 
-CPUTABLE
+=====================================  ==========  =========  =========  =========  ===========
+Bench                                  Runs        tt         ss_cold    ff_hot     Time-out
+=====================================  ==========  =========  =========  =========  ===========
+ramp, 128 cycles, 500 MS/s             1 a corner  52.6 min   47.4 min   54.7 min   100 min
+ramp, 128 cycles, 1 GS/s (stretch)     1 at tt     34.7 min                         100 min
+kick                                   1 a corner  7.3 min    6.1 min    7.3 min    15 min
+cal                                    1 a corner  12.8 min   11.6 min   13.3 min   30 min
+offset, 30 samples a corner            90          40.2 min   36.2 min   34.2 min   30 min a run
+                                                   (1.0 to 1.5 min a sample)
+trim, 48 slices by decision            1 a corner  21.6 min   19.6 min   15.5 min   45 min
+resolve                                1 a corner  2.8 min    2.5 min    2.7 min    30 min
+memory                                 1 a corner  3.3 min    2.8 min    3.1 min    30 min
+margin (sum of its 27 analyses)        1 a corner  1.7 min    2.0 min    1.9 min    30 min
+planted fault, trim at every corner    3           about 20 min a corner            45 min
+=====================================  ==========  =========  =========  =========  ===========
 
 The 128-cycle ramp misses its target of 40 CPU minutes at tt, and the whole
 run misses the aim of 30 minutes and the budget of 60 minutes on 8 cores. The

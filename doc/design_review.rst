@@ -61,7 +61,7 @@ The table lists every finding in the order of the review.
      - margin bench at trips 1, 8 and 15, both phases, common mode 0.675,
        0.70 and 0.725 V (own row headroom); trim bench at trips 1 and 15.
        The ramp at 25 mV common-mode offset is not run yet.
-     - missed: -115 mV at ss_cold (cascodes in regeneration), pairs -25 mV at trips 1 and 15 with 0.725 V common mode; pending.
+     - missed, now judged at the sampling instant (R15).
    * - R4
      - Kickback from about 13 decided comparators moves trip 15 by up to
        0.65 LSB, and weak series reference switches leave the reference gate
@@ -72,7 +72,7 @@ The table lists every finding in the order of the review.
      - margin bench prints the worst series switch resistance (own row
        ref_switch). The kick bench with 15 active and 15 disabled slices and
        the burst test are not run yet.
-     - worst series switch 549 ohm at ss_cold, 269 at tt, 186 at ff_hot.
+     - worst series switch 507 ohm at ss_cold, 262 at tt, 181 at ff_hot; the kick is missed (R18).
    * - R5
      - The CPU budget was off by a factor of two to three.
      - serious
@@ -89,7 +89,7 @@ The table lists every finding in the order of the review.
        or more.
      - offset bench at every corner, 30 samples. The 300-sample make target
        split by device group is not run yet.
-     - sigma 4.7 mV tt, 3.4 mV ss_cold, 9.8 mV ff_hot (limit 10); ff_hot has a design note.
+     - superseded by R12: the second-decision bench read 4.7, 3.4 and 9.8 mV; the first decision now reads 2.6, 2.5 and 3.1 mV.
    * - R7
      - ENOB at exactly fs/5 is degenerate.
      - moderate
@@ -120,7 +120,7 @@ The table lists every finding in the order of the review.
      - The 27 C step is held between 3.6 and 4.2 mV.
      - trim bench at every corner. Slow-hot and fast-cold runs are not run
        yet.
-     - steps 3.85 to 4.67 mV at tt, so the end codes exceed 4.2 mV; 3.56 to 4.72 mV over the corners.
+     - decided steps 4.15 to 4.38 mV at tt, inside 3.6 to 4.2 mV only at the lower codes; 3.80 to 4.74 mV over the corners (R20). The slow-hot and fast-cold runs are not made yet.
    * - S1
      - If a reset drew new mismatch, every bisection step would test a
        different comparator and the sigma would read low.
@@ -135,9 +135,10 @@ The table lists every finding in the order of the review.
      - serious
      - The code polarity is part of the trim DAC's port definition, and the
        trim bench prints signed steps, so a reversed DAC fails trim_step.
-     - trim bench. A transistor run of one trip point in CAL mode is not run
-       yet.
-     - trim steps positive at every corner; CAL run not built.
+     - trim bench; cal bench (R19), and the reversed polarity run once on a
+       copy at tt.
+     - decided trim steps positive at every corner; with the polarity
+       reversed the twins seeded in range were high at code 0.
    * - S3
      - The resolve bench never preceded a 5 mV input with an opposite
        decision, so a slow tracking time constant would pass.
@@ -173,7 +174,7 @@ The table lists every finding in the order of the review.
        at the start of tracking.
      - memory bench at trips 1, 8 and 15, nominal, every corner (own row
        decision_memory, 1 mV); margin bench (own row regen_cascode_draw).
-     - <R14>
+     - missed: 2.50 mV tt, 4.06 mV ss_cold, 2.19 mV ff_hot at the worst trip; the equaliser leaves about 5 mV on the output at ss_cold and the reference gates carry the regeneration kick; three trials in the design notes on decision memory; pending. The cascode draw in regeneration fell from 40 to 69 uA to 6.3, 5.7 and 7.8 uA.
    * - R15
      - The headroom row judged the cascodes at the end of regeneration and
        left the tails out; the replica gate at 3/4 of AVDD left the cascodes
@@ -184,14 +185,14 @@ The table lists every finding in the order of the review.
        unit; the replica gate at VREFP plus 25 mV.
      - margin bench at every corner (own rows headroom, regen_cascode_draw,
        ref_switch).
-     - <R15>
+     - missed: least margin -64.4 mV tt, -85.9 mV ss_cold, -58.6 mV ff_hot, all at full-scale inputs; with the input at the trip the top pair keeps -30 mV at ss_cold, because VBC is capped at AVDD - 47 mV; tails keep 19.5 mV or more; pending with two recorded attempts. Series switch 262, 507 and 181 ohm.
    * - R16
      - Tail starvation at the end trips leaves a threshold error that a CAL
        search cannot see.
      - moderate
      - Tails of L 1 um (R15).
      - cal bench at trips 1 and 15, every corner (own row cal_residual).
-     - <R16>
+     - missed: the offset left after the search is 5.08 mV tt, 6.64 mV ss_cold and 6.64 mV ff_hot at the worst of trips 1 and 15 against 4 mV; the pair transconductances still differ between CAL and normal mode at the end trips; pending.
    * - R17
      - resolve_ns mostly measured the clock, at a fixed 5 mV from the ideal
        level, and a missing sample printed nothing.
@@ -201,7 +202,7 @@ The table lists every finding in the order of the review.
        prints the full window.
      - resolve bench at every corner (rows resolve, late_step, core_swing);
        make resolve-seeds over five mismatch seeds at ff_hot, outside CI.
-     - resolve 1.12 ns tt, 1.21 ns ss_cold, <RESFF> ns ff_hot; core swing 457 mV or more at tt and 439 mV at ss_cold; no wrong decision. The five-seed run was made on the earlier front end only (design note on the threshold moved by the last decision).
+     - resolve 1.12 ns tt, 1.21 ns ss_cold, 1.08 ns ff_hot; core swing 457, 439 and 441 mV or more; no wrong decision. The five-seed run was made on the earlier front end only (design note on the threshold moved by the last decision).
    * - R18
      - Input load, kick and wire resistance were not measured.
      - moderate
@@ -209,7 +210,7 @@ The table lists every finding in the order of the review.
        the Metal3 sheet resistance.
      - kick bench, whole ADC with 15 active and 15 disabled slices (own row
        kick, 1 mV).
-     - <R18>
+     - missed: kick 1.29 mV tt, 1.69 mV ss_cold, 1.23 mV ff_hot, mostly from the reference gates; pending.
    * - R19
      - CAL mode was never run on transistors.
      - moderate
@@ -217,7 +218,7 @@ The table lists every finding in the order of the review.
      - cal bench, trips 1 and 15, seeded offsets in and out of range, every
        corner (own rows cal_code_t1a to cal_code_t15b and cal_residual). A
        reversed DAC polarity was run once on a copy at tt.
-     - <R19>
+     - codes 16, 12, 5 and -1 at every corner as seeded; residual as in R16.
    * - R20
      - The trim threshold was a two-probe extrapolation never checked
        against decisions.
@@ -227,7 +228,7 @@ The table lists every finding in the order of the review.
        unit, so the unit is now 2.55 uA.
      - trim bench at every corner (trim_step); the planted fault of traded
        DAC weights.
-     - <R20>
+     - decided steps 4.15 to 4.38 mV tt, 3.80 to 4.15 mV ss_cold, 4.50 to 4.74 mV ff_hot, monotonic, 0.12 mV bracket; the two-probe figures had read about 12% low.
    * - R21
      - The model bench's own transistor ramp was under-budgeted.
      - moderate
@@ -242,7 +243,7 @@ The table lists every finding in the order of the review.
        The 30-minute aim is missed: each 128-cycle ramp takes about an hour
        of CPU.
      - CPU time of every bench in the benches document.
-     - <R22>
+     - 4,525 PSP devices; ramps 52.6, 47.4 and 54.7 CPU minutes (target 40 missed), the whole run about CIMIN minutes on 8 cores and about 495 CPU minutes (bench record).
    * - R23
      - Latency a constant in the deck; codes_present and resolve called met
        though not extracted; the worst switch resistance started at 0; the
@@ -253,7 +254,7 @@ The table lists every finding in the order of the review.
        resistance starts at -1e12 ohm. The slice benches' clock still does
        not come through the root buffer and spine.
      - ramp bench; margin bench.
-     - latency <LAT>; switch resistance as in R15.
+     - latency 1.68, 1.77 and 1.61 periods (1.86 at 1 GS/s); switch resistance as in R15.
    * - R28
      - New sample rows would run at tt alone.
      - moderate
@@ -266,4 +267,4 @@ The table lists every finding in the order of the review.
      - Every time-out is at least 1.5 times the bench's recorded time (ramp
        100 minutes).
      - bench record in the benches document.
-     - ramp runs <RAMPCPU>, time-out 100 minutes.
+     - ramp runs 47.4 to 54.7 CPU minutes at 500 MS/s and 34.7 at 1 GS/s, time-out 100 minutes.

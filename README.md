@@ -13,7 +13,7 @@ VINP, VINM ──┬── slice A[k]: ref switches, preamp_latch + trim_dac, L1
              │                                                                   ├─ twin_mux ── DOUT[k]
              └── slice B[k]: the same, with its own trim code                    ┘     (SEL[k], PD)
 CLK ── clock_buffer (root) ── spine ── clock_buffer in each slice (gated by EN)
-IBIAS ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
+IBIAS, VREFP ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
 ```
 
 ## 2. Pins
@@ -33,34 +33,42 @@ The macro's pins are listed below. Digital pins swing between VSS and DVDD.
 | D1 to D15 | out | thermometer word; D{k} is high when VINP - VINM is above (k - 8) x 50 mV |
 | AVDD, DVDD, VSS | supply | 1.08 to 1.32 V analog and digital supplies, common ground |
 
-The trim code sets the comparator threshold. Code 0 forces the decision low, and each step up moves the threshold down by one trim step (about 4 mV, two units of 3 uA against the pair transconductance), over about +-30 mV. The calibration search relies on this polarity.
+The trim code sets the comparator threshold. Code 0 forces the decision low, and each step up moves the threshold down by one trim step (3.8 to 4.7 mV over the corners, from a binary DAC of 2.55 uA units), over about +-30 mV. The calibration search relies on this polarity.
 
 ## 3. Results
 
-All figures come from the schematic (no layout is extracted yet), simulated in ngspice with the kit's PSP models, estimated wire loads from the kit's cparasitic, and fixed-seed mismatch for the offset row. They are the figures of one `signoff run signoff/waktrim.toml` on revision 27f7b00, run by `.ci/run` in a clean clone; later revisions changed only documents. The table gives the worst value over the three corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C) unless a corner is named.
+All figures come from the schematic (no layout is drawn or extracted yet), simulated in ngspice with the kit's PSP models, wire loads estimated as pi segments of the kit's cparasitic and Metal3 resistance, and fixed-seed mismatch for the offset rows. They are the figures of one `signoff run signoff/waktrim.toml` on revision 925a75b, run by `.ci/run` in a clean clone with an empty HOME; later revisions changed only documents and the reasons written in `signoff/pending`. The table gives the worst value at each corner (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C). Rows marked own are the project's rows beside the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Ramp transition error, 128-cycle ramp, 500 MS/s | 0.5 LSB max | 0.078 LSB | 0.083 LSB | 0.130 LSB | met |
-| Codes seen in the 128-cycle ramp | 16 | 16 | 16 | 16 | met |
-| Offset sigma before trim, 30 samples, trip 8 | 10 mV max | 4.68 mV | 3.40 mV | 9.84 mV | met (ff_hot with little margin) |
-| Trim step, 16 codes, trips 1, 8 and 15 | 3 to 5 mV | 3.85 to 4.67 mV | 3.56 to 4.41 mV | 4.27 to 4.72 mV | met, monotonic |
-| Resolve time of a 5 mV input after the opposite full scale | 2 ns max | 1.13 ns | 1.21 ns | 1.09 ns | met |
-| Power, 15 slices running, 500 MS/s | 20 mW max at tt | 10.50 mW | 8.17 mW | 13.27 mW | met |
-| Codes seen at 1 GS/s (stretch) | 16 | 16 | | | met |
+| Ramp transition error, 128-cycle ramp, 500 MS/s | 0.5 LSB max | 0.111 LSB | 0.089 LSB | 0.110 LSB | met |
+| Codes seen in the 128-cycle ramp | 16 | 16 | 16 | 16 | met on the schematic, extraction not done |
+| Offset sigma before trim, 30 samples, trip 8 | 10 mV max | 2.58 mV | 2.55 mV | 3.06 mV | met |
+| Offset sigma, trip 1 at 0.675 V and trip 15 at 0.725 V common mode (own) | 10 mV max | 2.09, 2.46 mV | 2.12, 2.42 mV | 2.55, 2.85 mV | met |
+| Trim step by decision, 16 codes, trips 1, 8 and 15 | 3 to 5 mV | 4.15 to 4.38 mV | 3.80 to 4.15 mV | 4.50 to 4.74 mV | met, monotonic |
+| Resolve time of a 5 mV input beyond the slice's threshold, after the opposite full scale | 2 ns max | 1.12 ns | 1.21 ns | 1.08 ns | met on the schematic, extraction not done |
+| Power, 15 slices running, 500 MS/s | 20 mW max at tt | 10.87 mW | 8.47 mW | 13.62 mW | met |
+| Codes seen at 1 GS/s (stretch) | 16 | 16 | | | met on the schematic, extraction not done |
+| Core swing at CK falling, 5 mV input (own) | 80 mV min | 457 mV | 439 mV | 441 mV | met |
 | Wrong decisions, late full-scale steps and small inputs (own) | 0 | 0 | 0 | 0 | met |
+| Decision memory, trips 1, 8 and 15 (own) | 1 mV max | 2.50 mV | 4.06 mV | 2.19 mV | missed, open |
+| Decision-dependent kick at the sampling instant (own) | 1 mV max | 1.29 mV | 1.69 mV | 1.23 mV | missed, open |
+| CAL search codes of the four seeded twins (own) | 16, 1 to 15, 1 to 15, -1 | 16, 12, 5, -1 | 16, 12, 5, -1 | 16, 12, 5, -1 | met |
+| Offset left after the CAL search, kept twins (own) | 4 mV max | 5.08 mV | 6.64 mV | 6.64 mV | missed, open |
+| Ramp latency (own) | 1.5 to 2.0 periods | 1.68 | 1.77 | 1.61 | met |
 | Ramp output words that are not thermometer words (own) | 0 | 0 | 0 | 0 | met |
-| Least Vds - Vdsat, core, cascode, latch, DAC output (own) | 30 mV min | -131 mV | -115 mV | -137 mV | missed, open |
-| Worst series reference switch (own) | 1 kohm max | 269 ohm | 549 ohm | 186 ohm | met |
-| Core output change on a repeated bisection point (own) | 1 uV max | 0.05 uV | 0.05 uV | 0.05 uV | met |
+| Least Vds - Vdsat at the sampling instant, signal path (own) | 30 mV min | -64.4 mV | -85.9 mV | -58.6 mV | missed, open |
+| Current drawn by a cascode from the high output in regeneration (own) | 10 uA max | 6.3 uA | 5.7 uA | 7.8 uA | met |
+| Worst series reference switch (own) | 1 kohm max | 262 ohm | 507 ohm | 181 ohm | met |
+| Core output change on a repeated bisection point (own) | 1 uV max | 0 uV | 0 uV | 0 uV | met |
 | DNL yield, ENOB yield, model agreement (model) | | | | | not built |
 | Sequencer bench, reset test, slack, routing (logic) | | | | | not built |
 
-At tt and 500 MS/s the power splits into 7.35 mW from AVDD, 2.91 mW from DVDD, 0.20 mW in the ladder and 0.04 mW at IBIAS. The ramp at tt is plotted below (schematic, same run).
+At tt and 500 MS/s the power splits into 7.74 mW from AVDD, 2.89 mW from DVDD, 0.20 mW in the ladder and 0.04 mW at IBIAS. The offsets at trips 1 and 15 also carry a systematic part of about -6 mV against their ladder taps, which the trim range of about +-30 mV absorbs. The ramp at tt is plotted below (schematic, same run, drawn by `benches/plot_ramp.py`).
 
 ![Codes against differential input at tt](doc/figures/ramp_tt.png)
 
-Open items, each with its reason, are listed in `signoff/pending`: the headroom row, every row of the model and of the calibration logic, and the parts not built yet (model, calibration logic and its flow, front-end layout, the remaining planted faults, the CAL-mode and kick benches, the range crossings and the datasheet).
+Open items, each with its reason, are listed in `signoff/pending`: the headroom, decision-memory, kick and CAL-residual rows, every row of the model and of the calibration logic, and the parts not built or run yet (model, calibration logic and its flow, front-end layout, the remaining planted faults, the range crossings and the datasheet). The whole sign-off run takes about CIMIN minutes on 8 cores, over the aim of 30 minutes, because each 128-cycle ramp takes about an hour of CPU (bench record in `doc/benches.rst`).
 
 ## 4. Using it
 
@@ -73,7 +81,15 @@ Two commands cover the set-up and the work:
 | `make ramp` | installs the Python packages, simulates the whole ADC over a 128-cycle ramp at the typical corner (at 500 MS/s, and at 1 GS/s for the stretch row) and writes `build/ramp_tt.png` (codes against input at 500 MS/s) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest) and `signoff run` on every configuration in `signoff/` |
 
-`make offset`, `make trim`, `make resolve` and `make margin` run one bench at one corner (`CORNER=ss_cold` picks another).
+`make offset`, `make trim`, `make resolve`, `make memory`, `make margin`, `make kick` and `make cal` run one bench at one corner (`CORNER=ss_cold` picks another). The runs that continuous integration does not make are listed below, and their results are in the benches record (`doc/benches.rst`).
+
+| Command | What it does |
+|---|---|
+| `make offset-split` | offset sigma with mismatch on one device group at a time, in copies under `build/split/` |
+| `make offset-300` | the offset bench with 300 mismatch samples at ff_hot |
+| `make resolve-seeds` | the resolve bench at ff_hot over five mismatch samples |
+| `make crossings` | margin, resolve and memory at the range crossings of `benches/crossings.toml`, common mode 25 mV off both ways |
+| `make fault-polarity` | the cal bench at tt on a copy with the trim DAC's polarity reversed |
 
 ## 5. Files
 
@@ -82,8 +98,8 @@ The repository is laid out as follows.
 | Path | Holds |
 |---|---|
 | `spice/` | one subcircuit a file: the leaf cells and the levels above them (front_end, comparator, trip_point, waktrim); `waktrim.sp` is generated by `make_waktrim.py` |
-| `benches/` | ngspice decks, their post scripts and shared fixtures |
+| `benches/` | ngspice decks, their post scripts, shared fixtures, the offset-split script and the range-crossing configuration |
 | `waktrim/` | the Python measurement package |
 | `tests/` | pytest for the measurement code; `tests/faults/` planted-fault patches |
-| `signoff/` | `waktrim.toml`, the locked `waktrim.limits.toml` and `pending` |
+| `signoff/` | `waktrim.toml`, the locked `waktrim.limits.toml` and `front_end.limits.toml`, and `pending` |
 | `doc/` | design review table, design notes with each failure, cause and fix, figures |
