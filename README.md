@@ -64,7 +64,7 @@ All figures come from the schematic (no layout is drawn or extracted yet), simul
 | DNL yield, ENOB yield, model agreement (model) | | | | | not built |
 | Sequencer bench, reset test, slack, routing (logic) | | | | | not built |
 
-At tt and 500 MS/s the power splits into 7.74 mW from AVDD, 2.89 mW from DVDD, 0.20 mW in the ladder and 0.04 mW at IBIAS. The offsets at trips 1 and 15 also carry a systematic part of about -6 mV against their ladder taps, which the trim range of about +-30 mV absorbs. The ramp at tt is plotted below (schematic, same run, drawn by `benches/plot_ramp.py`).
+At tt and 500 MS/s the power splits into 7.74 mW from AVDD, 2.89 mW from DVDD, 0.20 mW in the ladder and 0.04 mW at IBIAS. The mean offsets of the 30 samples are about -2.4 mV at trip 8, half a trim step because code 8 lies above the DAC's middle, and about -6 mV at trips 1 and 15, which the trim range of about +-30 mV absorbs. The ramp at tt is plotted below (schematic, same run, drawn by `benches/plot_ramp.py`).
 
 ![Codes against differential input at tt](doc/figures/ramp_tt.png)
 
