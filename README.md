@@ -68,7 +68,7 @@ At tt and 500 MS/s the power splits into 7.74 mW from AVDD, 2.89 mW from DVDD, 0
 
 ![Codes against differential input at tt](doc/figures/ramp_tt.png)
 
-Open items, each with its reason, are listed in `signoff/pending`: the headroom, decision-memory, kick and CAL-residual rows, every row of the model and of the calibration logic, and the parts not built or run yet (model, calibration logic and its flow, front-end layout, the remaining planted faults, the range crossings and the datasheet). The whole sign-off run takes about CIMIN minutes on 8 cores, over the aim of 30 minutes, because each 128-cycle ramp takes about an hour of CPU (bench record in `doc/benches.rst`).
+Open items, each with its reason, are listed in `signoff/pending`: the headroom, decision-memory, kick and CAL-residual rows, every row of the model and of the calibration logic, and the parts not built or run yet (model, calibration logic and its flow, front-end layout, the remaining planted faults, the range crossings and the datasheet). The whole sign-off run takes about 85 minutes on 8 cores, over the aim of 30 minutes, because each 128-cycle ramp takes about an hour of CPU (bench record in `doc/benches.rst`).
 
 ## 4. Using it
 
