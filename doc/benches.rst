@@ -144,7 +144,7 @@ The 128-cycle ramp misses its target of 40 CPU minutes at tt, and the whole
 run misses the aim of 30 minutes and the budget of 60 minutes on 8 cores. The
 three 500 MS/s ramps each take about an hour of CPU, and the planted fault
 reruns the trim bench at every corner only after every other run has ended,
-so the run takes about 85 minutes. Its CPU time adds up to about 495
+so the run takes about 85 minutes. Its CPU time adds up to about 500
 minutes, so a 2-core machine would need more than the 120-minute limit of
 continuous integration. The decided trim bench (about 21 minutes a corner) and
 the CAL bench (about 15 minutes a corner) are over their budgets of 4 and 3

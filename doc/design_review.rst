@@ -243,7 +243,7 @@ The table lists every finding in the order of the review.
        The 30-minute aim is missed: each 128-cycle ramp takes about an hour
        of CPU.
      - CPU time of every bench in the benches document.
-     - 4,525 PSP devices; ramps 52.6, 47.4 and 54.7 CPU minutes (target 40 missed), the whole run about 85 minutes on 8 cores and about 495 CPU minutes (bench record).
+     - 4,525 PSP devices; ramps 52.6, 47.4 and 54.7 CPU minutes (target 40 missed), the whole run about 85 minutes on 8 cores and about 500 CPU minutes (bench record).
    * - R23
      - Latency a constant in the deck; codes_present and resolve called met
        though not extracted; the worst switch resistance started at 0; the
