@@ -8,8 +8,12 @@ CORNER  ?= tt
 SAMPLES ?= 30
 SIM     := build/signoff/waktrim.sim
 JOBS    ?= 2
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.toml))
+FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
-.PHONY: all deps netlist ramp offset trim resolve memory margin kick cal \
+.PHONY: all deps netlist layout layout-png ramp offset trim resolve memory margin kick cal \
         offset-split offset-300 resolve-seeds crossings fault-polarity pytest signoff test clean
 
 all: ramp
@@ -19,7 +23,7 @@ deps: build/.deps
 
 build/.deps: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest klayout
 	touch $@
 
 netlist: spice/waktrim.sp
@@ -27,13 +31,31 @@ netlist: spice/waktrim.sp
 spice/waktrim.sp: spice/make_waktrim.py
 	$(PYTHON) spice/make_waktrim.py $@
 
+# ------------------------------------------------------------------ layout
+# front_end drawn in Magic, its GDS for DRC and LVS, and its own extraction
+# with parallel fingers merged, which every bench simulates
+layout: build/layout/front_end.spice
+
+build/layout/front_end.gds: layout/front_end.tcl layout/finish_gds.py
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/front_end.tcl </dev/null >build/layout.log 2>&1 \
+	    || { tail -20 build/layout.log; exit 1; }
+	grep "magic drc: 0$$" build/layout.log
+	$(PYTHON) layout/finish_gds.py $@
+
+build/layout/front_end.spice: build/layout/front_end.gds layout/extract.tcl layout/finish_netlist.py $(FRONT)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/extract.log 2>&1 \
+	    || { tail -20 build/extract.log; exit 1; }
+	$(PYTHON) layout/finish_netlist.py build/layout/front_end_magic.spice $@ \
+	    build/layout/ext/front_end.ext $(FRONT)
+
 # ------------------------------------------------------------------ benches
-ramp: deps netlist
+ramp: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
 	$(PYTHON) benches/plot_ramp.py $(SIM).ramp/spec/ramp/$(CORNER) build/ramp_$(CORNER).png \
 	    --title "waktrim ramp, schematic, $(CORNER), 500 MS/s"
 
-offset trim resolve memory margin kick cal: deps netlist
+offset trim resolve memory margin kick cal: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------ runs outside CI
@@ -71,9 +93,9 @@ fault-polarity: deps netlist
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+# the whole ADC first, because its ramps are the longest runs
+signoff: deps netlist layout
+	@status=0; for config in signoff/waktrim.toml $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 

@@ -119,10 +119,10 @@ echo "seed 15 b $seed_15b" >> cal.par
 alterparam sel1 = 0
 alterparam sel15 = 0
 reset
-alter @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1a
-alter @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1b
-alter @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15a
-alter @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15b
+alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
+alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
+alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
+alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
 tran 20p 71n
 let tclk = v(ptclk)[0]
 let half = v(pdvdd)[0] / 2
@@ -151,10 +151,10 @@ set founda15 = $&found15
 alterparam sel1 = 1
 alterparam sel15 = 1
 reset
-alter @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1a
-alter @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1b
-alter @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15a
-alter @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15b
+alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
+alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
+alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
+alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
 tran 20p 71n
 let tclk = v(ptclk)[0]
 let half = v(pdvdd)[0] / 2
@@ -178,8 +178,8 @@ let found1 = found1 - (found1 eq 0)
 let found15 = found15 - (found15 eq 0)
 set foundb1 = $&found1
 set foundb15 = $&found15
-print @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto]
-print @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto]
+print @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto]
+print @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto]
 
 * Kept twin: A when it trimmed, else B when it trimmed, else A at the end
 * code of the side it failed on. Scalars that must outlive a reset are kept
@@ -235,10 +235,10 @@ while $step < 10
   alterparam x1 = $x1
   alterparam x15 = $x15
   reset
-  alter @n.xt1.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1a
-  alter @n.xt1.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_1b
-  alter @n.xt15.xa.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15a
-  alter @n.xt15.xb.xfe.xcore.xmai.nsg13_lv_nmos[delvto] = $seed_15b
+  alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
+  alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
+  alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
+  alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
   tran 20p 3.6n
   let l1a = v(xt1.xa.l1p) - v(xt1.xa.l1m)
   let l1b = v(xt1.xb.l1p) - v(xt1.xb.l1m)

@@ -17,8 +17,7 @@ XL2   L1P L1M CK L2P L2M DVDD VSS regen_latch
 XDFF  L2P L2M CK Q DVDD VSS slice_dff
 
 * wire loads
-XWOP  OUTP VSS cparasitic c=2f
-XWOM  OUTM VSS cparasitic c=2f
+* The front end's outputs carry their own wiring in its extracted netlist.
 XW1P  L1P  VSS cparasitic c=2f
 XW1M  L1M  VSS cparasitic c=2f
 XW2P  L2P  VSS cparasitic c=2f
