@@ -10,7 +10,8 @@ SIM     := build/signoff/waktrim.sim
 JOBS    ?= 2
 
 .PHONY: all deps netlist ramp offset trim resolve memory margin kick cal \
-        offset-split offset-300 resolve-seeds crossings fault-polarity pytest signoff test clean
+        core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity pytest \
+        signoff test clean
 
 all: ramp
 
@@ -35,6 +36,10 @@ ramp: deps netlist
 
 offset trim resolve memory margin kick cal: deps netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# front end alone, on its own configuration
+core-resolve: deps
+	$(SIGNOFF) sim signoff/front_end.toml resolve --corner $(CORNER)
 
 # ------------------------------------------------------------------ runs outside CI
 # offset sigma with mismatch on one device group at a time, in build/split/

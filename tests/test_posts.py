@@ -470,3 +470,109 @@ def test_resolve_post_failures(tmp_path, resolve, call_script, table_writer, par
     write_resolve(tmp_path, resolve, table_writer, par_writer)
     (tmp_path / "resolve.par").unlink()
     assert_failed(call_script("resolve_post.py", tmp_path), "resolve.par")
+
+
+# ------------------------------------------------------------------------------
+# Front end resolve
+# ------------------------------------------------------------------------------
+
+CORE_DECISIONS = [0, 0, 1, 1, 0, 0]
+CORE_STARTS = [1.1e-9, 1.1e-9, 1.08e-9, 1.1e-9, 1.27e-9, 1.1e-9]
+CORE_LAGS = [0.0, 0.0, 25e-12, 0.0, -40e-12, 0.0]
+CORE_THRESHOLD = -0.0023
+
+
+def write_core_resolve(folder, resolve, table_writer, par_writer, starts=CORE_STARTS,
+                       decisions=CORE_DECISIONS, swings=None):
+    table_writer(folder / "core_resolve.dat",
+                 resolve(decisions, starts, CORE_LAGS, swings=swings))
+    par_writer(folder / "samples.par", ["tclk 2e-9", "sample 2 1 small", "sample 4 0 small"])
+    record = bisect_record(CORE_THRESHOLD, 0.0, span=0.048, points=8)
+    par_writer(folder / "bisect.dat", record)
+    vin = np.array([float(line.split()[0]) for line in record[1:]])
+    up = np.array([float(line.split()[1]) > 0 for line in record[1:]])
+    par_writer(folder / "core_resolve.par",
+               ["tclk 2e-9", "dvdd 1.2", "small 0.005",
+                f"up {vin[~up].max() + 0.005:.10g}", f"down {vin[up].min() - 0.005:.10g}",
+                "tck 2.5e-10"])
+
+
+@pytest.mark.parametrize("starts", [CORE_STARTS, [1.1e-9, 1.1e-9, 1.34e-9, 1.1e-9, 1.05e-9, 1.1e-9]])
+def test_core_resolve_post(tmp_path, resolve, run_script, figures_of, table_writer, par_writer,
+                           starts):
+    # The later sample is the worst, whichever of the two it is
+    swings = [0.25, 0.25, 0.31, 0.25, 0.22, 0.25]
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer, starts=starts, swings=swings)
+    result = run_script("core_resolve_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    worst = max(expected_resolve(n, starts, CORE_LAGS) for n in (2, 4))
+    assert figures["resolve_ns"] == pytest.approx([1e9 * worst], abs=2e-3)
+    assert figures["core_swing_mv"] == pytest.approx([220], abs=1e-6)
+    assert figures["threshold_mv"] == pytest.approx([-2.3], abs=0.19)
+    assert figures["bracket_mv"] == pytest.approx([0.375], abs=1e-6)
+    assert figures["wrong_decisions"] == [0]
+
+
+@pytest.mark.parametrize("decisions", [[0, 0, 0, 1, 0, 0], [0, 0, 1, 1, 1, 0]])
+def test_core_resolve_post_wrong_prints_window(tmp_path, resolve, call_script, figures_of,
+                                               table_writer, par_writer, decisions):
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer, decisions=decisions)
+    result = call_script("core_resolve_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["resolve_ns"] == pytest.approx([4.0])
+    assert figures["wrong_decisions"] == [1]
+
+
+def test_core_resolve_post_undecided_prints_window(tmp_path, resolve, call_script, figures_of,
+                                                   table_writer, par_writer):
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer)
+    table_writer(tmp_path / "core_resolve.dat",
+                 resolve(CORE_DECISIONS, CORE_STARTS, CORE_LAGS, read_levels={4: (0.65, 0.55)}))
+    result = call_script("core_resolve_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["resolve_ns"] == pytest.approx([4.0])
+    assert figures["wrong_decisions"] == [1]
+
+
+def test_core_resolve_post_failures(tmp_path, resolve, call_script, table_writer, par_writer):
+    for name in ("core_resolve.dat", "bisect.dat", "samples.par", "core_resolve.par"):
+        write_core_resolve(tmp_path, resolve, table_writer, par_writer)
+        (tmp_path / name).unlink()
+        assert_failed(call_script("core_resolve_post.py", tmp_path), name)
+
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer)
+    lines = (tmp_path / "core_resolve.par").read_text().splitlines()
+    par_writer(tmp_path / "core_resolve.par",
+               [line if not line.startswith("up ") else "up 0.005" for line in lines])
+    assert_failed(call_script("core_resolve_post.py", tmp_path), "small input up")
+
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer)
+    par_writer(tmp_path / "bisect.dat", ["vin l1", "0 1.2", "-0.012 0.2"])
+    assert_failed(call_script("core_resolve_post.py", tmp_path), "undecided")
+
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer)
+    par_writer(tmp_path / "bisect.dat", ["vin l1", "0 1.2", "-0.012 1.2"])
+    assert_failed(call_script("core_resolve_post.py", tmp_path), "no bracket")
+
+    # A small sample whose opposite full scale never came is refused
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer,
+                       decisions=[0, 1, 1, 0, 0, 0])
+    assert_failed(call_script("core_resolve_post.py", tmp_path), "already holds")
+
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer)
+    record = resolve(CORE_DECISIONS, CORE_STARTS, CORE_LAGS)
+    del record["l1p"]
+    table_writer(tmp_path / "core_resolve.dat", record)
+    assert_failed(call_script("core_resolve_post.py", tmp_path), "l1p")
+
+    write_core_resolve(tmp_path, resolve, table_writer, par_writer)
+    par_writer(tmp_path / "samples.par", ["tclk 2e-9"])
+    assert_failed(call_script("core_resolve_post.py", tmp_path), "no judged sample")
+
+
+def test_core_resolve_post_without_run_folder(run_script):
+    result = run_script("core_resolve_post.py", None)
+    assert_failed(result, "SIGNOFF_DIR")

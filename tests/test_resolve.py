@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from waktrim.resolve import (JudgedSample, check_small_levels, judge, parse_samples,
-                             resolve_time)
+from waktrim.resolve import (JudgedSample, Outcome, check_small_levels, judge, parse_samples,
+                             resolve_time, worst_small)
 from waktrim.tables import MeasurementError
 
 TCLK = 2e-9
@@ -183,3 +183,35 @@ def test_small_levels_inside_bracket():
         check_small_levels(record, 1.2, -0.009 + 0.005, -0.0075 - 0.005, 0.005)
     with pytest.raises(MeasurementError, match="no bracket"):
         check_small_levels(bisection([(0.0, 1.2), (-0.01, 1.2)]), 1.2, 0, 0, 0.005)
+
+
+# ------------------------------------------------------------------------------
+# Worst small sample
+# ------------------------------------------------------------------------------
+
+def small_outcome(index, resolve_s, swing, kind="small"):
+    return Outcome(JudgedSample(index, index % 2, kind), index % 2, resolve_s, swing)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_small_picks_longest_and_least(order):
+    outcomes = [small_outcome(2, 1.12e-9, 0.31), small_outcome(4, 1.31e-9, 0.44),
+                small_outcome(5, None, None, kind="step")][::order]
+    assert worst_small(outcomes) == (pytest.approx(1.31e-9), pytest.approx(0.31))
+
+
+def test_worst_small_keeps_window():
+    # A wrong small sample carries the window, which must come out as the worst
+    outcomes = [small_outcome(2, 4e-9, -0.2), small_outcome(4, 1.1e-9, 0.4)]
+    assert worst_small(outcomes) == (pytest.approx(4e-9), pytest.approx(-0.2))
+
+
+@pytest.mark.parametrize("outcomes, message", [
+    ([], "no small sample"),
+    ([small_outcome(5, None, None, kind="step")], "no small sample"),
+    ([small_outcome(2, None, 0.3)], "no resolve time"),
+    ([small_outcome(2, 1.1e-9, None)], "no resolve time"),
+])
+def test_worst_small_bad_outcomes(outcomes, message):
+    with pytest.raises(MeasurementError, match=message):
+        worst_small(outcomes)

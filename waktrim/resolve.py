@@ -165,3 +165,14 @@ def check_small_levels(record, dvdd, up, down, small):
         if abs(value - expected) > 1e-6:
             raise MeasurementError(f"small input {name} is {1e3 * value:.4f} mV, the "
                                    f"bracket asks for {1e3 * expected:.4f} mV")
+
+
+def worst_small(outcomes):
+    """Return (longest resolve time, least core swing) over the small samples."""
+    small = [outcome for outcome in outcomes if outcome.sample.kind == "small"]
+    if not small:
+        raise MeasurementError("no small sample was judged")
+    if any(outcome.resolve_s is None or outcome.core_swing is None for outcome in small):
+        raise MeasurementError("a small sample has no resolve time or core swing")
+    return (max(outcome.resolve_s for outcome in small),
+            min(outcome.core_swing for outcome in small))
