@@ -18,6 +18,10 @@ waktrim core resolve, front end alone at trip 8 with its first latch
 .param up=5m
 .param down=-5m
 
+.include $ROOT/spice/clock_buffer.sp
+.include $ROOT/spice/regen_latch.sp
+.include $ROOT/spice/ladder.sp
+.include $ROOT/spice/bias.sp
 .include $ROOT/benches/bias_fixture.sp
 
 * supplies

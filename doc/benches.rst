@@ -201,3 +201,72 @@ make fault-polarity         the same patch was run once at tt on a copy before
 make crossings              not run
 make offset-300             not run
 ==========================  ====================================================
+
+4. Front end bench
+==================
+
+The front end has a sign-off configuration of its own, signoff/front_end.toml,
+which includes the locked front_end.limits.toml. It lists front_end,
+preamp_latch and trim_dac, and its one bench, resolve
+(benches/core_resolve.sp), serves the core_resolve row (2.0 ns at most at
+tt, ss_cold and ff_hot). The deck includes the schematics of the clock
+buffer, latches, ladder and bias cell itself, because a listed cell without
+a layout keeps the row from being met. Until front_end is drawn, the three
+listed cells have empty layouts and the bench simulates the schematic.
+``make core-resolve`` runs it at one corner.
+
+The deck holds one front end at trip 8 (0.70 V common mode, both reference
+inputs on ladder tap 8 with its 200 ohm tap resistance and decoupling), code
+8, CAL low and EN high. The inputs are fed through 50 ohm per side, and CK
+and CKD come from the slice clock buffer, whose input is driven through 50
+ohm with 30 ps edges. The core outputs carry the first latch (clocked by
+CKB) and their 2 fF wires, and the first latch drives the second latch. Bias
+and references come from the bias fixture. There is no twin mux and no
+flip-flop.
+
+The threshold is bisected by the first decision, read from the first latch
+at the next CK rising at the core, where the second latch takes it. Eight
+points over +-48 mV give a 0.375 mV bracket. The schedule then samples -FS
+twice, +5 mV beyond the threshold, +FS and -5 mV beyond the threshold, each
+small input placed as in the resolve bench of section 1, so the overdrive is
+5 mV or a little less. The first bisection run measures the clock insertion
+delay that the schedule is shifted by. Trips 1 and 15 are not run, because
+the slice resolve bench found their resolve times within 1 ps of trip 8 and
+their core swings within 3 mV of it at tt and ss_cold, and trip 8 has the
+largest tap resistance and a full scale 400 mV beyond its threshold on both
+sides.
+
+The bench prints the figures in the table below.
+
+=================  ===========================================================
+Figure             Meaning
+=================  ===========================================================
+resolve_ns         The longer of the two small samples' times from CK rising
+                   at the core until the first latch output is at 90% of its
+                   swing. A small sample that decides wrong or not at all
+                   gives the whole two-period window (4 ns).
+core_swing_mv      The smaller core differential output at CK falling, signed
+                   toward the expected decision. It follows the core when the
+                   latch timing alone would not.
+threshold_mv       Bisected threshold of VINP - VINM
+bracket_mv         Width of the last bisection bracket
+wrong_decisions    Small samples that decided wrong or not at all
+=================  ===========================================================
+
+The table lists the figures and ngspice's rusage time of each corner in one
+``signoff run signoff/front_end.toml -j 2`` (schematic, two runs sharing two
+cores). The tt deck run alone under /usr/bin/time took 33.8 s of user time
+against 34.0 s of rusage time, so the rusage time is the CPU time here.
+
+====================  ==========  ==========  ==========
+Figure                tt          ss_cold     ff_hot
+====================  ==========  ==========  ==========
+resolve_ns            1.123       1.210       1.084
+core_swing_mv         455.4       444.6       437.8
+threshold_mv          -1.69       -1.69       -1.69
+wrong_decisions       0           0           0
+Run time              37.5 s      30.0 s      35.1 s
+====================  ==========  ==========  ==========
+
+The extracted front end has not been simulated, because its layout does not
+exist yet.

@@ -81,7 +81,7 @@ Two commands cover the set-up and the work:
 | `make ramp` | installs the Python packages, simulates the whole ADC over a 128-cycle ramp at the typical corner (at 500 MS/s, and at 1 GS/s for the stretch row) and writes `build/ramp_tt.png` (codes against input at 500 MS/s) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest) and `signoff run` on every configuration in `signoff/` |
 
-`make offset`, `make trim`, `make resolve`, `make memory`, `make margin`, `make kick` and `make cal` run one bench at one corner (`CORNER=ss_cold` picks another). The runs that continuous integration does not make are listed below, and their results are in the benches record (`doc/benches.rst`).
+`make offset`, `make trim`, `make resolve`, `make memory`, `make margin`, `make kick` and `make cal` run one bench at one corner (`CORNER=ss_cold` picks another), and `make core-resolve` runs the front end's own resolve bench the same way. The runs that continuous integration does not make are listed below, and their results are in the benches record (`doc/benches.rst`).
 
 | Command | What it does |
 |---|---|
@@ -101,5 +101,5 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks, their post scripts, shared fixtures, the offset-split script and the range-crossing configuration |
 | `waktrim/` | the Python measurement package |
 | `tests/` | pytest for the measurement code; `tests/faults/` planted-fault patches |
-| `signoff/` | `waktrim.toml`, the locked `waktrim.limits.toml` and `front_end.limits.toml`, and `pending` |
+| `signoff/` | `waktrim.toml` and `front_end.toml`, the locked `waktrim.limits.toml` and `front_end.limits.toml`, and `pending` |
 | `doc/` | design review table, design notes with each failure, cause and fix, figures |
