@@ -14,7 +14,8 @@ CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
 .PHONY: all deps netlist layout layout-png ramp offset trim resolve memory margin kick cal \
-        offset-split offset-300 resolve-seeds crossings fault-polarity pytest signoff test clean
+        core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity pytest \
+        signoff test clean
 
 all: ramp
 
@@ -57,6 +58,10 @@ ramp: deps netlist layout
 
 offset trim resolve memory margin kick cal: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# front end alone, on its own configuration
+core-resolve: deps
+	$(SIGNOFF) sim signoff/front_end.toml resolve --corner $(CORNER)
 
 # ------------------------------------------------------------------ runs outside CI
 # offset sigma with mismatch on one device group at a time, in build/split/
