@@ -50,6 +50,10 @@ build/layout/front_end.spice: build/layout/front_end.gds layout/extract.tcl layo
 	$(PYTHON) layout/finish_netlist.py build/layout/front_end_magic.spice $@ \
 	    build/layout/ext/front_end.ext $(FRONT)
 
+# picture of the drawn front end for the documents
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/layout/front_end.gds doc/figures/front_end_layout.png 220
+
 # ------------------------------------------------------------------ benches
 ramp: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
@@ -60,7 +64,7 @@ offset trim resolve memory margin kick cal: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # front end alone, on its own configuration
-core-resolve: deps
+core-resolve: deps layout
 	$(SIGNOFF) sim signoff/front_end.toml resolve --corner $(CORNER)
 
 # ------------------------------------------------------------------ runs outside CI
@@ -87,11 +91,12 @@ crossings: deps netlist
 	    --at vcm=0.675,0.725 --out build/signoff/crossings
 
 # the cal bench at tt on a copy with the trim DAC's polarity reversed
-fault-polarity: deps netlist
+fault-polarity: deps netlist layout
 	rm -rf build/fault_polarity
 	mkdir -p build/fault_polarity
 	git archive HEAD | tar -x -C build/fault_polarity
 	cd build/fault_polarity && patch -p1 < ../../tests/faults/trim_polarity_reversed.patch \
+	    && $(MAKE) layout \
 	    && $(SIGNOFF) sim signoff/waktrim.toml cal --corner tt --out build/signoff/cal_polarity
 
 # ------------------------------------------------------------------ tests

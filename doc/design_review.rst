@@ -255,6 +255,28 @@ The table lists every finding in the order of the review.
        not come through the root buffer and spine.
      - ramp bench; margin bench.
      - latency 1.68, 1.77 and 1.61 periods (1.86 at 1 GS/s); switch resistance as in R15.
+   * - R24
+     - Listed with its layout, front_end would lose preamp_latch and
+       trim_dac if they left the cell list, because its schematic
+       instantiates them and the margin bench reads their devices by name.
+     - serious
+     - Both children stay listed in both configurations. The margin bench
+       stays a schematic bench and says so in its figures.
+     - lvs and pex of front_end in both configurations; margin bench.
+     - LVS matches 69 devices and 20 ports, and every slice bench runs the
+       extracted netlist; margin figures are schematic.
+   * - R25
+     - The trim-DAC fault patched the schematic of trim_dac, which no bench
+       simulates once the front end comes from its layout, so trim_step
+       would pass and the fault would not be caught.
+     - serious
+     - The same slip (the code bits of DAC bits 2 and 3 crossed on the
+       steering gates) is drawn by a patch to the layout script, and the
+       fault's build runs the layout target.
+     - fault trim_weights_swapped in signoff/waktrim.toml; a second layout
+       fault, reference_gates_crossed, in signoff/front_end.toml.
+     - caught by trim_step and by LVS in the sign-off run named in the
+       README.
    * - R28
      - New sample rows would run at tt alone.
      - moderate

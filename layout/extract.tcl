@@ -1,8 +1,8 @@
 # ==============================================================================
 # extract.tcl        capacitance-only extraction of front_end
 # ==============================================================================
-# Parallel fingers are merged into one device with M, which keeps the device
-# count of the slice near the schematic's.
+# Every finger comes out as a device of its own; layout/finish_netlist.py
+# merges them.
 drc off
 cd [file normalize build/layout]
 file mkdir ext
@@ -12,6 +12,6 @@ extract path ext
 extract all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice merge aggressive
+ext2spice merge none
 ext2spice -p ext -o front_end_magic.spice
 quit -noprompt

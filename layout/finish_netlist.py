@@ -1,8 +1,9 @@
 # ==============================================================================
 # finish_netlist.py  name and trim Magic's front_end netlist
 # ==============================================================================
-"""Gives each merged device of Magic's extraction the name of the schematic
-device it matches, so that benches reach it as in the schematic
+"""Merges the parallel fingers of Magic's extraction into one device with
+m, summing their drain and source areas and perimeters, gives each merged
+device the name of the schematic device it matches, so that benches reach it as in the schematic
 (xfe.xcore_xmai), and drops the dummies whose terminals are all one net.
 A device that matches no schematic device, or one already taken, keeps
 Magic's name and is reported; LVS is the check that judges it.
@@ -83,6 +84,54 @@ def flatten(cells, top):
     return flat
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    text = text.lower()
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def merge_fingers(lines):
+    """One line a group of parallel MOS fingers of equal w and l, with m and
+    the mean area and perimeter a finger; other lines pass unchanged.
+
+    pre_layout=0 takes out the kit's allowance for overlap and fringe
+    capacitance that a schematic needs, because the extraction holds it."""
+    groups, order, others = {}, [], []
+    for line in lines:
+        name, model, nets, params = device(line.split())
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            others.append(line)
+            continue
+        d, g, s, b = [n.upper() for n in nets]
+        key = (model, frozenset((d, s)), g, b, params["w"], params["l"])
+        if key not in groups:
+            groups[key] = {"name": name, "nets": nets, "m": 0.0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            order.append(key)
+        group = groups[key]
+        m = number(params.get("m", "1"))
+        ad, as_, pd, ps = (number(params[k]) for k in ("ad", "as", "pd", "ps"))
+        if d != group["nets"][0].upper():
+            ad, as_, pd, ps = as_, ad, ps, pd
+        group["m"] += m
+        for k, v in (("ad", ad), ("as", as_), ("pd", pd), ("ps", ps)):
+            group[k] += m * v
+    merged = []
+    for key in order:
+        group = groups[key]
+        m = group["m"]
+        w, l = key[4], key[5]
+        merged.append(f"{group['name']} {' '.join(group['nets'])} {key[0]} "
+                      f"ad={group['ad'] / m * 1e12:.6g}p pd={group['pd'] / m * 1e6:.6g}u "
+                      f"as={group['as'] / m * 1e12:.6g}p ps={group['ps'] / m * 1e6:.6g}u "
+                      f"w={w} l={l} m={m:g} pre_layout=0")
+    return merged + others
+
+
 def resistor_bodies(ext):
     """body node -> the two end nets, from Magic's .ext file."""
     bodies = {}
@@ -130,6 +179,7 @@ def finish(extracted, ext, schematics, out):
     header = next(l for l in logical_lines(text) if l.lower().startswith(".subckt"))
     if sorted(header.split()[2:]) != sorted(order):
         raise SystemExit(f"{extracted}: ports {header.split()[2:]} against {order}")
+    devices = []
     for line in body:
         words = line.split()
         if words[0][0] in "cC":
@@ -141,6 +191,9 @@ def finish(extracted, ext, schematics, out):
         if len(set(n.upper() for n in nets[:2 if model == "rppd" else 4])) == 1:
             dropped += 1
             continue
+        devices.append(line)
+    for line in merge_fingers(devices):
+        name, model, nets, params = device(line.split())
         key = signature(model, nets, params)
         if key not in wanted or wanted[key] in names:
             print(f"{extracted}: {line} matches no schematic device left")

@@ -276,7 +276,7 @@ set y [row n $y [list [list mos 4.0 1.0 [tail_nets {B A A B B A A B B A A B}] 1]
 set y [row n $y {
     {mos 0.45 1.0  {QDLY TRACK VSS} 0}
     {mos 1.0  0.13 {TRACK CKD VSS} 0}
-    {mos 2.0  0.13 {VSS CK TRACK CK VSS} 0}
+    {mos 2.0  0.13 {VSS CK TRACK CK VSS CK TRACK CK VSS} 0}
     {mos 5.0  0.13 {SA TRACK TA CK SX CKD TA TRACK SA} 0}
     {mos 5.0  0.13 {SB TRACK TB CK SX CKD TB TRACK SB} 0}
     {mos 3.0  0.13 {EQB TRACK EQMID QDLY VSS} 0}
@@ -307,11 +307,26 @@ set y [row n $y [list [list mos 10.0 0.5 $pairs 1]]]
 set ypairs_top $y
 
 # ------------------------------------------------------------------ cascodes
+# The DAC's output cascodes sit at the ends of this row, so DACP and DACM
+# stay within the pairs, the cascodes and the equalisers above.
 set cm {mos 10.0 0.5 {OUTM VBC DACP VBC OUTM} 1}
 set cp {mos 10.0 0.5 {OUTP VBC DACM VBC OUTP} 1}
-set y [row n $y [list $cm $cp $cp $cm]]
+set y [row n $y [list \
+    {mos 5.0 0.5 {DACP VBDC SP VBDC DACP} 1} \
+    $cm $cp $cp $cm \
+    {mos 5.0 0.5 {DACM VBDC SM VBDC DACM} 1}]]
+end_region
+
+# ------------------------------------------------------------------ equalisers
+begin_region n
+set y [row p $y {
+    {mos 4.0 0.13 {OUTP EQB OUTM EQB OUTP} 1}
+    {mos 5.0 0.13 {DACP EQB DACM EQB DACP EQB DACM EQB DACP} 1}
+}]
+end_region
 
 # ------------------------------------------------------------------ cross-coupled pair
+begin_region p
 set unit {OUTP OUTM SX OUTP OUTM OUTP SX OUTM}
 set y [row n $y [list [list mos 4.0 0.3 [concat $unit $unit $unit $unit OUTP] 1]]]
 
@@ -324,14 +339,9 @@ set y [row n $y {
 }]
 end_region
 
-# ------------------------------------------------------------------ PMOS
-# Equalisers, reference switches and code inverters. The reference gates'
-# switches sit mirrored about the centre line.
+# ------------------------------------------------------------------ reference switches, PMOS
+# The reference gates' switches sit mirrored about the centre line.
 begin_region n
-set y [row p $y {
-    {mos 4.0 0.13 {OUTP EQB OUTM EQB OUTP} 1}
-    {mos 5.0 0.13 {DACP EQB DACM EQB DACP EQB DACM EQB DACP} 1}
-}]
 set refp {VRP CAL VRPI CAL VRP CAL VRPI CAL VRP CAL VRPI CAL VRP CAL VRPI CAL VRP}
 set refm {VRM CAL VRMI CAL VRM CAL VRMI CAL VRM CAL VRMI CAL VRM CAL VRMI CAL VRM}
 set y [row p $y [list \
@@ -359,13 +369,11 @@ set y [row n $y [list \
 
 # ------------------------------------------------------------------ DAC steering
 set y [row n $y {
-    {mos 5.0 0.5  {DACP VBDC SP VBDC DACP} 1}
     {mos 0.5 0.13 {SP C0 D0 C0B SM} 0}
     {mos 1.0 0.13 {SP C1 D1 C1B SM} 0}
     {mos 8.0 0.13 {FOOT EN VSS} 0}
     {mos 2.0 0.13 {SP C2 D2 C2B SM} 0}
     {mos 4.0 0.13 {SP C3 D3 C3B SM} 0}
-    {mos 5.0 0.5  {DACM VBDC SM VBDC DACM} 1}
 }]
 
 # ------------------------------------------------------------------ DAC sinks

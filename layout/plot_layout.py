@@ -30,9 +30,9 @@ def render(gds, png, width):
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = int(width * box.height() / box.width())
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 

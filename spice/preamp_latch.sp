@@ -57,10 +57,11 @@ XMDQ    DACP  EQB   DACM  AVDD sg13_lv_pmos w=20u   l=0.13u ng=4
 
 * track phase, NOR of CK and CKD
 * CK's pull-down is wide: it turns the pairs off at the sampling edge, and a
-* full-scale step 0.1 ns later overturned the decision at ss_cold with 1u.
+* full-scale step 0.1 ns later overturned the decision at ss_cold with 1u,
+* and at tt with 4u once TRACK carried its drawn wiring (about 20 fF).
 XMTP1   TRACKN CK   AVDD  AVDD sg13_lv_pmos w=8u    l=0.13u ng=2
 XMTP2   TRACK  CKD  TRACKN AVDD sg13_lv_pmos w=8u   l=0.13u ng=2
-XMTN1   TRACK  CK   VSS   VSS  sg13_lv_nmos w=4u    l=0.13u ng=2
+XMTN1   TRACK  CK   VSS   VSS  sg13_lv_nmos w=8u    l=0.13u ng=4
 XMTN2   TRACK  CKD  VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * output equalizer pulse
