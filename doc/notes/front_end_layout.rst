@@ -8,17 +8,19 @@ Front end: layout and its extraction
 The front end (preamp_latch, trim_dac and the reference switches) is drawn by
 ``layout/front_end.tcl`` in Magic from the kit's layers, and ``make layout``
 writes it to ``build/layout``. The block is 66.4 um wide (with the two MIM
-capacitors) and 220 um tall, 14,620 um2, in five guard rings stacked from the
+capacitors) and about 225 um tall, in seven guard rings stacked from the
 bottom:
 
 #. the tails, the tail steering switches and the track logic (P-tap ring),
 #. the PMOS of the track logic (N-well with its N-tap ring),
-#. the input pairs, cascodes, cross-coupled pair and loads (P-tap ring), with
-   the reference gate MIM capacitors to the left and right of the pairs,
-#. the equalisers, the PMOS reference and shunt switches and the code
-   inverters (N-well),
-#. the NMOS reference and shunt switches, the DAC steering switches and
-   cascodes, and the DAC sinks (P-tap ring).
+#. the input pairs, and the cascode row with the DAC's output cascodes at its
+   ends (P-tap ring), with the reference gate MIM capacitors to the left and
+   right of the pairs,
+#. the output and pair-drain equalisers (N-well),
+#. the cross-coupled pair and the loads (P-tap ring),
+#. the PMOS reference and shunt switches and the code inverters (N-well),
+#. the NMOS reference and shunt switches, the DAC steering switches and the
+   DAC sinks (P-tap ring).
 
 Matched devices are drawn as follows.
 
@@ -49,34 +51,86 @@ name.
 2. Extraction
 =============
 
-Magic extracts every finger as a device of its own: 212 devices for the
-drawn block, which would have nearly doubled the device count of the
-macro. ``layout/extract.tcl`` runs Magic's own capacitance-only extraction
-with parallel devices merged into one instance with ``m``, and
-``layout/finish_netlist.py`` names each merged device after the schematic
-device it matches and drops the dummies whose terminals are all on VSS or
-AVDD. The result has 65 MOS devices, the same as the schematic, so the whole
-ADC keeps 4,525 PSP devices. signoff's LVS matches this netlist against the
-schematic (69 devices and 20 ports), and its DRC runs the kit's deck on the
-GDS, where ``layout/finish_gds.py`` adds the EXTBlock layer that Magic leaves
-out of the rppd resistors.
+Magic extracts every finger as a device of its own, 212 devices for the
+drawn block, which would have nearly doubled the device count of the macro.
+``layout/extract.tcl`` runs Magic's capacitance-only extraction, and
+``layout/finish_netlist.py`` merges the parallel fingers of each device into
+one instance with ``m``, summing their drain and source areas and
+perimeters, names it after the schematic device it matches, and drops the
+dummies whose terminals are all on VSS or AVDD. The result has the
+schematic's 65 MOS devices, so the whole ADC keeps 4,525 PSP devices (counted
+in the assembled ramp deck). signoff's LVS matches this netlist against the
+schematic, and its DRC runs the kit's deck on the GDS, where
+``layout/finish_gds.py`` adds the EXTBlock layer that Magic leaves out of the
+rppd resistors.
 
-Magic keeps each rppd body as a node that only capacitors touch, which made
-the operating point singular in the first run. Each such capacitance is split
-between the resistor's two ends, as in a pi model of the line.
+Three faults of the first extraction were found and fixed:
 
-3. Failure: late full-scale step at the extracted front end
+* Magic keeps each rppd body as a node that only capacitors touch, which made
+  the operating point singular. Each such capacitance is split between the
+  resistor's two ends, as in a pi model of the line.
+* Magic's own merge of parallel devices kept the area and perimeter of one
+  finger and multiplied them by ``m``, which doubled the junction
+  capacitance of the end-contacted fingers. The merge is now done in
+  ``finish_netlist.py`` with the sums.
+* The kit's MOS models add an allowance for overlap and fringe capacitance
+  unless ``pre_layout=0``, which a schematic needs and an extraction must
+  not count twice. The merged devices carry ``pre_layout=0``. With both
+  fixes the least core swing of the resolve bench at ss_cold rose from 213 to
+  365 mV (schematic 439 mV).
+
+3. Failure: late full-scale step on the extracted front end
 ===========================================================
 
-The first floorplan put the track logic below the tails and its PMOS in the
-N-well above the loads, so TRACK, CK and CKD ran the height of the signal
-path. TRACK carried 36 fF of wiring and CK 30 fF. A full-scale step 0.1 ns
-after the sampling edge overturned four decisions at tt (resolve bench,
-extracted, trips 1, 8 and 15), because TRACK fell late and the pairs still
-steered the tails.
+The resolve bench applies a full-scale step of the opposite sign 0.1, 0.5 and
+0.9 ns after the sampling edge (rows late_step and resolve). On the schematic
+no decision turns. On the extracted front end the 0.1 ns step turned
+decisions, and these attempts were made (resolve bench, extracted, trips 1, 8
+and 15, wrong decisions of 18):
 
-The logic was moved beside the steering switches and its PMOS into an
-N-well of its own directly above them (TRACK 21.5 fF, CK 13.6 fF). Two
-decisions still turned at tt, so XMTN1, the pull-down of TRACK from CK, was
-widened from 4 um (two fingers) to 8 um (four fingers). The resolve bench
-then had no wrong decision at tt.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 10 20
+
+   * - Change
+     - tt
+     - ss_cold
+   * - first floorplan (TRACK 36 fF, CK 30 fF of wiring)
+     - 4
+     - 
+   * - logic beside the steering switches, its PMOS in an N-well of its own (TRACK 21.5 fF, CK 13.6 fF)
+     - 2
+     - 
+   * - XMTN1, the pull-down of TRACK from CK, from 4 to 8 um
+     - 0
+     - 4
+   * - XMTN1 at 16 um (backed out)
+     - 
+     - 3
+   * - DAC output cascodes moved into the core's cascode row (DACP 40 to 29 fF)
+     - 
+     - 3
+   * - finger areas summed and pre_layout=0 (section 2)
+     - 0
+     - 3
+   * - XMQN at 0.6, 0.7, 0.9 and 1.3 um, a shorter equaliser pulse (backed out)
+     - 
+     - 3, 3, 4 and 13
+
+The figures before the extraction fixes of section 2 came from the earlier
+netlist, so they are comparable only within the first four rows.
+
+To find the cause, groups of extracted capacitors were taken out of the
+netlist at ss_cold (XMTN1 8 um, section 2 applied). Without any extracted
+capacitor no decision turned, nor did one on the schematic devices with
+pre_layout=0, so the devices and their merge are not the cause. Without the
+capacitors of OUTP, OUTM, DACP and DACM one decision turned. Without those of
+the inputs and reference gates, or of the DAC nodes, three still turned, and
+without those of the clock, track and equaliser nets seven turned and small
+inputs decided wrong, because the equaliser pulse became short. The failing
+samples are the ones that follow the opposite full scale: the core then
+holds under 1 mV at the sampling instant (4 mV on the schematic), and with
+about 30 fF on each output and pair drain it has not regenerated far enough
+when the step arrives. The row stays open at ss_cold. A faster equaliser
+that ends well before the sampling edge, with a stronger regeneration
+start, is the next step.
