@@ -401,10 +401,11 @@ RPSP  pspan 0 1meg
 + v(xs15c8.xs.l1p) v(xs15c8.xs.l1m) v(xs15c9.xs.l1p) v(xs15c9.xs.l1m) v(xs15c10.xs.l1p) v(xs15c10.xs.l1m) v(xs15c11.xs.l1p) v(xs15c11.xs.l1m)
 + v(xs15c12.xs.l1p) v(xs15c12.xs.l1m) v(xs15c13.xs.l1p) v(xs15c13.xs.l1m) v(xs15c14.xs.l1p) v(xs15c14.xs.l1m) v(xs15c15.xs.l1p) v(xs15c15.xs.l1m)
 
-* The first decision is read at 1.45 periods, just before the second
-* sampling edge, because at ss_cold a slice within 0.1 mV of its threshold
-* has not decided by 1.25 periods. The run stops before that edge.
-.tran 20p {1.48*tclk} 0 100p
+* The first decision is read at 1.75 periods, while the first latch's output
+* stage holds it through the second sampling edge, as in the offset bench.
+* With the extracted front end a slice at ss_cold within 0.1 mV of its
+* threshold had not decided by 1.45 periods.
+.tran 20p {1.78*tclk} 0 100p
 
 .control
 set num_threads=1
@@ -413,7 +414,7 @@ set num_threads=1
 * new plot. Slice k is trip index * 16 + code.
 run
 let tclk = v(ptclk)[0]
-let t = 1.45 * tclk
+let t = 1.75 * tclk
 set tread = $&t
 let dvdd = v(dvdd_pin)[0]
 let step = v(pstep)[0]

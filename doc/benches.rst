@@ -59,7 +59,8 @@ the benches.
        Nine points over +-30 mV give a 0.12 mV bracket, centred on the
        threshold that a 4.5 mV step from the middle code gives, so steps of
        3 to 6 mV are bracketed at every code. The first decision is read from
-       the first latch at 1.45 periods, and the run stops before the second
+       the first latch at 1.75 periods, while its output stage holds it, and
+       the run stops before the third
        sampling edge.
      - step_mv for the 15 steps of each trip (positive when a higher code
        lowers the threshold), range_mv, threshold_mv of every code against
