@@ -120,37 +120,92 @@ the time of that profile by less than 4%. The ramp deck keeps KLU and reltol
 default trtol, because trap and a looser trtol changed decisions.
 
 The table lists the time of each run in the continuous-integration run of
-revision 925a75b on 8 cores. It is ngspice's own figure at the end of each run
-(rusage, which in this build prints the elapsed time of the run), taken while
-8 runs shared the 8 cores, so it is within a few percent of the CPU time. The
-time-out of each bench in signoff/waktrim.toml is given beside it.
+revision ed9d4b3 on 8 cores, the first with the extracted front end in all 30
+slices, beside the schematic run of revision 925a75b. It is ngspice's own
+figure at the end of each run (rusage, which in this build prints the
+elapsed time of the run), taken while 8 runs shared the 8 cores, so it is
+within a few percent of the CPU time. The time-out of each bench in
+signoff/waktrim.toml is given beside it.
 
-=====================================  ==========  =========  =========  =========  ===========
-Bench                                  Runs        tt         ss_cold    ff_hot     Time-out
-=====================================  ==========  =========  =========  =========  ===========
-ramp, 128 cycles, 500 MS/s             1 a corner  52.6 min   47.4 min   54.7 min   100 min
-ramp, 128 cycles, 1 GS/s (stretch)     1 at tt     34.7 min                         100 min
-kick                                   1 a corner  7.3 min    6.1 min    7.3 min    15 min
-cal                                    1 a corner  12.8 min   11.6 min   13.3 min   30 min
-offset, 30 samples a corner            90          40.2 min   36.2 min   34.2 min   30 min a run
-                                                   (1.0 to 1.5 min a sample)
-trim, 48 slices by decision            1 a corner  21.6 min   19.6 min   15.5 min   45 min
-resolve                                1 a corner  2.8 min    2.5 min    2.7 min    30 min
-memory                                 1 a corner  3.3 min    2.8 min    3.1 min    30 min
-margin (sum of its 27 analyses)        1 a corner  1.7 min    2.0 min    1.9 min    30 min
-planted fault, trim at every corner    3           about 20 min a corner            45 min
-=====================================  ==========  =========  =========  =========  ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
 
-The 128-cycle ramp misses its target of 40 CPU minutes at tt, and the whole
-run misses the aim of 30 minutes and the budget of 60 minutes on 8 cores. The
-three 500 MS/s ramps each take about an hour of CPU, and the planted fault
-reruns the trim bench at every corner only after every other run has ended,
-so the run takes about 85 minutes. Its CPU time adds up to about 500
-minutes, so a 2-core machine would need more than the 120-minute limit of
-continuous integration. The decided trim bench (about 21 minutes a corner) and
-the CAL bench (about 15 minutes a corner) are over their budgets of 4 and 3
+   * - Bench (extracted, schematic in brackets)
+     - Runs
+     - tt
+     - ss_cold
+     - ff_hot
+     - Time-out
+   * - ramp, 128 cycles, 500 MS/s
+     - 1 a corner
+     - 63.3 min (52.6)
+     - 56.8 min (47.4)
+     - 63.8 min (54.7)
+     - 110 min
+   * - ramp, 128 cycles, 1 GS/s (stretch)
+     - 1 at tt
+     - RAMP1G min (34.7)
+     -
+     -
+     - 110 min
+   * - kick
+     - 1 a corner
+     - 8.3 min (7.3)
+     - 6.7 min (6.1)
+     - 8.4 min (7.3)
+     - 20 min
+   * - cal
+     - 1 a corner
+     - CALTT min (12.8)
+     - CALSS min (11.6)
+     - CALFF min (13.3)
+     - 30 min
+   * - offset, 30 samples a corner, 1.3 to 2.1 min a sample
+     - 90
+     - 52.9 min (40.2)
+     - 50.2 min (36.2)
+     - 43.3 min (34.2)
+     - 30 min a run
+   * - trim, 48 slices by decision, read at 1.75 periods
+     - 1 a corner
+     - 29.0 min (21.6)
+     - 26.4 min (19.6)
+     - 22.9 min (15.5)
+     - 45 min
+   * - resolve
+     - 1 a corner
+     - 3.1 min (2.8)
+     - 3.1 min (2.5)
+     - 3.2 min (2.7)
+     - 30 min
+   * - memory
+     - 1 a corner
+     - 4.1 min (3.3)
+     - 3.4 min (2.8)
+     - 3.5 min (3.1)
+     - 30 min
+   * - planted fault, trim at every corner
+     - 3
+     - FAULTS
+     -
+     -
+     - 45 min
+
+The extracted front end carries 433 capacitors a slice and the same 65 MOS
+devices as the schematic, so the whole ADC keeps 4,525 PSP devices. Its runs
+take 10 to 35% longer than the schematic's: the ramps by about 20%, the
+trim bench by about 40%, of which the later read (1.78 instead of 1.48
+periods a run) accounts for about 20%. The 128-cycle ramp misses its target
+of 40 CPU minutes, and the four ramps (about 228 CPU minutes) miss their
+budget of 150. The trim and CAL benches are over their budgets of 4 and 3
 minutes, because every bisection point of their many slices starts from a
-gmin-stepped operating point.
+gmin-stepped operating point. The front end's own configuration adds about 2
+CPU minutes.
+The whole run misses the aim of 30 minutes and the budget of 60 minutes on 8
+cores: it took WALL minutes and about CPUTOTAL CPU minutes, so a 2-core
+machine would need more than the 120-minute limit of continuous
+integration.
 
 3. Runs outside CI
 ==================
@@ -269,5 +324,6 @@ wrong_decisions       0           0           0
 Run time              37.5 s      30.0 s      35.1 s
 ====================  ==========  ==========  ==========
 
-The extracted front end has not been simulated, because its layout does not
-exist yet.
+The bench now runs on the extracted front end (signoff/front_end.toml lists
+front_end with its layout and extracted netlist). Its figures in the
+continuous-integration run of revision ed9d4b3 are in the README.

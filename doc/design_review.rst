@@ -270,13 +270,18 @@ The table lists every finding in the order of the review.
        simulates once the front end comes from its layout, so trim_step
        would pass and the fault would not be caught.
      - serious
-     - The same slip (the code bits of DAC bits 2 and 3 crossed on the
-       steering gates) is drawn by a patch to the layout script, and the
-       fault's build runs the layout target.
-     - fault trim_weights_swapped in signoff/waktrim.toml; a second layout
-       fault, reference_gates_crossed, in signoff/front_end.toml.
-     - caught by trim_step and by LVS in the sign-off run named in the
-       README.
+     - The slip was first drawn by a patch to the layout script (code bits
+       of DAC bits 2 and 3 crossed on the steering gates), but a front end
+       that no longer matches its schematic is never simulated from the
+       project's extraction, so trim_step gave no value. It was replaced by a
+       slip in the bias cell, which stays schematic: the DAC reference diode
+       with three of its four unit fingers, so every DAC unit carries a third
+       more. A layout slip (reference gates crossed) is caught by LVS.
+     - fault dac_reference_short_finger in signoff/waktrim.toml; fault
+       reference_gates_crossed in signoff/front_end.toml.
+     - reference_gates_crossed caught by LVS in the sign-off run named in the
+       README; dac_reference_short_finger caught by trim_step in the fault
+       run named there.
    * - R28
      - New sample rows would run at tt alone.
      - moderate
