@@ -58,7 +58,7 @@ layout-png: layout
 ramp: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
 	$(PYTHON) benches/plot_ramp.py $(SIM).ramp/spec/ramp/$(CORNER) build/ramp_$(CORNER).png \
-	    --title "waktrim ramp, schematic, $(CORNER), 500 MS/s"
+	    --title "waktrim ramp, extracted front end, $(CORNER), 500 MS/s"
 
 offset trim resolve memory margin kick cal: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)

@@ -145,7 +145,7 @@ signoff/waktrim.toml is given beside it.
      - 110 min
    * - ramp, 128 cycles, 1 GS/s (stretch)
      - 1 at tt
-     - RAMP1G min (34.7)
+     - 40.1 min (34.7)
      -
      -
      - 110 min
@@ -157,9 +157,9 @@ signoff/waktrim.toml is given beside it.
      - 20 min
    * - cal
      - 1 a corner
-     - CALTT min (12.8)
-     - CALSS min (11.6)
-     - CALFF min (13.3)
+     - 14.8 min (12.8)
+     - 13.0 min (11.6)
+     - 15.1 min (13.3)
      - 30 min
    * - offset, 30 samples a corner, 1.3 to 2.1 min a sample
      - 90
@@ -191,6 +191,12 @@ signoff/waktrim.toml is given beside it.
      -
      -
      - 45 min
+   * - front end, core_resolve (signoff/front_end.toml)
+     - 1 a corner
+     - 0.6 min
+     - 0.5 min
+     - 0.6 min
+     - 30 min
 
 The extracted front end carries 433 capacitors a slice and the same 65 MOS
 devices as the schematic, so the whole ADC keeps 4,525 PSP devices. Its runs
@@ -203,7 +209,7 @@ minutes, because every bisection point of their many slices starts from a
 gmin-stepped operating point. The front end's own configuration adds about 2
 CPU minutes.
 The whole run misses the aim of 30 minutes and the budget of 60 minutes on 8
-cores: it took WALL minutes and about CPUTOTAL CPU minutes, so a 2-core
+cores: it took 77 minutes and about 510 CPU minutes, so a 2-core
 machine would need more than the 120-minute limit of continuous
 integration.
 
@@ -253,7 +259,9 @@ make fault-polarity         the same patch was run once at tt on a copy before
                             lowered: the twins seeded in range were high at
                             code 0, so
                             cal_code_t1b and cal_code_t15a failed and 78.5 and
-                            51.2 mV were left (kick and CAL benches document)
+                            51.2 mV were left (kick and CAL benches document);
+                            the patch now draws the slip into the layout, and
+                            that version has not been run
 make crossings              not run
 make offset-300             not run
 ==========================  ====================================================

@@ -12,8 +12,9 @@ its run times added R12 to R23, R28 and R29, and a review of the plan of work
 after it added R24 to R27, which belong to the layout, the model and the
 calibration logic. Each finding below names its failing case, its severity,
 the fix taken into the circuit or the benches, and the bench or run that
-covers it. The results are schematic figures from the sign-off run named in
-the README's results table, unless a row names another run. "Not run yet"
+covers it. The results are schematic figures from the sign-off run of
+revision 925a75b, before the front end was drawn, unless a row names another
+run; the README gives the figures on the extracted front end. "Not run yet"
 marks a test that belongs to a part of the macro that is not built.
 
 2. Findings
@@ -263,8 +264,9 @@ The table lists every finding in the order of the review.
      - Both children stay listed in both configurations. The margin bench
        stays a schematic bench and says so in its figures.
      - lvs and pex of front_end in both configurations; margin bench.
-     - LVS matches 69 devices and 20 ports, and every slice bench runs the
-       extracted netlist; margin figures are schematic.
+     - LVS matches 69 devices and 20 ports in the sign-off run of revision
+       ed9d4b3, and every slice bench runs the extracted netlist; margin
+       figures are schematic.
    * - R25
      - The trim-DAC fault patched the schematic of trim_dac, which no bench
        simulates once the front end comes from its layout, so trim_step
@@ -279,9 +281,9 @@ The table lists every finding in the order of the review.
        more. A layout slip (reference gates crossed) is caught by LVS.
      - fault dac_reference_short_finger in signoff/waktrim.toml; fault
        reference_gates_crossed in signoff/front_end.toml.
-     - reference_gates_crossed caught by LVS in the sign-off run named in the
-       README; dac_reference_short_finger caught by trim_step in the fault
-       run named there.
+     - reference_gates_crossed caught by LVS in the sign-off run of
+       revision ed9d4b3; dac_reference_short_finger caught by trim_step in
+       the fault run of revision 912a298.
    * - R28
      - New sample rows would run at tt alone.
      - moderate

@@ -1,6 +1,6 @@
-===========================================================
+============================================================
 Front end: cascode bias from VREFP, long tails, binary sinks
-===========================================================
+============================================================
 
 1. Failures
 ===========

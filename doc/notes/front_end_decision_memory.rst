@@ -1,6 +1,6 @@
-==============================================
+===============================================
 Front end: threshold moved by the last decision
-==============================================
+===============================================
 
 1. Failure
 ==========

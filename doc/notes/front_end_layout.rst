@@ -8,7 +8,7 @@ Front end: layout and its extraction
 The front end (preamp_latch, trim_dac and the reference switches) is drawn by
 ``layout/front_end.tcl`` in Magic from the kit's layers, and ``make layout``
 writes it to ``build/layout``. The block is 66.4 um wide (with the two MIM
-capacitors) and about 225 um tall, in seven guard rings stacked from the
+capacitors) and 224 um tall (14,889 um2), in seven guard rings stacked from the
 bottom:
 
 #. the tails, the tail steering switches and the track logic (P-tap ring),
@@ -134,3 +134,31 @@ about 30 fF on each output and pair drain it has not regenerated far enough
 when the step arrives. The row stays open at ss_cold. A faster equaliser
 that ends well before the sampling edge, with a stronger regeneration
 start, is the next step.
+
+4. Extracted against schematic
+==============================
+
+The README sets the figures of the sign-off run on revision ed9d4b3
+(extracted front end) beside those of revision 925a75b (schematic). The
+changes over 10% have these causes, as far as they were analysed:
+
+* Late step at ss_cold: section 3.
+* Kick, +36% at tt and +55% at ss_cold: each input is coupled to its own
+  reference gate by about 20 fF of drawn wiring and switch diffusion, so a
+  change of the input carries into the 216 fF gate capacitor. Not analysed
+  further.
+* Decision memory at ss_cold, 4.06 to 2.50 mV: the drawn capacitance of
+  QDLY and EQB lengthens the equaliser pulse, which clears more of the
+  previous decision. The same pulse leaves less time to track (section 3).
+* Ramp transition error at tt, 0.111 to 0.091 LSB: the ramp has no
+  mismatch, so this is the systematic part of each threshold, which moved
+  by under 1 mV.
+* Offset sigma at trip 1, 2.09 to 2.61 mV at tt: the merged devices carry
+  one mismatch draw for each instance as the schematic's do, but the seeds
+  fall on other devices, so the 30 samples differ. With 30 samples the
+  sigma itself is uncertain by about 13%, and trips 8 and 15 moved the
+  other way.
+* CAL residual at ss_cold and ff_hot, 6.64 to 3.52 and 1.95 mV: not
+  analysed. The row still misses at tt with 5.08 mV.
+* CPU time of the 500 MS/s ramp, +20%: the 433 extracted capacitors a
+  slice; the device count is the schematic's.
