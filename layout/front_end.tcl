@@ -69,7 +69,6 @@ proc island {type x y W L nets dummy up down} {
     if {$type eq "n"} { set diff ndiff; set dc ndc } else { set diff pdiff; set dc pdc }
     set n [expr {([llength $nets] - 1) / 2}]
     set step [expr {$L + $CONT + 2 * $TOGATE}]
-    set padw [expr {$L > 0.30 ? $L : 0.30}]
 
     if {$dummy} {
         set gx [expr {$x}]
