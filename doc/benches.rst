@@ -185,9 +185,9 @@ signoff/waktrim.toml is given beside it.
      - 3.4 min (2.8)
      - 3.5 min (3.1)
      - 30 min
-   * - planted fault, trim at every corner
+   * - planted fault, trim at every corner (revision 912a298)
      - 3
-     - FAULTS
+     - 22.7, 25.6 and 28.9 min
      -
      -
      - 45 min
@@ -209,7 +209,9 @@ minutes, because every bisection point of their many slices starts from a
 gmin-stepped operating point. The front end's own configuration adds about 2
 CPU minutes.
 The whole run misses the aim of 30 minutes and the budget of 60 minutes on 8
-cores: it took 77 minutes and about 510 CPU minutes, so a 2-core
+cores: it took 77 minutes and about 510 CPU minutes before the fault phase,
+which failed at once in that run and takes about 30 minutes with the
+replacement fault, so a 2-core
 machine would need more than the 120-minute limit of continuous
 integration.
 

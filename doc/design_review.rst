@@ -282,8 +282,10 @@ The table lists every finding in the order of the review.
      - fault dac_reference_short_finger in signoff/waktrim.toml; fault
        reference_gates_crossed in signoff/front_end.toml.
      - reference_gates_crossed caught by LVS in the sign-off run of
-       revision ed9d4b3; dac_reference_short_finger caught by trim_step in
-       the fault run of revision 912a298.
+       revision ed9d4b3. dac_reference_short_finger on revision 912a298:
+       trim steps of 5.32 to 5.79 mV at tt, 4.97 to 5.44 mV at ss_cold and
+       5.91 to 6.26 mV at ff_hot, beyond 5 mV; the fault check's verdict
+       was not completed.
    * - R28
      - New sample rows would run at tt alone.
      - moderate
