@@ -187,9 +187,9 @@ signoff/waktrim.toml is given beside it.
      - 30 min
    * - planted fault, trim at every corner (revision 912a298)
      - 3
-     - 22.7, 25.6 and 28.9 min
-     -
-     -
+     - 28.9 min
+     - 25.6 min
+     - 22.7 min
      - 45 min
    * - front end, core_resolve (signoff/front_end.toml)
      - 1 a corner
