@@ -15,8 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-PORTS_OF = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"),
-            "rppd": ("a", "b", "bulk"), "cap_cmim": ("a", "b")}
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 
 def logical_lines(text):
@@ -186,7 +185,7 @@ def finish(extracted, ext, schematics, out):
             caps.append(line)
             continue
         name, model, nets, params = device(words)
-        if model not in PORTS_OF:
+        if model not in MODELS:
             raise SystemExit(f"{extracted}: unknown device {line}")
         if len(set(n.upper() for n in nets[:2 if model == "rppd" else 4])) == 1:
             dropped += 1

@@ -43,7 +43,7 @@ set EDGE    [expr {$ENC + $CONT + $TOGATE}]
 set PITCH   0.55
 set IGAP    0.7
 
-# pins: net -> list of {channel x}; channels: id -> {y nets}
+# pins: net -> list of {channel x y}; channels: id -> {y nets direction}
 array set pins {}
 array set chan {}
 set nchan 0

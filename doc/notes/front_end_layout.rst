@@ -85,8 +85,10 @@ Three faults of the first extraction were found and fixed:
 The resolve bench applies a full-scale step of the opposite sign 0.1, 0.5 and
 0.9 ns after the sampling edge (rows late_step and resolve). On the schematic
 no decision turns. On the extracted front end the 0.1 ns step turned
-decisions, and these attempts were made (resolve bench, extracted, trips 1, 8
-and 15, wrong decisions of 18):
+decisions, and these attempts were made (resolve bench on the extracted front
+end, trips 1, 8 and 15, wrong decisions of 18; each a ``signoff sim`` run of
+the working tree between revisions f28b23d and ed9d4b3; the sign-off run of
+ed9d4b3 gave the same 0 and 3 as the row on summed finger areas):
 
 .. list-table::
    :header-rows: 1
