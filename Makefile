@@ -10,10 +10,12 @@ SIM     := build/signoff/waktrim.sim
 JOBS    ?= 2
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+VERILATOR ?= verilator
+MODEL   := rtl/waktrim_ctrl.sv model/waktrim_model.sv tb/model_tb.sv
 CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.toml))
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
-.PHONY: all deps netlist layout layout-png ramp offset trim resolve memory margin kick cal \
+.PHONY: all deps netlist layout layout-png model ramp offset trim resolve memory margin kick cal \
         core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity pytest \
         signoff test clean
 
@@ -53,6 +55,17 @@ build/layout/front_end.spice: build/layout/front_end.gds layout/extract.tcl layo
 # picture of the drawn front end for the documents
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/front_end.gds doc/figures/front_end_layout.png 220
+
+# ------------------------------------------------------------------ model
+# The model bench runs 500 instances a sample, which Verilator does about
+# 30 times faster than Icarus; the logic benches stay on Icarus.
+model: build/model/Vmodel_tb
+
+build/model/Vmodel_tb: $(MODEL)
+	mkdir -p build/model
+	$(VERILATOR) --binary --timing -O3 -Wno-fatal -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC \
+	    --top-module model_tb --Mdir build/model/obj -o ../Vmodel_tb $(MODEL) >build/model/build.log 2>&1 \
+	    || { tail -20 build/model/build.log; exit 1; }
 
 # ------------------------------------------------------------------ benches
 ramp: deps netlist layout
@@ -104,7 +117,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # the whole ADC first, because its ramps are the longest runs
-signoff: deps netlist layout
+signoff: deps netlist layout model
 	@status=0; for config in signoff/waktrim.toml $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -16,6 +16,9 @@ waktrim memory, thresholds after opposite full-scale decisions, trips 1, 8 and 1
 .param vneg8=0
 .param vpos15=0.35
 .param vneg15=0.35
+.param pre1={fs}
+.param pre8={fs}
+.param pre15={fs}
 
 .include $ROOT/spice/front_end.sp
 .include $ROOT/spice/comparator.sp
@@ -40,19 +43,19 @@ VCLK  clks 0 pulse(0 {dvdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
 RCLK  clks ck 50
 
 * input schedule, sampled at 0.5, 1.5, 2.5 and 3.5 periods
-* +FS, vpos, -FS, vneg. Each input moves a quarter period after its sampling
+* +FS (pre), vpos, -FS, vneg. Each input moves a quarter period after its sampling
 * edge, while the core regenerates with its pairs off.
-VIN1P  in1p  0 pwl(0 {vcm+fs/2} {0.75*tclk} {vcm+fs/2} {0.75*tclk+tr} {vcm+vpos1/2}
+VIN1P  in1p  0 pwl(0 {vcm+pre1/2} {0.75*tclk} {vcm+pre1/2} {0.75*tclk+tr} {vcm+vpos1/2}
 + {1.75*tclk} {vcm+vpos1/2} {1.75*tclk+tr} {vcm-fs/2} {2.75*tclk} {vcm-fs/2} {2.75*tclk+tr} {vcm+vneg1/2})
-VIN1M  in1m  0 pwl(0 {vcm-fs/2} {0.75*tclk} {vcm-fs/2} {0.75*tclk+tr} {vcm-vpos1/2}
+VIN1M  in1m  0 pwl(0 {vcm-pre1/2} {0.75*tclk} {vcm-pre1/2} {0.75*tclk+tr} {vcm-vpos1/2}
 + {1.75*tclk} {vcm-vpos1/2} {1.75*tclk+tr} {vcm+fs/2} {2.75*tclk} {vcm+fs/2} {2.75*tclk+tr} {vcm-vneg1/2})
-VIN8P  in8p  0 pwl(0 {vcm+fs/2} {0.75*tclk} {vcm+fs/2} {0.75*tclk+tr} {vcm+vpos8/2}
+VIN8P  in8p  0 pwl(0 {vcm+pre8/2} {0.75*tclk} {vcm+pre8/2} {0.75*tclk+tr} {vcm+vpos8/2}
 + {1.75*tclk} {vcm+vpos8/2} {1.75*tclk+tr} {vcm-fs/2} {2.75*tclk} {vcm-fs/2} {2.75*tclk+tr} {vcm+vneg8/2})
-VIN8M  in8m  0 pwl(0 {vcm-fs/2} {0.75*tclk} {vcm-fs/2} {0.75*tclk+tr} {vcm-vpos8/2}
+VIN8M  in8m  0 pwl(0 {vcm-pre8/2} {0.75*tclk} {vcm-pre8/2} {0.75*tclk+tr} {vcm-vpos8/2}
 + {1.75*tclk} {vcm-vpos8/2} {1.75*tclk+tr} {vcm+fs/2} {2.75*tclk} {vcm+fs/2} {2.75*tclk+tr} {vcm-vneg8/2})
-VIN15P in15p 0 pwl(0 {vcm+fs/2} {0.75*tclk} {vcm+fs/2} {0.75*tclk+tr} {vcm+vpos15/2}
+VIN15P in15p 0 pwl(0 {vcm+pre15/2} {0.75*tclk} {vcm+pre15/2} {0.75*tclk+tr} {vcm+vpos15/2}
 + {1.75*tclk} {vcm+vpos15/2} {1.75*tclk+tr} {vcm-fs/2} {2.75*tclk} {vcm-fs/2} {2.75*tclk+tr} {vcm+vneg15/2})
-VIN15M in15m 0 pwl(0 {vcm-fs/2} {0.75*tclk} {vcm-fs/2} {0.75*tclk+tr} {vcm-vpos15/2}
+VIN15M in15m 0 pwl(0 {vcm-pre15/2} {0.75*tclk} {vcm-pre15/2} {0.75*tclk+tr} {vcm-vpos15/2}
 + {1.75*tclk} {vcm-vpos15/2} {1.75*tclk+tr} {vcm+fs/2} {2.75*tclk} {vcm+fs/2} {2.75*tclk+tr} {vcm-vneg15/2})
 RIN1P  in1p  vin1p  50
 RIN1M  in1m  vin1m  50
@@ -80,7 +83,8 @@ RPS   pspan 0 1meg
 .options method=gear reltol=1e-4 noopiter
 .save v(ptclk) v(pspan) v(dvdd_pin) v(t1) v(t15)
 + v(xs1.xs.l1p) v(xs1.xs.l1m) v(xs8.xs.l1p) v(xs8.xs.l1m)
-+ v(xs15.xs.l1p) v(xs15.xs.l1m)
++ v(xs15.xs.l1p) v(xs15.xs.l1m) v(ck) v(xs8.xs.ck) v(xs8.xs.outp) v(xs8.xs.outm)
++ v(xs1.xs.outp) v(xs1.xs.outm) v(xs15.xs.outp) v(xs15.xs.outm)
 
 * Sample n is held by the first latch from CK falling at n + 1 periods to
 * the next CK falling, and read at n + 1.75 periods, late enough for the

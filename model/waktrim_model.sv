@@ -37,16 +37,18 @@ module waktrim_model (
     real avail     [SLICES];
     real memory    [SLICES];
     int  seed;
-    bit  loaded;
+    bit  loaded = 1'b0;
 
     logic [SLICES-1:0] last;
     logic [14:0]       word;
+    logic [14:0]       queued [8];
+    realtime           due    [8];
+    int                waiting = 0;
+    real               level     [1:TRIPS];
+    real               at_code   [SLICES][16];
+    real               undecided [SLICES];
 
-    initial begin
-        loaded = 0;
-        last   = '0;
-        dout   = '0;
-    end
+    initial dout = '0;
 
     // ------------------------------------------------------------------ ladder
     // Tap k of the 16-segment ladder, counted from VREFN. Trip k compares
@@ -65,6 +67,13 @@ module waktrim_model (
     function automatic real trip(input int k);
         return tap(k) - tap(16 - k);
     endfunction
+
+    task automatic ladder_levels();
+        for (int k = 1; k <= TRIPS; k++) level[k] = trip(k);
+    endtask
+
+    always @(vrefp or vrefn)
+        if (loaded) ladder_levels();
 
     // ------------------------------------------------------------------ slice
     // Threshold less trip level: offset at code 0, then each DAC bit's weight.
@@ -86,15 +95,24 @@ module waktrim_model (
         return $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
-    // A decision whose overdrive has not regenerated to 5 mV's level within
+    // A decision whose overdrive has not regenerated to the 5 mV level within
     // the time the first latch allows is taken as a coin toss.
-    function automatic logic decide(input int j, input real overdrive);
-        real undecided;
-        undecided = 5.0e-3 * $exp(-(avail[j] - resolve5[j]) / tau[j]);
-        if (overdrive > undecided)       return 1'b1;
-        else if (overdrive < -undecided) return 1'b0;
-        else                             return $dist_uniform(seed, 0, 1) == 1;
+    function automatic real window(input int j);
+        return 5.0e-3 * $exp(-(avail[j] - resolve5[j]) / tau[j]);
     endfunction
+
+    function automatic logic decide(input int j, input real overdrive);
+        if (overdrive > undecided[j])       return 1'b1;
+        else if (overdrive < -undecided[j]) return 1'b0;
+        else                                return $dist_uniform(seed, 0, 1) == 1;
+    endfunction
+
+    task automatic slice_tables();
+        for (int j = 0; j < SLICES; j++) begin
+            undecided[j] = window(j);
+            for (int c = 0; c < 16; c++) at_code[j][c] = shift(j, c[3:0]);
+        end
+    endtask
 
     // ------------------------------------------------------------------ sampling
     // In CAL the shunt switches tie each reference gate to its input, so the
@@ -102,26 +120,37 @@ module waktrim_model (
     // The input network is a single pole far above the signal, so it delays
     // the input by its time constant.
     always @(posedge clk) begin
-        real sampled, threshold, overdrive;
-        int  k;
+        real  sampled, threshold, overdrive;
+        int   j;
 
         if (!loaded) $fatal(1, "waktrim_model: no parameters loaded");
 
-        for (int j = 0; j < SLICES; j++) begin
-            k = j / 2 + 1;
-            if (!pd && (sel[k-1] == (j % 2))) begin
+        for (int k = 1; k <= TRIPS; k++) begin
+            j = 2 * (k - 1) + sel[k-1];
+            if (!pd) begin
                 sampled   = (vinp - vinm) + slope * (delay[j] - input_tau);
-                threshold = shift(j, code_of(j)) + memory[j] * (last[j] ? 0.5 : -0.5);
+                threshold = at_code[j][code_of(j)] + memory[j] * (last[j] ? 0.5 : -0.5);
                 if (cal) overdrive = -(threshold + cal_error[j]);
-                else     overdrive = sampled - trip(k) - threshold;
-                overdrive += noise[j] * gauss();
+                else     overdrive = sampled - level[k] - threshold;
+                if (noise[j] > 0.0) overdrive += noise[j] * gauss();
                 last[j] = decide(j, overdrive);
             end
+            word[k-1] = !pd && last[j];
         end
 
-        for (int t = 0; t < TRIPS; t++)
-            word[t] = !pd && (sel[t] ? last[2*t+1] : last[2*t]);
-        dout <= #(latency) word;
+        // DOUT word, on the first rising edge once its latency has passed
+        queued[waiting] = word;
+        due[waiting]    = $realtime + latency;
+        waiting++;
+        if (waiting > 7) $fatal(1, "waktrim_model: latency longer than the queue");
+        while (waiting > 0 && due[0] <= $realtime + 1.0e-3) begin
+            dout <= queued[0];
+            for (int i = 1; i < waiting; i++) begin
+                queued[i-1] = queued[i];
+                due[i-1]    = due[i];
+            end
+            waiting--;
+        end
     end
 
     // ------------------------------------------------------------------ parameter file
@@ -173,6 +202,8 @@ module waktrim_model (
             $fatal(1, "waktrim_model: %0d lines in %s, %0d expected", seen, path, 16 + 3 + 9 * SLICES);
         last   = '0;
         loaded = 1;
+        ladder_levels();
+        slice_tables();
     endtask
 
 endmodule
