@@ -211,4 +211,6 @@ module waktrim_ctrl #(
         end
     end
 
+    assign sdo = code_a[0];
+
 endmodule
