@@ -14,7 +14,7 @@ CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
 .PHONY: all deps netlist layout layout-png ramp offset trim resolve memory margin kick cal \
-        core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity pytest \
+        core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity logic pytest \
         signoff test clean
 
 all: ramp
@@ -66,6 +66,10 @@ offset trim resolve memory margin kick cal: deps netlist layout
 # front end alone, on its own configuration
 core-resolve: deps layout
 	$(SIGNOFF) sim signoff/front_end.toml resolve --corner $(CORNER)
+
+# sequencer bench and reset test in Icarus, in build/logic/
+logic:
+	tb/run_logic.sh
 
 # ------------------------------------------------------------------ runs outside CI
 # offset sigma with mismatch on one device group at a time, in build/split/
