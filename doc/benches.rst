@@ -5,8 +5,10 @@ waktrim benches and CPU use
 1. Benches
 ==========
 
-Every bench is a plain ngspice deck in benches/ whose post script, where it
-has one, calls the measurement package in waktrim/. The sign-off tool supplies
+Every bench but logic is a plain ngspice deck in benches/ whose post
+script, where it has one, calls the measurement package in waktrim/. The
+logic bench is a command bench (tb/run_logic.sh) that runs two Icarus
+testbenches once, with no corner. The sign-off tool supplies
 the corner, the kit models and the leaf cells, and runs each deck once per
 corner (and once per mismatch sample for the offset bench). The table lists
 the benches.
@@ -104,6 +106,15 @@ the benches.
        range, CAL search from code 0 upward, then the threshold with CAL low
        at the code found (kick and CAL benches document).
      - code of each twin, residual_mv of the kept twins
+   * - logic
+     - Icarus, no corner. The sequencer testbench runs waktrim_ctrl (default
+       SETTLE, VOTES and WAKE) around the macro model on a seeded instance of
+       15 trips, CTRL_CLK at 125 MHz less 250 ppm against a 500 MHz sampling
+       clock, DOUT through the model's 3.5 ns latency and the controller's
+       synchronisers. The reset test drives the controller alone with unknown
+       and random inputs (design note on the calibration logic benches).
+     - failures (every check of the sequencer testbench that failed),
+       reset_unknowns (output bits found unknown after reset)
 
 2. Run time
 ===========
@@ -197,6 +208,12 @@ signoff/waktrim.toml is given beside it.
      - 0.5 min
      - 0.6 min
      - 30 min
+   * - logic, Icarus (user time of iverilog and vvp, see below)
+     - 1
+     - 11 to 20 s
+     -
+     -
+     - 5 min
 
 The extracted front end carries 433 capacitors a slice and the same 65 MOS
 devices as the schematic, so the whole ADC keeps 4,525 PSP devices. Its runs
@@ -214,6 +231,16 @@ which failed at once in that run and takes about 30 minutes with the
 replacement fault, so a 2-core
 machine would need more than the 120-minute limit of continuous
 integration.
+
+The logic bench has no ngspice run. Its time is the user time of its
+iverilog and vvp children as bash's ``times`` prints it at the end of
+tb/run_logic.sh (in command.log of the run). Three runs of the same
+testbenches on the shared machine took 11.2, 14.3 and 20.4 s. The transition
+sweeps of the sequencer testbench take about half of it (a copy without them
+ran in 5.8 s where the whole testbench took 11.2 s), and the reset test
+about 0.1 s. These figures come from ``signoff
+sim signoff/waktrim.toml logic --corner tt`` and ``make logic``, not from a
+continuous-integration run.
 
 3. Runs outside CI
 ==================

@@ -107,8 +107,12 @@ The table lists every finding in the order of the review.
      - A double failure kept twin A at code 15 even when it failed high.
      - moderate
      - Each flag records the side on which its twin failed.
-     - not run yet (calibration logic not built).
-     - not run yet.
+     - sequencer bench (logic bench, Icarus) with trips seeded high-high,
+       low-low, high-low and low-high, then the transition of each kept
+       twin with CAL low against the seeded offsets.
+     - A kept at code 0 after failing high and at code 15 after never
+       flipping, 11.95 to 13.55 mV from the trip against 74 to 76 mV at
+       the other end code (logic bench, ``signoff sim``).
    * - R10
      - A deck with SEL open measures both twins.
      - moderate

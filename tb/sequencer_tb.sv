@@ -307,8 +307,8 @@ module sequencer_tb;
         if (watching) begin
             if (busy === 1'b1) busy_cycles++;
 
-            // a reduction, because $isunknown of a concatenation holding SDO
-            // reported known bits as unknown in Icarus 13
+            // An XOR reduction, because Icarus 13 gives $isunknown of any
+            // concatenation as 1, even of known bits.
             if (!reported_unknown && (^{sdo, cal, busy, done, sel, code_a, code_b,
                                         flag_a, high_a, flag_b, high_b, fail}) === 1'bx) begin
                 reported_unknown = 1;
