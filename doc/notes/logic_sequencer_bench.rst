@@ -115,8 +115,9 @@ never-flipped twin not flagged                    67
 FINISH state left to the default branch          0
 ================================================  ==========
 
-The last slip costs one idle cycle and changes no output, so it is not a
-fault.
+The last slip sends FINISH to IDLE through the default branch one cycle
+after the end, where a START edge or a shift would be lost. The testbench
+starts and shifts later than that, so it does not see the slip.
 
 3. Failures met
 ===============
