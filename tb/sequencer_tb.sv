@@ -379,33 +379,34 @@ module sequencer_tb;
         waited = 0;
         while (busy === 1'b1 && waited < want_busy + 100) begin
             @(posedge clk);
+            #1;
             waited++;
         end
-        #1;
         if (busy !== 1'b0) failure($sformatf("%s: still busy %0d cycles after START", label, want_busy + 100));
         if (busy_cycles != want_busy)
             failure($sformatf("%s: busy for %0d cycles, expected %0d", label, busy_cycles, want_busy));
         if (done !== 1'b1) failure($sformatf("%s: DONE not high at the end", label));
         if (cal !== 1'b0)  failure($sformatf("%s: CAL not low at the end", label));
 
-        // no second search and DONE held
-        repeat (50) @(posedge clk);
-        #1;
-        if (busy !== 1'b0 || done !== 1'b1)
-            failure($sformatf("%s: BUSY %b and DONE %b 50 cycles after the end", label, busy, done));
-        start = 1'b0;
-
         check_register(label);
         check_flags(label);
         $display("%s: busy for %0d cycles, sel %h, fail %h", label, busy_cycles, sel, fail);
     endtask
 
+    // no further search, and DONE held
+    task automatic check_quiet(input string label);
+        repeat (50) @(posedge clk);
+        #1;
+        if (busy !== 1'b0 || done !== 1'b1)
+            failure($sformatf("%s: BUSY %b and DONE %b 50 cycles on", label, busy, done));
+        start = 1'b0;
+    endtask
+
     // ------------------------------------------------------------------ trim register
     // The register {sel, code_b, code_a} leaves LSB first on SDO while SDI
     // enters at the top, so a word shifted in LSB first ends where it started.
+    // Called just after a clock edge, the first shift is on the next edge.
     task automatic shift_word(input logic [BITS-1:0] word_in, output logic [BITS-1:0] word_out);
-        @(posedge clk);
-        #1;
         shift = 1'b1;
         for (int i = 0; i < BITS; i++) begin
             sdi         = word_in[i];
@@ -521,10 +522,13 @@ module sequencer_tb;
         if (busy !== 1'b0 || done !== 1'b0 || cal !== 1'b0)
             failure($sformatf("after reset BUSY %b, DONE %b, CAL %b", busy, done, cal));
 
+        // The first shift lands on the edge after the one that raised DONE.
         run_search("first search", 1'b1, 1'b0);
         check_shift();
+        check_quiet("after shifting");
         check_transitions();
         run_search("second search", 1'b0, 1'b1);
+        check_quiet("second search");
 
         $display("failures = %0d", failures);
         $finish;

@@ -59,9 +59,10 @@ line, then ``failures = N``.
 * START pulses in the A search, the wake time and the B search, and SHIFT
   with SDI high in the A search, all ignored. In the second search START is
   held high past the end, which must not start a third.
-* The 135 bits on SDO against {sel, code_b, code_a} taken LSB first, a
-  random word shifted in at the same time, and the first word shifted back
-  in from SDI, which must restore every code and select.
+* The 135 bits on SDO against {sel, code_b, code_a} taken LSB first,
+  shifted from the first clock edge after DONE rises, a random word shifted
+  in at the same time, and the first word shifted back in from SDI, which
+  must restore every code and select.
 * With CAL low and the restored register, the transition of every trip,
   from the count of high words in a staircase of 101 inputs 0.1 mV apart
   about the expected transition, within 0.1 mV of the trip level plus the
@@ -108,16 +109,17 @@ listed below.
 Slip in rtl/waktrim_ctrl.sv                       failures
 ================================================  ==========
 SEL kept at B where both twins failed             20
-START taken as a level, not a rising edge         38
+START taken as a level, not a rising edge         1
 wake time one cycle short                         2
 synchronised DOUT inverted                        347
 never-flipped twin not flagged                    67
-FINISH state left to the default branch          0
+FINISH state left to the default branch          72
 ================================================  ==========
 
-The last slip sends FINISH to IDLE through the default branch one cycle
-after the end, where a START edge or a shift would be lost. The testbench
-starts and shifts later than that, so it does not see the slip.
+The last slip sends FINISH to IDLE through the default branch, so the
+first cycle after DONE rises ignores a shift. The testbench therefore starts
+shifting on that cycle. An earlier version started later and gave 0 failures
+with this slip.
 
 3. Failures met
 ===============
