@@ -210,7 +210,7 @@ signoff/waktrim.toml is given beside it.
      - 30 min
    * - logic, Icarus (user time of iverilog and vvp, see below)
      - 1
-     - 11 to 20 s
+     - 11 to 24 s
      -
      -
      - 5 min
@@ -234,8 +234,8 @@ integration.
 
 The logic bench has no ngspice run. Its time is the user time of its
 iverilog and vvp children as bash's ``times`` prints it at the end of
-tb/run_logic.sh (in command.log of the run). Three runs of the same
-testbenches on the shared machine took 11.2, 14.3 and 20.4 s. The transition
+tb/run_logic.sh (in command.log of the run). Runs of the testbenches on
+the shared machine took 11.2 to 23.7 s, the last one 23.7 s. The transition
 sweeps of the sequencer testbench take about half of it (a copy without them
 ran in 5.8 s where the whole testbench took 11.2 s), and the reset test
 about 0.1 s. These figures come from ``signoff
