@@ -272,7 +272,7 @@ module sequencer_tb;
 
     // ------------------------------------------------------------------ checks
     task automatic compare(input string label, input string name, input int t,
-                           input int seen, input int wanted);
+                           input logic [3:0] seen, input logic [3:0] wanted);
         if (seen !== wanted)
             failure($sformatf("%s: trip %0d %s is %0d, expected %0d", label, t + 1, name, seen, wanted));
     endtask
