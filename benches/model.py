@@ -48,6 +48,8 @@ CODE0_POINTS = (0.020, 0.028, 0.036)
 CODE0_SCALE = 1.18
 CODE0_WINDOW = 0.008
 CODE0_STEPS = 7
+SOURCE_OHM = 50.0
+LINE_F = 6e-15
 
 
 # ------------------------------------------------------------------ runs
@@ -197,8 +199,12 @@ def slices_deck(header, netlist, dvdd):
     # from here on.
     prologue += ["alterparam pre8 = 0", "reset", "alter @vin8p[acmag] = 1", "save all",
                  "noise v(xs8.xs.outp, xs8.xs.outm) vin8p dec 10 1k 100g",
-                 "setplot noise2",
                  "echo \"onoise_total $&onoise_total\" > noise.par"]
+
+    # input capacitance of one slice, tracking, from its current at 100 MHz
+    prologue += ["ac lin 1 100meg 100meg",
+                 "let input_c = abs(imag(i(vin8p))) / (2 * pi * 100e6)",
+                 "echo \"input_c $&input_c\" >> noise.par"]
 
     # regeneration at trip 8 from two overdrives
     for overdrive in TIMING_OVERDRIVES:
@@ -223,7 +229,7 @@ def slices_deck(header, netlist, dvdd):
                      f"let centre = {level} + {CODE0_SCALE} * (root - {level})",
                      f"let edge = centre - {CODE0_WINDOW}", f"set low{k} = $&edge",
                      f"let edge = centre + {CODE0_WINDOW}", f"set high{k} = $&edge",
-                     f"set mid{k} = $&centre", f"echo \"x l1\" > code0_bisect_{k}.dat"]
+                     f"set mid{k} = $&centre", f"echo \"vin l1\" > code0_bisect_{k}.dat"]
     prologue += [f"repeat {CODE0_STEPS}"]
     prologue += [f"  alterparam pre{k} = $mid{k}" for k in levels]
     prologue += ["  reset", "  alter vc3 = 0", f"  tran 20p {1.8 * PERIOD_NS:.2f}n"]
@@ -277,11 +283,16 @@ def slices(folder, header, netlist, dvdd):
     for k in (1, 8, 15):
         points = [ideal[k] + step for step in CODE0_POINTS]
         static0 = quadratic_root(points, [table[f"core{k}"][0] for table in code0]) - tap_level[k]
-        table = read_table(folder / f"code0_bisect_{k}.dat", ["x", "l1"])
+        table = read_table(folder / f"code0_bisect_{k}.dat", ["vin", "l1"])
         clocked0 = decided_threshold(table, dvdd)[0] - tap_level[k]
         scale.append((clocked0 - clocked[k]) / (static0 - static[k]))
 
-    noise = read_params(folder / "noise.par", ["onoise_total"])["onoise_total"] / abs(gain[8])
+    noise_par = read_params(folder / "noise.par", ["onoise_total", "input_c"])
+    noise = noise_par["onoise_total"] / abs(gain[8])
+
+    # Each input pin drives 30 slices and its line (6 fF a trip pitch)
+    # through the 50 ohm source.
+    input_tau = SOURCE_OHM * (SLICES * noise_par["input_c"] + TRIPS * LINE_F)
 
     runs = []
     for overdrive in TIMING_OVERDRIVES:
@@ -297,7 +308,8 @@ def slices(folder, header, netlist, dvdd):
             "clocked3": np.array([clocked[k] for k in trips]),
             "memory": float(np.mean(memory)), "noise": float(noise),
             "gain8": float(gain[8]), "kappa": float(np.mean(scale)),
-            "kappa3": np.array(scale), **timing}
+            "kappa3": np.array(scale), "input_tau": 1e9 * input_tau,
+            "input_c": noise_par["input_c"], **timing}
 
 
 # ------------------------------------------------------------------ short whole-ADC ramp
@@ -402,7 +414,6 @@ def main():
 
     measured = balance(folder, header, netlist, dvdd)
     measured.update(slices(folder, header, netlist, dvdd))
-    measured["input_tau"] = 0.0
     measured["latency"] = LATENCY_PERIODS * PERIOD_NS
 
     count = 1 if nominal else INSTANCES
@@ -416,13 +427,16 @@ def main():
         "step_mv": 1e3 * float(np.mean(steps)),
         "static_sigma_mv": 1e3 * float(np.std(measured["offset"] + measured["weights"][:, 3], ddof=1)),
         "cal_error_max_mv": 1e3 * float(np.max(np.abs(measured["cal_error"]))),
-        "dynamic_mv": 1e3 * float(np.max(np.abs(measured["dynamic"]))),
+        "dynamic_mv": 1e3 * float(np.mean(measured["dynamic"])),
         "memory_mv": 1e3 * measured["memory"],
         "noise_uv": 1e6 * measured["noise"],
         "tau_ps": 1e3 * measured["tau"],
         "resolve5_ns": measured["resolve5"],
         "offset_sigma_model_mv": 1e3 * spread["offset_sigma"],
+        "dynamic_sigma_mv": 1e3 * spread["dynamic_sigma"],
         "kappa": measured["kappa"],
+        "input_c_ff": 1e15 * measured["input_c"],
+        "input_tau_ps": 1e3 * measured["input_tau"],
     })
 
     if nominal:

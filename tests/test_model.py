@@ -123,10 +123,13 @@ def test_kappa_scales_the_steps_about_code_8():
 def test_random_instances_spread_by_the_residual():
     measured = measured_slices()
     measured["offset"] = measured["offset"] + 0.003 * np.tile([1.0, -1.0], SLICES // 2)
+    measured["dynamic"] = np.array([0.0, 0.002, 0.0])
     sets, spread = instance_parameters(measured, 400, seed=5)
     draws = np.array([s["offset"] for s in sets])
     assert spread["offset_sigma"] == pytest.approx(0.003, rel=0.1)
-    assert np.std(draws - draws.mean(axis=0)) == pytest.approx(spread["offset_sigma"], rel=0.1)
+    assert spread["dynamic_sigma"] == pytest.approx(np.std([0.0, 0.002, 0.0], ddof=1))
+    total = np.hypot(spread["offset_sigma"], spread["dynamic_sigma"])
+    assert np.std(draws - draws.mean(axis=0)) == pytest.approx(total, rel=0.1)
 
 
 # ------------------------------------------------------------------ records

@@ -141,6 +141,7 @@ def instance_parameters(measured, count, seed, random=True):
     rng = np.random.default_rng(seed)
     trips = np.array([trip_of(j) for j in range(SLICES)])
     dynamic = np.polyval(np.polyfit(measured["dynamic_trips"], measured["dynamic"], 2), trips)
+    dynamic_sigma = float(np.std(measured["dynamic"], ddof=1))
     kappa = measured["kappa"]
     code8 = measured["offset"] + measured["weights"][:, 3]
     offset_fit, offset_sigma = trend(trips, code8)
@@ -151,7 +152,8 @@ def instance_parameters(measured, count, seed, random=True):
     sets = []
     for _ in range(count):
         if random:
-            offset = np.polyval(offset_fit, trips) + offset_sigma * rng.standard_normal(SLICES)
+            offset = (np.polyval(offset_fit, trips) + offset_sigma * rng.standard_normal(SLICES)
+                      + dynamic_sigma * rng.standard_normal(SLICES))
             cal_error = np.polyval(cal_fit, trips) + cal_sigma * rng.standard_normal(SLICES)
             weights = weight_mean + weight_sigma * rng.standard_normal((SLICES, BITS))
         else:
@@ -163,7 +165,7 @@ def instance_parameters(measured, count, seed, random=True):
                      "seed": int(rng.integers(1, 2 ** 31 - 1)),
                      "phase": float(rng.uniform(0, 2 * np.pi))})
     spread = {"offset_sigma": offset_sigma, "cal_sigma": cal_sigma,
-              "weight_sigma": weight_sigma}
+              "weight_sigma": weight_sigma, "dynamic_sigma": dynamic_sigma}
     return sets, spread
 
 
