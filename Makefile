@@ -15,7 +15,7 @@ FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
 .PHONY: all deps netlist layout layout-png ramp offset trim resolve memory margin kick cal \
         core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity pytest \
-        signoff test clean
+        flow signoff test clean
 
 all: ramp
 
@@ -98,6 +98,11 @@ fault-polarity: deps netlist layout
 	cd build/fault_polarity && patch -p1 < ../../tests/faults/trim_polarity_reversed.patch \
 	    && $(MAKE) layout \
 	    && $(SIGNOFF) sim signoff/waktrim.toml cal --corner tt --out build/signoff/cal_polarity
+
+# ------------------------------------------------------------------ logic
+# waktrim_ctrl through ORFS into build/flow/, timed at slow and fast
+flow:
+	flow/run_flow.sh
 
 # ------------------------------------------------------------------ tests
 pytest: deps
