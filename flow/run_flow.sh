@@ -52,6 +52,11 @@ for corner in slow fast; do
     fi
 done
 
+# ------------------------------------------------------------------ CPU time
+awk -F': ' '/User time|System time/ { total += $2 }
+            END { printf "flow CPU time: %.0f s\n", total }' \
+    "$work/flow_time.txt" "$work"/sta_*_time.txt >&2
+
 # ------------------------------------------------------------------ figures
 cd "$root"
 exec python3 -m waktrim.flow_report "$work"
