@@ -337,3 +337,32 @@ Run time              37.5 s      30.0 s      35.1 s
 The bench now runs on the extracted front end (signoff/front_end.toml lists
 front_end with its layout and extracted netlist). Its figures in the
 continuous-integration run of revision ed9d4b3 are in the README.
+
+5. Logic flow
+=============
+
+The flow bench is a command bench, ``flow/run_flow.sh``, that takes
+waktrim_ctrl through the stock OpenROAD flow scripts into build/flow/ and
+times the routed result at the slow and fast Liberty corners (design note on
+the place and route of waktrim_ctrl). It runs once, with no process corner,
+and prints setup_slack_ns, hold_slack_ns and violations. The table lists its
+CPU time from /usr/bin/time (user and system) in the sign-off bench run on
+2 cores, while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Step
+     - CPU time
+     - Budget
+     - Time-out
+   * - ORFS, synthesis to final report
+     - 16.2 min
+     - 10 min
+     - 30 min
+   * - OpenSTA, slow and fast
+     - 3.4 s
+     -
+     -
+
