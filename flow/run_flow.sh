@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run_flow.sh    waktrim_ctrl through ORFS, then sign-off timing
+# run_flow.sh    waktrim_ctrl through ORFS, timed at slow and fast
 # ==============================================================================
 set -euo pipefail
 
@@ -13,9 +13,8 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# Yosys's abc hangs with a long TMPDIR and no terminal type.
+# Yosys's abc can hang with a long TMPDIR.
 export TMPDIR=/tmp
-export TERM=${TERM:-xterm}
 export NUM_CORES=$cores
 export WORK_HOME=$work
 

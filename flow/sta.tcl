@@ -19,7 +19,11 @@ set sta_recovery_removal_checks_enabled 1
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-check_setup -verbose
+
+# unconstrained endpoints, unclocked registers, loops and the like
+with_output_to_variable setup_problems { check_setup -verbose }
+puts $setup_problems
+set setup_lines [llength [lsearch -all -not -regexp [split $setup_problems "\n"] {^\s*$}]]
 
 # ------------------------------------------------------------------ annotation
 # The clock tree's dummy loads drive no net, so only drivers of a connected
@@ -49,4 +53,5 @@ puts $report "max_slew_violations [sta::max_slew_violation_count]"
 puts $report "max_capacitance_violations [sta::max_capacitance_violation_count]"
 puts $report "max_fanout_violations [sta::max_fanout_violation_count]"
 puts $report "unannotated_drivers $unannotated"
+puts $report "check_setup_lines $setup_lines"
 close $report

@@ -167,6 +167,12 @@ def test_unannotated_driver_fails(work):
         flow_figures(work)
 
 
+def test_constraint_problems_fail(work):
+    set_key(work / "sta_fast.rpt", "check_setup_lines", 2)
+    with pytest.raises(MeasurementError, match="constraint problems"):
+        flow_figures(work)
+
+
 def test_garbled_drc_line_fails(work):
     path = work / "reports" / STAGE / "5_route_drc.rpt"
     path.write_text("[ERROR DRT-0073] No access point for _0412_/A.\n")

@@ -14,7 +14,7 @@ CORNERS = ("slow", "fast")
 STAGE = Path("ihp-sg13g2") / "waktrim_ctrl" / "base"
 TIMING_KEYS = ("setup_slack_ns", "hold_slack_ns")
 COUNT_KEYS = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
-              "unannotated_drivers")
+              "unannotated_drivers", "check_setup_lines")
 FLOW_DRV_KEYS = {"max_slew_violations": "finish__timing__drv__max_slew",
                  "max_capacitance_violations": "finish__timing__drv__max_cap",
                  "max_fanout_violations": "finish__timing__drv__max_fanout"}
@@ -63,6 +63,9 @@ def read_sta(path, corner):
     if found["unannotated_drivers"]:
         raise MeasurementError(f"{path}: {found['unannotated_drivers']} drivers have no "
                                "parasitics from the SPEF")
+    if found["check_setup_lines"]:
+        raise MeasurementError(f"{path}: check_setup reported {found['check_setup_lines']} "
+                               "lines of constraint problems")
     return found
 
 
@@ -95,19 +98,12 @@ def read_antenna(log_path, report_path):
               if (match := ANTENNA_LINE.search(line))]
     if not counts:
         raise MeasurementError(f"{log_path}: no antenna check result")
-    report = [line for line in _read_lines_allow_empty(report_path) if line.strip()]
+    report = [line for line in _read_lines(report_path) if line.strip()]
     if counts[-1] == 0 and report:
         raise MeasurementError(f"{report_path}: lists violations, the route log none")
     if counts[-1] > 0 and not report:
         raise MeasurementError(f"{report_path}: empty, the route log has {counts[-1]}")
     return counts[-1]
-
-
-def _read_lines_allow_empty(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    return path.read_text().splitlines()
 
 
 def read_flow_drv(path):
