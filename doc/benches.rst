@@ -358,11 +358,11 @@ CPU time from /usr/bin/time (user and system) in the sign-off bench run on
      - Budget
      - Time-out
    * - ORFS, synthesis to final report
-     - 16.2 min
+     - 13.6 min
      - 10 min
      - 30 min
    * - OpenSTA, slow and fast
-     - 3.4 s
+     - 3.8 s
      -
      -
 

@@ -16,9 +16,9 @@ as it is.
 
 Synthesis reads the RTL through read_slang (SYNTH_HDL_FRONTEND = slang). The
 block holds 334 flip-flops (sg13g2_dfrbpq_1, every one with asynchronous
-reset) and 2,384 cells after routing, 426 of them buffers that the repair
-steps added, mostly to hold the Liberty fanout limit of 8 on shift, the state
-bits and the internal reset.
+reset) and 2,385 cells after routing (fill cells aside), 423 of them buffers
+that the repair steps added to hold the Liberty fanout limit of 8 on wide
+nets such as the state bits and the internal reset.
 
 2. Settings
 ===========
@@ -32,6 +32,7 @@ CORE_UTILIZATION           40 %                    core of 285 um, above the
                                                    100 um that the power ring
                                                    needs
 PLACE_DENSITY              0.60
+CELL_PAD_IN_SITES_*        1 site                  room for pin access, see 6.1
 CORNERS                    slow fast               repair at both corners
 SLOW_LIB_FILES             slow_1p08V_125C
 FAST_LIB_FILES             fast_1p32V_m40C
@@ -95,28 +96,29 @@ signoff/waktrim.toml flow --corner tt``).
 =========================  ===========  ===========  ============================
 Figure                     slow         fast         Limit
 =========================  ===========  ===========  ============================
-Setup slack                2.515 ns     4.658 ns     0 ns min
-Hold slack                 0.368 ns     0.127 ns     0 ns min
+Setup slack                2.158 ns     4.624 ns     0 ns min
+Hold slack                 0.371 ns     0.127 ns     0 ns min
 Violations                 0                         0 max
 =========================  ===========  ===========  ============================
 
 The worst setup path at the slow corner runs from the state register
 through the step logic into the fail flags, and the worst hold paths at the
 fast corner are the flags' own hold loops. Routing ended with 0 DRC markers
-after five optimization iterations, and no antenna violation was found, so
+after six optimization iterations, and no antenna violation was found, so
 no diode was inserted.
 
 5. Run time
 ===========
 
-In the bench run the whole flow took 970 s (16.2 minutes) of CPU time (user
-and system, /usr/bin/time over the Makefile run) and 9.8 minutes of wall time
-on 2 cores, while the machine's load average was about 10 on 8 cores. The
-budget is 10 CPU minutes. The two timing runs took 3.4 s together. Routing dominates: pin access runs
-once in global routing and once in detailed routing (80 to 111 s of CPU time
-each), and the detailed router's first three iterations take 2.3 to 3.6 CPU
-minutes each against about 700 markers after iteration 0, most of them
-shorts and spacing on Metal2.
+In the bench run the whole flow took 814 s (13.6 minutes) of CPU time (user
+and system, /usr/bin/time over the Makefile run) and 8.8 minutes of wall
+time on 2 cores, while the machine's load average was 7 to 10 on 8 cores.
+The two timing runs took 3.8 s together. The budget of 10 CPU minutes is
+missed. Detailed routing takes 618 s of it and global routing 58 s. Pin
+access runs once in each router (34 s of CPU time each), and the detailed
+router's first three iterations take about 2 CPU minutes each against 507
+markers after iteration 0, most of them shorts and spacing on Metal2. The
+same settings took 742 s in an earlier run.
 
 6. Failures met
 ===============
@@ -124,19 +126,26 @@ shorts and spacing on Metal2.
 6.1 CPU time over budget
 ------------------------
 
-Observation: the first run at 40 % utilization took 878 s of CPU time, 611 s
-of it in detailed routing and 134 s in global routing.
+Observation: the first run at 40 % utilization with no cell padding took
+878 s of CPU time, 611 s of it in detailed routing and 134 s in global
+routing, and its bench run 970 s.
 
 Cause: the router's pin access and its first iterations, which clean up
-about 700 Metal2 markers, do not shrink with the die. At 55 % utilization
-(PLACE_DENSITY 0.72) iteration 0 left 861 markers and took 233 s against
-178 s, and at 30 % (PLACE_DENSITY 0.45) the flow took 887 s. With the
-platform's own tracks pin access had to work through 4,452 pins and more than
-200 unique instance patterns against 396 and 72 on the cells' grid, and had
-not finished after 2.5 minutes, so that run was stopped.
+about 700 Metal2 markers between neighbouring cells, do not shrink with the
+die. At 55 % utilization (PLACE_DENSITY 0.72) iteration 0 left 861 markers
+and took 233 s against 178 s, and at 30 % (PLACE_DENSITY 0.45) the flow took
+887 s. With the platform's own tracks pin access had to work through 4,452
+pins and more than 200 unique instance patterns against 396 and 72 on the
+cells' grid, and had not finished after 2.5 minutes, so that run was
+stopped.
 
-Fix: none yet. The settings above are kept, and the budget is missed by
-about 60 %.
+Fix: one site of padding on each side of every cell in global and detailed
+placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT). Pin access fell to about 35 s of CPU
+time in each router, iteration 0 left 507 markers, and the flow took 742 s.
+Two sites gave no further gain (505 markers after iteration 0, and one
+marker still open after five iterations, when that run was stopped).
+The budget is still missed (section 5).
 
 6.2 Slack printed as zero
 -------------------------
