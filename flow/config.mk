@@ -22,7 +22,7 @@ export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
 # One free site beside every cell leaves the router room to reach the Metal1
-# pins, and cut its CPU time by about a third.
+# pins, and cut the flow's CPU time by about 15%.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS       = $(FLOW_DIR)/make_tracks.tcl
