@@ -15,7 +15,7 @@ MODEL   := rtl/waktrim_ctrl.sv model/waktrim_model.sv tb/model_tb.sv
 CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.toml))
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
-.PHONY: all deps netlist layout layout-png model ramp offset trim resolve memory margin kick cal \
+.PHONY: all deps netlist layout layout-png model model-figures ramp offset trim resolve memory margin kick cal \
         core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity logic flow pytest \
         signoff test clean
 
@@ -66,6 +66,13 @@ build/model/Vmodel_tb: $(MODEL)
 	$(VERILATOR) --binary --timing -O3 -Wno-fatal -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC \
 	    --top-module model_tb --Mdir build/model/obj -o ../Vmodel_tb $(MODEL) >build/model/build.log 2>&1 \
 	    || { tail -20 build/model/build.log; exit 1; }
+
+# datasheet curves of the model from a sign-off run's first mismatch sample:
+# DNL and offsets of its 500 instances, and ENOB against frequency of 50
+MODEL_RUN ?= build/signoff/waktrim/spec/model/tt_sample_1
+model-figures: model
+	$(PYTHON) benches/plot_model.py $(MODEL_RUN) doc/figures --sweep 50 \
+	    --label "tt, first mismatch sample of the sign-off run"
 
 # ------------------------------------------------------------------ benches
 ramp: deps netlist layout

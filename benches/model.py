@@ -201,10 +201,14 @@ def slices_deck(header, netlist, dvdd):
                  "noise v(xs8.xs.outp, xs8.xs.outm) vin8p dec 10 1k 100g",
                  "echo \"onoise_total $&onoise_total\" > noise.par"]
 
-    # input capacitance of one slice, tracking, from its current at 100 MHz
+    # input capacitance of one slice and the core's delay while it tracks,
+    # from the input current and the core output at 100 MHz
     prologue += ["ac lin 1 100meg 100meg",
                  "let input_c = abs(imag(i(vin8p))) / (2 * pi * 100e6)",
-                 "echo \"input_c $&input_c\" >> noise.par"]
+                 "let core_ac = v(xs8.xs.outp) - v(xs8.xs.outm)",
+                 "let core_lag = -cph(core_ac) / (2 * pi * 100e6)",
+                 "echo \"input_c $&input_c\" >> noise.par",
+                 "echo \"core_lag $&core_lag\" >> noise.par"]
 
     # regeneration at trip 8 from two overdrives
     for overdrive in TIMING_OVERDRIVES:
@@ -287,12 +291,16 @@ def slices(folder, header, netlist, dvdd):
         clocked0 = decided_threshold(table, dvdd)[0] - tap_level[k]
         scale.append((clocked0 - clocked[k]) / (static0 - static[k]))
 
-    noise_par = read_params(folder / "noise.par", ["onoise_total", "input_c"])
+    noise_par = read_params(folder / "noise.par", ["onoise_total", "input_c", "core_lag"])
     noise = noise_par["onoise_total"] / abs(gain[8])
 
     # Each input pin drives 30 slices and its line (6 fF a trip pitch)
-    # through the 50 ohm source.
-    input_tau = SOURCE_OHM * (SLICES * noise_par["input_c"] + TRIPS * LINE_F)
+    # through the 50 ohm source, and the core answers one tracking delay
+    # later. A decision acts on the input that much before its clock edge.
+    line_tau = SOURCE_OHM * (SLICES * noise_par["input_c"] + TRIPS * LINE_F)
+    if not 0 < noise_par["core_lag"] < 2e-9:
+        raise MeasurementError(f"core delay {1e9 * noise_par['core_lag']:.3f} ns is not credible")
+    input_tau = line_tau + noise_par["core_lag"]
 
     runs = []
     for overdrive in TIMING_OVERDRIVES:
@@ -309,18 +317,18 @@ def slices(folder, header, netlist, dvdd):
             "memory": float(np.mean(memory)), "noise": float(noise),
             "gain8": float(gain[8]), "kappa": float(np.mean(scale)),
             "kappa3": np.array(scale), "input_tau": 1e9 * input_tau,
-            "input_c": noise_par["input_c"], **timing}
+            "input_c": noise_par["input_c"], "core_lag": noise_par["core_lag"], **timing}
 
 
 # ------------------------------------------------------------------ short whole-ADC ramp
 def ramp_deck(header, netlist):
     lines = from_deck(ROOT / "benches" / "ramp.sp", header, netlist,
                       replace={".param ncycles=": f".param ncycles={RAMP_CYCLES}"}, stop=".save")
-    nodes = ["v(vinp)", "v(vinm)"]
+    nodes = ["v(vinps)", "v(vinms)"]
     for k in range(1, 16):
         nodes += [f"v(xadc.xtp{k}.xa.ck)", f"v(xadc.xtp{k}.xa.outp)", f"v(xadc.xtp{k}.xa.outm)"]
     lines.append(".save " + " ".join(nodes))
-    lines += [".control", "set num_threads=1", "run", "let vin = v(vinp) - v(vinm)"]
+    lines += [".control", "set num_threads=1", "run", "let vin = v(vinps) - v(vinms)"]
     for k in range(1, 16):
         lines += [f"let ck{k} = v(xadc.xtp{k}.xa.ck)",
                   f"let core{k} = v(xadc.xtp{k}.xa.outp) - v(xadc.xtp{k}.xa.outm)"]
@@ -330,9 +338,10 @@ def ramp_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def ramp_transitions(folder, header, netlist, dvdd):
+def ramp_transitions(folder, header, netlist, dvdd, lag):
     """Transitions of the 15 running cores, from each core's output just
-    before its clock rises, interpolated to zero against the input."""
+    before its clock rises, interpolated to zero against the input that the
+    output answers to, `lag` seconds earlier."""
     ngspice(folder, "model_ramp", ramp_deck(header, netlist), ["model_ramp.dat"])
     names = ["time", "vin"] + [f"ck{k}" for k in range(1, 16)] + [f"core{k}" for k in range(1, 16)]
     table = read_table(folder / "model_ramp.dat", names)
@@ -344,7 +353,7 @@ def ramp_transitions(folder, header, netlist, dvdd):
         if edges.size < RAMP_CYCLES:
             raise MeasurementError(f"trip {k}: {edges.size} core clock edges in the ramp")
         before = time[edges] - 10e-12
-        inputs = np.interp(before, time, table["vin"])
+        inputs = np.interp(before - lag, time, table["vin"])
         outputs = np.interp(before, time, table[f"core{k}"])
         try:
             levels.append(zero_crossing_level(inputs, outputs, rising=True))
@@ -437,11 +446,12 @@ def main():
         "kappa": measured["kappa"],
         "input_c_ff": 1e15 * measured["input_c"],
         "input_tau_ps": 1e3 * measured["input_tau"],
+        "core_lag_ps": 1e12 * measured["core_lag"],
     })
 
     if nominal:
         model = sine_transitions(units[0][("before", 83)], AMPLITUDE)
-        transistors = ramp_transitions(folder, header, netlist, dvdd)
+        transistors = ramp_transitions(folder, header, netlist, dvdd, 1e-9 * measured["input_tau"])
         figures["agreement_lsb"] = float(np.max(np.abs(model - transistors)) / LSB)
         for k in range(TRIPS):
             print(f"# trip {k + 1}: model {1e3 * model[k]:.2f} mV, transistors {1e3 * transistors[k]:.2f} mV")

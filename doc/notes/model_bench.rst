@@ -1,0 +1,113 @@
+Real-number model and its bench
+===============================
+
+1. Model
+--------
+
+model/waktrim_model.sv describes the macro at the level of its decisions. The
+ladder is 16 segment resistances between VREFN and VREFP, and trip point k
+compares VINP - VINM with tap k less tap 16 - k. Slice j (trip k, twin A or B)
+decides at each rising clock edge on
+
+  overdrive = x(t + delay) - trip(k) - threshold(j, code) - memory(j) / 2 x (+1 after a high decision, -1 after a low one) + noise(j) x N(0, 1)
+
+with threshold(j, code) = offset(j) + the sum of weight(j, b) over the set
+code bits. The input reaches the slices through a single pole of time
+constant input_tau, far above any signal frequency, so the model moves the
+input by its slope times (delay - input_tau). In CAL the shunt switches tie
+each reference gate to its own input, so the slice sees
+
+  overdrive = -(threshold(j, code) + cal_error(j)) + noise.
+
+A decision whose overdrive is below 5 mV x exp(-(avail - resolve5) / tau) has
+not regenerated when the first latch takes it and is a coin toss. SEL picks
+the twin that decides and drives DOUT, PD forces every bit low, and DOUT
+follows the sampling edge after the latency, on a rising clock edge.
+
+2. Parameters from block runs
+-----------------------------
+
+The model bench (benches/model.py, a command bench) runs two decks at the
+corner with the sign-off header and cells, and takes every parameter from
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+   * - segments, offset at code 0, bit weights, CAL-mode error
+     - DC balance of 30 front ends on the ladder and the bias cell
+       (model_balance): each core tracking, the input swept around the
+       threshold at code 0 and with each code bit alone, and the core
+       output in CAL at the same five codes
+   * - dynamic part of the offset (clocked less static), memory
+     - the memory deck (trips 1, 8 and 15, thresholds by bisection after a
+       positive and after a negative full-scale decision), with static
+       balances of the same three slices first
+   * - kappa, the DAC's effect on a clocked decision against the static one
+     - a clocked bisection of the same three slices at code 0
+   * - noise (an estimate)
+     - .noise of the trip-8 core output while tracking, integrated to
+       100 GHz and divided by the DC gain; ngspice has no periodic noise
+       analysis, so this is an estimate
+   * - delay, resolve5, tau, avail
+     - two transients of the trip-8 slice at 20 and 60 mV beyond its static
+       threshold: clock pin to core clock, core swing reaching 200 mV, and
+       the core clock's high time
+   * - input_tau
+     - input capacitance of one tracking slice at 100 MHz, times 30 slices
+       plus 6 fF of line a trip pitch, behind the 50 ohm source
+   * - latency
+     - the design value, 1.75 periods (the ramp bench reads 1.61 to 1.79)
+
+The clocked step is larger than the static one (kappa 1.23 at tt), because
+the DAC current also acts on the regeneration. The model therefore scales the
+static weights and CAL-mode errors by kappa about code 8, where the clocked
+offset is measured.
+
+3. Instances
+------------
+
+The nominal run (no mismatch) models one instance with the measured values,
+and also runs a 32-cycle whole-ADC ramp for the agreement row. In each
+mismatch sample the 30 static offsets at code 8 and CAL-mode errors are split
+into a parabola over the trips and a residual sigma, and the bit weights into
+a mean and a sigma. Each of 500 instances then draws every slice's offset,
+CAL-mode error and weights from those, with a seed fixed by the sample; the
+dynamic part, kappa, the ladder, noise and timing are shared. Each instance
+runs waktrim_ctrl's search (CTRL_CLK 125 MHz, 16 settling cycles, 15 votes,
+64 wake cycles) with the inputs at the common mode, then records 4,096
+samples of a full-scale sine of 83 cycles (10.1 MHz) and of 821 cycles
+(100.2 MHz) with a random phase, after trim and again with every A code at 8
+and SEL low (before trim).
+
+The DNL comes from the code density of the 83-cycle record against the
+known amplitude, and ENOB from a sine fitted at the known frequency. Offsets
+before and after trim are the code-density transitions less their tap
+levels.
+
+The 500 instances run in Verilator, about 30 times faster than Icarus.
+Icarus runs the logic benches on the same sources. One instance, with noise
+and with the decision memory on, gave the same search result and the same
+four records in both simulators.
+
+4. Limits
+---------
+
+The model leaves out what its block runs cannot show:
+
+- The CAL-mode error of a clocked decision. The DC balance gives a CAL-mode
+  error of about 0.04 mV, while the transistor cal bench leaves up to 5.08 mV
+  after the search at trip 1 at tt (design note on kick and CAL). The model
+  therefore understates the residual offset after trim at the end trips.
+- The random part of the dynamic offset: the dynamic part comes from three
+  slices and is shared by every instance.
+- Ladder mismatch differs only from sample to sample, not between the
+  instances of one sample.
+- The clock skew between slices: every slice has the same delay.
+
+5. Results
+----------
+
+RESULTS_MODEL
