@@ -102,10 +102,24 @@ resolve-seeds: deps netlist
 	    --out build/signoff/resolve_seeds
 	cp build/signoff/resolve_seeds/spec/table.md build/resolve_seeds_ff_hot.md
 
-# block benches at the range crossings, common mode 25 mV off both ways
-crossings: deps netlist
-	$(SIGNOFF) sim benches/crossings.toml margin resolve memory -j $(JOBS) \
-	    --at vcm=0.675,0.725 --out build/signoff/crossings
+# block benches at the range crossings, then with the common mode 25 mV off
+# both ways at CM_CORNERS (the margin bench sweeps the common mode itself),
+# then the trim bench at trip 15 at TRIM_CORNERS, the crossings nearest the
+# trim step's upper limit
+CROSSINGS    := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
+CM_CORNERS   ?= tt
+TRIM_CORNERS ?= ff_hot_wcs,ff_hot_low
+
+# A missed row ends a sim with status 1, so every sim runs all the same.
+crossings: deps netlist layout
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml margin resolve memory --corner $(CROSSINGS) \
+	    -j $(JOBS) --out build/signoff/crossings || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml resolve memory --corner $(CM_CORNERS) \
+	    --at vcm=0.675,0.725 -j $(JOBS) --out build/signoff/crossings_cm || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml trim --corner $(TRIM_CORNERS) \
+	    -j $(JOBS) --out build/signoff/crossings_trim || status=1; \
+	exit $$status
 
 # the cal bench at tt on a copy with the trim DAC's polarity reversed
 fault-polarity: deps netlist layout

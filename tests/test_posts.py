@@ -360,6 +360,32 @@ def test_trim_post_failures(tmp_path, call_script, table_writer, par_writer):
     assert_failed(call_script("trim_post.py", tmp_path), "dvdd")
 
 
+def test_trim_post_one_trip(tmp_path, run_script, figures_of, table_writer, par_writer):
+    levels = {15: trim_levels()[15]}
+    table_writer(tmp_path / "trim.dat", trim_record(levels))
+    par_writer(tmp_path / "trim.par", ["tclk 2e-09", "dvdd 1.2", f"trip_v_15 {TRIP_LEVELS[15]}"])
+    result = run_script("trim_post.py", tmp_path, 15)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["step_mv"] == pytest.approx(1e3 * STEPS[15], abs=0.1501)
+    assert figures["range_mv"] == pytest.approx([1e3 * STEPS[15].sum()], abs=0.1501)
+    assert figures["threshold_mv"] == pytest.approx(1e3 * (levels[15] - TRIP_LEVELS[15]),
+                                                    abs=0.0751)
+
+
+def test_trim_post_one_trip_failures(tmp_path, call_script, table_writer, par_writer):
+    write_trim(tmp_path, table_writer, par_writer)
+    assert_failed(call_script("trim_post.py", tmp_path, 15), "unexpected trip points [1, 8]")
+    assert_failed(call_script("trim_post.py", tmp_path, 8), "unexpected trip points [1, 15]")
+
+    table_writer(tmp_path / "trim.dat", trim_record({15: trim_levels()[15]}))
+    assert_failed(call_script("trim_post.py", tmp_path), "trip 1 code 0", "no rows")
+    assert_failed(call_script("trim_post.py", tmp_path, "x15"), "whole numbers")
+    assert_failed(call_script("trim_post.py", tmp_path, 16), "1 to 15")
+    par_writer(tmp_path / "trim.par", ["tclk 2e-09", "dvdd 1.2", "trip_v_1 -0.35"])
+    assert_failed(call_script("trim_post.py", tmp_path, 15), "trip_v_15")
+
+
 # ------------------------------------------------------------------------------
 # Resolve
 # ------------------------------------------------------------------------------

@@ -100,7 +100,7 @@ def trim_thresholds(table, trips, dvdd):
     of a `trip code vin l1` bisection record."""
     trip_column = _integers(table["trip"], "trip")
     code_column = _integers(table["code"], "code")
-    unknown = sorted(set(trip_column) - set(trips))
+    unknown = sorted(int(trip) for trip in set(trip_column) - set(trips))
     if unknown:
         raise MeasurementError(f"unexpected trip points {unknown}")
     if np.any((code_column < 0) | (code_column >= CODES)):
