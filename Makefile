@@ -104,11 +104,11 @@ resolve-seeds: deps netlist
 
 # block benches at the range crossings, then with the common mode 25 mV off
 # both ways at CM_CORNERS (the margin bench sweeps the common mode itself),
-# then the trim bench at trip 15 at TRIM_CORNERS, the crossings nearest the
-# trim step's upper limit
+# then the trim bench at trip 15 at TRIM_CORNERS, the hot crossings, which
+# are nearest the trim step's upper limit
 CROSSINGS    := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 CM_CORNERS   ?= tt
-TRIM_CORNERS ?= ff_hot_wcs,ff_hot_low
+TRIM_CORNERS ?= ss_hot,ff_hot_low,ff_hot_wcs
 
 # A missed row ends a sim with status 1, so every sim runs all the same.
 crossings: deps netlist layout

@@ -275,6 +275,77 @@ resolve and core_swing rows would fail at ff_hot with mismatch (design note on
 the threshold moved by the last decision). Each run took 149 to 171 s of CPU,
 the nominal one 120 s.
 
+``make crossings`` runs the shortest bench of each block at the five
+crossing corners of benches/crossings.toml (ss_hot: ss, 1.08 V, 85 C,
+passives wcs; ff_hot_low: ff, 1.08 V, 85 C, bcs; ff_cold: ff, 1.32 V,
+-20 C, bcs; ss_cold_bcs: ss, 1.08 V, -20 C, bcs; ff_hot_wcs: ff, 1.32 V,
+85 C, wcs). The margin, resolve and memory benches run there, then resolve
+and memory at tt with the input common mode at 0.675 and 0.725 V, then the
+trim bench at trip 15 alone (benches/trim_t15.sp) at the three hot
+crossings. The margin bench sweeps the common mode itself, so it is not run
+again with another one. The configuration copies the sign-off rows and
+limits of these benches, and none of them is locked. The runs were made once
+on revision 885d31a with ``make layout``, the first two sims by the make
+target (build/signoff/crossings and crossings_cm) and the trim sim by the same
+command line in build/signoff/crossings_trim. The front end is extracted in
+the resolve, memory and trim benches and schematic in the margin bench. The
+table gives the worst figure of each row at each crossing.
+
+========================================  ========  =========  ==========  =======  ===========  ==========  ======
+Row (bench), unit                         Limit     ss_hot     ff_hot_low  ff_cold  ss_cold_bcs  ff_hot_wcs  Status
+========================================  ========  =========  ==========  =======  ===========  ==========  ======
+headroom, all cases (margin), mV          30 min    -162.1     -180.2      2.3      -83.2        -161.6      missed
+headroom, trip-point inputs (margin), mV  30 min    -86.5      -98.7       62.0     -32.2        29.2        missed
+regen_cascode_draw (margin), uA           10 max    11.5       14.7        4.5      5.5          8.4         missed
+ref_switch (margin), ohm                  1000 max  463        259         162      507          181         met
+resolve (resolve), ns                     2 max     1.294      1.145       1.078    1.202        1.083       met
+late_step, wrong of 24 (resolve)          0 max     4          2           0        3            0           missed
+core_swing (resolve), mV                  80 min    46.4       115.3       491.4    348.9        359.4       missed
+decision_memory (memory), mV              1 max     6.87       1.88        1.25     1.56         2.19        missed
+trim_step, trip 15 (trim), mV             3 to 5    5.55-6.14  5.67-6.38                         4.50-4.74   missed
+========================================  ========  =========  ==========  =======  ===========  ==========  ======
+
+The trim bench ran at the three hot crossings only, and its steps stayed
+positive (monotonic) at all three. The wrong decisions are all at the
+full-scale step 0.1 ns after the sampling edge. The first-decision
+thresholds of trips 1, 8 and 15 lay between -3.38 and -1.88 mV at every
+crossing. The memory of trips 1, 8 and 15 was 1.25, 3.44 and 6.87 mV at
+ss_hot. The common mode runs at tt gave the figures
+below (thresholds of trips 1, 8 and 15 by the first decision).
+
+==========================================  ======  ==================  ==================
+Figure (bench), unit                        Limit   vcm 0.675 V         vcm 0.725 V
+==========================================  ======  ==================  ==================
+resolve (resolve), ns                       2 max   1.120               1.120
+late_step, wrong of 24 (resolve)            0 max   0                   0
+core_swing (resolve), mV                    80 min  407.7               415.3
+thresholds of trips 1, 8, 15 (resolve), mV          -6.38, -2.63, 1.13  1.13, -2.63, -5.63
+decision_memory (memory), mV                1 max   3.13                2.19
+==========================================  ======  ==================  ==================
+
+Both runs keep every row met at tt but decision memory, which the sign-off
+run records as missed at 2.50 mV. The thresholds of trips 1 and 15 move by
+about 3.75 mV for 25 mV of common mode, which no row bounds. Misses, causes and what was done with them are in the
+design note on the range crossings, and each stands in signoff/pending under
+a key that starts with crossings.
+
+The run times below are ngspice's own figures. The margin deck prints the
+analysis time of each of its 27 transients, which are summed here, and the
+other decks print rusage at the end, which in this build gives the elapsed
+time of the run. Two runs went at a time on a machine that carried other
+work (load average 7 to 12 on 8 cores), so the elapsed figures may read
+above the CPU time. By these figures the whole target took 76 minutes of
+one core.
+
+================  ======  ==========  =======  ===========  ==========  ===============  ===============
+Bench             ss_hot  ff_hot_low  ff_cold  ss_cold_bcs  ff_hot_wcs  tt, vcm 0.675 V  tt, vcm 0.725 V
+================  ======  ==========  =======  ===========  ==========  ===============  ===============
+margin, s         118     119         117      118          118
+resolve, s        148     151         157      138          153         155              162
+memory, s         191     189         213      185          177         214              223
+trim, trip 15, s  467     513                               511
+================  ======  ==========  =======  ===========  ==========  ===============  ===============
+
 The other runs outside continuous integration stand as follows.
 
 ==========================  ====================================================
@@ -291,7 +362,8 @@ make fault-polarity         the same patch was run once at tt on a copy before
                             51.2 mV were left (kick and CAL benches document);
                             the patch now draws the slip into the layout, and
                             that version has not been run
-make crossings              not run
+make crossings              run once at the five crossings and at tt with the
+                            common mode 25 mV off, results above
 make offset-300             not run
 ==========================  ====================================================
 

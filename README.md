@@ -99,7 +99,7 @@ The table below sets the extracted figures at tt beside the schematic ones of re
 | Ramp latency | 1.68 | 1.68 | 0% |
 | 500 MS/s ramp CPU time | 52.6 min | 63.3 min | +20% |
 
-Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, every row of the model and of the calibration logic, and the parts not built or run yet (model, calibration logic and its flow, the model and logic faults, the range crossings and the datasheet). In that run the planted trim-DAC fault, then drawn into the layout, was not caught: a front end whose layout no longer matches its schematic is never simulated from the project's extraction, so trim_step gave no value. The fault was replaced by a slip in the schematic bias cell (the design review, finding R25). `signoff run signoff/waktrim.toml --only faults` on a clean clone of revision 912a298 ran the patched trim bench at every corner, which gave steps of 5.32 to 5.79 mV at tt, 4.97 to 5.44 mV at ss_cold and 5.91 to 6.26 mV at ff_hot, beyond the 5 mV limit, so trim_step fails with the slip; the check's own verdict also needs a clean run of every row, and that run was not completed. The whole `.ci/run` has not been repeated on the revisions after ed9d4b3. The whole run took 77 minutes on 8 cores and 510 CPU minutes, over the aim of 30 minutes and the budget of 60, because each 128-cycle ramp takes about an hour of CPU (bench record in `doc/benches.rst`).
+Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, every row of the model and of the calibration logic, the rows missed at the range crossings, and the parts not built or run yet (model, calibration logic and its flow, the model and logic faults and the datasheet). In that run the planted trim-DAC fault, then drawn into the layout, was not caught: a front end whose layout no longer matches its schematic is never simulated from the project's extraction, so trim_step gave no value. The fault was replaced by a slip in the schematic bias cell (the design review, finding R25). `signoff run signoff/waktrim.toml --only faults` on a clean clone of revision 912a298 ran the patched trim bench at every corner, which gave steps of 5.32 to 5.79 mV at tt, 4.97 to 5.44 mV at ss_cold and 5.91 to 6.26 mV at ff_hot, beyond the 5 mV limit, so trim_step fails with the slip; the check's own verdict also needs a clean run of every row, and that run was not completed. The whole `.ci/run` has not been repeated on the revisions after ed9d4b3. The whole run took 77 minutes on 8 cores and 510 CPU minutes, over the aim of 30 minutes and the budget of 60, because each 128-cycle ramp takes about an hour of CPU (bench record in `doc/benches.rst`).
 
 ## 4. Using it
 
@@ -119,7 +119,7 @@ Two commands cover the set-up and the work:
 | `make offset-split` | offset sigma with mismatch on one device group at a time, in copies under `build/split/` |
 | `make offset-300` | the offset bench with 300 mismatch samples at ff_hot |
 | `make resolve-seeds` | the resolve bench at ff_hot over five mismatch samples |
-| `make crossings` | margin, resolve and memory at the range crossings of `benches/crossings.toml`, common mode 25 mV off both ways |
+| `make crossings` | margin, resolve and memory at the five range crossings of `benches/crossings.toml`, resolve and memory at tt with the common mode 25 mV off both ways, and trim at trip 15 at the hot crossings |
 | `make fault-polarity` | the cal bench at tt on a copy whose layout has the trim DAC's output cascodes drawn onto the opposite core sides |
 
 ## 5. Files
