@@ -285,9 +285,9 @@ trim bench at trip 15 alone (benches/trim_t15.sp) at the three hot
 crossings. The margin bench sweeps the common mode itself, so it is not run
 again with another one. The configuration copies the sign-off rows and
 limits of these benches, and none of them is locked. The runs were made once
-on revision 885d31a with ``make layout``, the first two sims by the make
-target (build/signoff/crossings and crossings_cm) and the trim sim by the same
-command line in build/signoff/crossings_trim. The front end is extracted in
+with the circuits, layout and decks of revision 885d31a, the first two sims
+by the make target (build/signoff/crossings and crossings_cm) and the trim
+sim by its command line (build/signoff/crossings_trim). The front end is extracted in
 the resolve, memory and trim benches and schematic in the margin bench. The
 table gives the worst figure of each row at each crossing.
 
