@@ -94,9 +94,13 @@ The table lists every finding in the order of the review.
    * - R7
      - ENOB at exactly fs/5 is degenerate.
      - moderate
-     - Coherent tones at 100.2 and 10.1 MHz with a random phase.
-     - not run yet (model not built).
-     - not run yet.
+     - Coherent tones of 821 and 83 cycles in 4,096 samples (100.2 and
+       10.1 MHz) with a random phase per model instance; DNL and ENOB before
+       trim are printed beside the figures after trim.
+     - pytest (tests/test_linearity.py): an ideal quantiser reads 3.96 +-
+       0.02 bits on both tones, a half-amplitude sine about one bit less,
+       exactly fs/5 and a repeating record are refused; model bench.
+     - RESULT_R7
    * - R8
      - A moving input during CAL leaves the shunt path lagging.
      - moderate
@@ -237,9 +241,12 @@ The table lists every finding in the order of the review.
    * - R21
      - The model bench's own transistor ramp was under-budgeted.
      - moderate
-     - A short whole-ADC ramp for the agreement row.
-     - not run yet (model not built).
-     - not run yet.
+     - The agreement row takes the transistors' transitions from a 32-cycle
+       whole-ADC ramp inside the model bench's nominal run, each interpolated
+       from its running core's output just before the core clock rises.
+     - model bench, nominal run at tt (agreement); the short ramp against
+       the 128-cycle ramp once outside CI (benches document).
+     - RESULT_R21
    * - R22
      - CI time.
      - serious
@@ -290,6 +297,28 @@ The table lists every finding in the order of the review.
        trim steps of 5.32 to 5.79 mV at tt, 4.97 to 5.44 mV at ss_cold and
        5.91 to 6.26 mV at ff_hot, beyond 5 mV; the fault check's verdict
        was not completed.
+   * - R26
+     - A DAC mirror at twice its ratio moved no model figure, because the
+       model takes the doubled step from the same block runs.
+     - serious
+     - The model fault is a ladder segment drawn at the wrong length
+       (2.65 um where the others are 1.65 um). CAL trims each comparator
+       against its own tap, so the tap error stays in the DNL. The model
+       takes its ladder from the same DC run as its offsets.
+     - fault ladder_segment_long in signoff/waktrim.toml, fails dnl_yield.
+     - RESULT_R26
+   * - R27
+     - The calibration logic ran only against the model, so a slip in code
+       bit order or SEL polarity between the RTL and the macro's pins would
+       pass every bench.
+     - serious
+     - The cal_logic bench runs waktrim_ctrl in ngspice through d_cosim
+       (Icarus) on trip point 1 of the transistor macro with one twin seeded
+       out of range, and loads and reads the trim register through SDI and
+       SDO.
+     - cal_logic bench at every corner (own rows on the codes, selects,
+       flags, shift and pin checks).
+     - RESULT_R27
    * - R28
      - New sample rows would run at tt alone.
      - moderate
