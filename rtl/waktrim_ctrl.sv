@@ -77,6 +77,9 @@ module waktrim_ctrl #(
     assign start_sync = start_meta[1];
     assign start_rise = start_sync & ~start_last;
 
+    // ------------------------------------------------------------------ serial out
+    assign sdo = code_a[0];
+
     // ------------------------------------------------------------------ search state
     state_t                state;
     logic [CYCLE_W-1:0]    cycle;
