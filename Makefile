@@ -8,13 +8,14 @@ CORNER  ?= tt
 SAMPLES ?= 30
 SIM     := build/signoff/waktrim.sim
 JOBS    ?= 2
+IVERILOG ?= iverilog
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.toml))
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
-.PHONY: all deps netlist layout layout-png ramp offset trim resolve memory margin kick cal \
-        core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity pytest \
+.PHONY: all deps netlist layout layout-png cosim ramp offset trim resolve memory margin kick cal \
+        cal-logic core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity pytest \
         signoff test clean
 
 all: ramp
@@ -54,6 +55,14 @@ build/layout/front_end.spice: build/layout/front_end.gds layout/extract.tcl layo
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/front_end.gds doc/figures/front_end_layout.png 220
 
+# ------------------------------------------------------------------ logic
+# waktrim_ctrl with its host, loaded by d_cosim in the cal_logic bench
+cosim: build/tb/cal_cosim.vvp
+
+build/tb/cal_cosim.vvp: rtl/waktrim_ctrl.sv tb/cal_cosim.sv
+	mkdir -p build/tb
+	$(IVERILOG) -g2012 -Wall -s cal_cosim -o $@ rtl/waktrim_ctrl.sv tb/cal_cosim.sv
+
 # ------------------------------------------------------------------ benches
 ramp: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
@@ -62,6 +71,9 @@ ramp: deps netlist layout
 
 offset trim resolve memory margin kick cal: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+cal-logic: deps netlist layout cosim
+	$(SIGNOFF) sim $(CONFIG) cal_logic --corner $(CORNER)
 
 # front end alone, on its own configuration
 core-resolve: deps layout
@@ -104,7 +116,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # the whole ADC first, because its ramps are the longest runs
-signoff: deps netlist layout
+signoff: deps netlist layout cosim
 	@status=0; for config in signoff/waktrim.toml $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
