@@ -6,10 +6,11 @@ waktrim cal_logic, CAL search of trip 1 run by waktrim_ctrl in co-simulation
 .param tclk=2n
 .param vcm=0.70
 
-* The control clock runs at 250 MHz, twice the system's CTRL_CLK, to halve the
-* transient. Its edges sit 0.1 ns into the low half of the sampling clock, so
-* that the host's clock gate switches while the sampling clock is low.
-.param tctl=4n
+* The control clock runs at 500 MHz, four times the system's CTRL_CLK, to
+* shorten the transient. Its edges sit 0.1 ns into the low half of the
+* sampling clock, so that the host's clock gate switches while the sampling
+* clock is low.
+.param tctl=2n
 .param tctl0=0.1n
 
 .include $ROOT/spice/front_end.sp
@@ -115,10 +116,10 @@ let seeded_b = @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto]
 echo "seed a $&seeded_a" > cal_logic.par
 echo "seed b $&seeded_b" >> cal_logic.par
 
-* The search ends near 0.3 us and the shifts take 1.1 us more. The 100 ps
+* The search ends near 0.2 us and the shifts take 0.55 us more. The 200 ps
 * step limit serves the shifts, while the running clock's edges keep the step
 * far shorter during the search.
-tran 20p 1.6u 0 100p
+tran 20p 0.9u 0 200p
 rusage all
 .endc
 .end

@@ -104,6 +104,18 @@ the benches.
        range, CAL search from code 0 upward, then the threshold with CAL low
        at the code found (kick and CAL benches document).
      - code of each twin, residual_mv of the kept twins
+   * - cal_logic
+     - Trip 1 as in the CAL bench, its CAL, SEL and code pins driven by
+       waktrim_ctrl, which runs in Icarus inside ngspice (d_cosim). Twin A
+       is seeded -45 mV and twin B -20 mV, the control clock runs at
+       250 MHz with SETTLE 6, VOTES 3 and WAKE 8, and DOUT of trips 2 to 15
+       is held high. After DONE, PD is high, the sampling clock stops and
+       270 bits of a pseudo-random pattern are shifted through SDI (design
+       note on the CAL search run by the trim logic).
+     - code_a, code_b, sel, flag_a, high_a, flag_b, high_b and fail of
+       trip 1, tied_high_errors, shift_errors (SDO against the register as
+       the ports define it), pin_errors (pin levels against the register at
+       every edge)
 
 2. Run time
 ===========
@@ -161,6 +173,13 @@ signoff/waktrim.toml is given beside it.
      - 13.0 min (11.6)
      - 15.1 min (13.3)
      - 30 min
+   * - cal_logic, ``signoff sim`` of one corner at a time on a loaded
+       machine (not in the continuous-integration run)
+     - 1 a corner
+     - 19.0 min
+     - 17.3 min
+     - 20.7 min
+     - 35 min
    * - offset, 30 samples a corner, 1.3 to 2.1 min a sample
      - 90
      - 52.9 min (40.2)

@@ -286,6 +286,20 @@ The table lists every finding in the order of the review.
        trim steps of 5.32 to 5.79 mV at tt, 4.97 to 5.44 mV at ss_cold and
        5.91 to 6.26 mV at ff_hot, beyond 5 mV; the fault check's verdict
        was not completed.
+   * - R27
+     - waktrim_ctrl ran only against a model, and the CAL bench steps its
+       own codes, so a slip in code bit order or SEL polarity between the
+       logic and the macro's pins would pass every bench.
+     - serious
+     - The cal_logic bench lets waktrim_ctrl, co-simulated in Icarus through
+       d_cosim, search trip 1 on transistors with twin A seeded out of range,
+       then shifts the trim register through SDI and SDO and compares every
+       pin level with the register.
+     - cal_logic rows in signoff/waktrim.toml at tt, ss_cold and ff_hot.
+     - every cal_logic row met at tt, ss_cold and ff_hot (extracted front
+       end, ``signoff sim``): twin A high at code 0 and flagged, twin B kept
+       at code 3, 3 and 4, no SDO or pin error. The bench also found SDO
+       undriven in waktrim_ctrl, now driven from code_a[0].
    * - R28
      - New sample rows would run at tt alone.
      - moderate

@@ -6,15 +6,14 @@
 // The ports are scalars, inputs and outputs each in the order of the d_cosim
 // instance's two vectors in benches/cal_logic.sp.
 module cal_cosim #(
-    // The step counts are cut for a short transient at a 250 MHz bench clock.
-    // A code step reaches the synchronised DOUT in under 3 cycles (DAC and
-    // core, one sampling edge, the slice pipeline, two flops), and DOUT fell
-    // 8 to 12 ns after CAL rose at tt, so SETTLE waits 6 cycles before the
-    // first vote is taken. A woken twin gets 13 cycles before its first vote,
-    // against the few sampling cycles that its tail bias takes.
-    parameter int unsigned SETTLE  = 6,
+    // The step counts are cut for a short transient at a 500 MHz bench clock.
+    // DOUT followed a code step, and CAL rising, 8 to 12 ns later (tt,
+    // ss_cold, ff_hot), so SETTLE takes the first vote from DOUT sampled
+    // 18 ns after the step. A woken twin gets 25 cycles (50 ns) before its
+    // first vote, against the few sampling cycles that its tail bias takes.
+    parameter int unsigned SETTLE  = 10,
     parameter int unsigned VOTES   = 3,
-    parameter int unsigned WAKE    = 8,
+    parameter int unsigned WAKE    = 16,
     parameter int unsigned SHIFTS  = 270,
     parameter string       LOGFILE = "cal_logic_ctrl.dat"
 ) (

@@ -2,6 +2,8 @@
 # test_cal_logic.py    co-simulated CAL search and trim register record
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from waktrim.cal_logic import (COLUMNS, REGISTER_BITS, TIED_HIGH, TRIPS, cal_logic_figures,
@@ -249,3 +251,38 @@ def test_search_that_never_ends(write_log):
 def test_bad_seeds(write_log, text, message):
     with pytest.raises(MeasurementError, match=message):
         read_seeds(write_log(text, "cal_logic.par"))
+
+
+# ------------------------------------------------------------------------------
+# Recorded run
+# ------------------------------------------------------------------------------
+
+# cal_logic bench at tt on the extracted front end: twin A high at code 0,
+# twin B flipped at code 3
+CASES = Path(__file__).resolve().parent / "cases" / "cal_logic"
+
+
+def test_recorded_run():
+    edges = read_ctrl_log(CASES / "cal_logic_ctrl.dat")
+    figures = dict(cal_logic_figures(edges, read_seeds(CASES / "cal_logic.par"), SHIFTS))
+    assert (figures["code_a"], figures["code_b"], figures["sel"]) == (0, 3, 1)
+    assert (figures["flag_a"], figures["high_a"], figures["flag_b"], figures["fail"]) == \
+        (1, 1, 0, 0)
+    assert figures["shift_errors"] == 0
+    assert figures["pin_errors"] == 0
+    assert figures["tied_high_errors"] == 0
+    assert figures["seed_b_mv"] == pytest.approx(-20)
+
+
+def test_recorded_run_with_one_pin_stuck(write_log):
+    lines = (CASES / "cal_logic_ctrl.dat").read_text().splitlines()
+    column = COLUMNS.index("pin_a1")
+    stuck = []
+    for line in lines[1:-1]:
+        fields = line.split()
+        fields[column] = "0"
+        stuck.append(" ".join(fields))
+    edges = read_ctrl_log(write_log("\n".join([lines[0]] + stuck + ["end"]) + "\n"))
+    ones = sum(edge.register >> 1 & 1 for edge in edges if edge.bits["rst_n"] == 1)
+    assert ones > 0
+    assert pin_errors(edges) == ones
