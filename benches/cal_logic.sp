@@ -106,7 +106,7 @@ set num_threads=1
 * pair A in each core. Twin A lies beyond the trim range and is high at code
 * 0, so its search ends after one step, and twin B lies inside it and flips
 * near code 3. A twin that never flips would walk all 16 codes, and every
-* step costs about a CPU minute.
+* step costs about 1.5 CPU minutes.
 set seed_a = -0.045
 set seed_b = -0.020
 alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_a

@@ -60,7 +60,7 @@ WAKE        16         A woken twin gets 25 cycles (50 ns) before its first
 Twin A is seeded -45 mV (high at code 0) and twin B -20 mV (inside the
 range), as a threshold shift of the VIP device of pair A in each core, set
 as in the CAL bench. A twin that never flips would walk all 16 codes at
-about a CPU minute a step, so the out-of-range twin is the one that fails
+about 1.5 CPU minutes a step, so the out-of-range twin is the one that fails
 high. After DONE the host raises PD, stops the sampling clock and shifts
 270 bits of a 16-bit pseudo-random sequence (x^16 + x^14 + x^13 + x^11 + 1,
 seed ACE1) into SDI. The first 135 bits read the search result out on SDO,
@@ -78,21 +78,21 @@ waktrim/cal_logic.py) prints the figures below. A record that does not end
 with the host's last line, an unknown register bit or a shift count other
 than 270 stops it with an error.
 
-===================  ========================================================
-Figure               Meaning
-===================  ========================================================
-code_a, code_b, sel  Trip 1's fields of the register at the first edge with
-                     DONE high
-flag_a, high_a,      Trip 1's flags at that edge
+======================  =====================================================
+Figure                  Meaning
+======================  =====================================================
+code_a, code_b, sel     Trip 1's fields of the register at the first edge
+                        with DONE high
+flag_a, high_a,         Trip 1's flags at that edge
 flag_b, high_b, fail
-tied_high_errors     Trips 2 to 15 not left with both twins failed high, A
-                     kept at code 0
-shift_errors         SDO bits that differ from a register shifted as the
-                     ports define it, from the search result on
-pin_errors           CAL, SEL1 and code pin levels that differ from the
-                     register at any edge after reset, unknown levels
-                     included
-===================  ========================================================
+tied_high_errors        Trips 2 to 15 not left with both twins failed high,
+                        A kept at code 0
+shift_errors            SDO bits that differ from a register shifted as the
+                        ports define it, from the search result on
+pin_errors              CAL, SEL1 and code pin levels that differ from the
+                        register at any edge after reset, unknown levels
+                        included
+======================  =====================================================
 
 3. Results
 ==========
@@ -170,6 +170,6 @@ held high ran at about the same rate, because the sampling clock's edges set
 the time step whether the twins run or not. With that rate, a twin that
 never flips (16 steps) and 270 shifts under the running clock would take
 about 90 minutes. The host therefore stops the sampling clock while the
-register shifts, the step limit is 100 ps, and the out-of-range twin fails
+register shifts, the step limit is 200 ps, and the out-of-range twin fails
 high at code 0. Setting xtrtol to 7 (ngspice lowers trtol to 1 when XSPICE
 devices are present) made a 60 ns run slower, not faster, and is not used.
