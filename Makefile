@@ -8,6 +8,7 @@ CORNER  ?= tt
 SAMPLES ?= 30
 SIM     := build/signoff/waktrim.sim
 JOBS    ?= 2
+IVERILOG ?= iverilog
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VERILATOR ?= verilator
@@ -15,8 +16,8 @@ MODEL   := rtl/waktrim_ctrl.sv model/waktrim_model.sv tb/model_tb.sv
 CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.toml))
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
-.PHONY: all deps netlist layout layout-png model model-figures ramp offset trim resolve memory margin kick cal \
-        core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity logic flow pytest \
+.PHONY: all deps netlist layout layout-png model model-figures cosim ramp offset trim resolve memory margin kick cal \
+        cal-logic core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity logic flow pytest \
         signoff test clean
 
 all: ramp
@@ -74,6 +75,14 @@ model-figures: model
 	$(PYTHON) benches/plot_model.py $(MODEL_RUN) doc/figures --sweep 50 \
 	    --label "tt, first mismatch sample of the sign-off run"
 
+# ------------------------------------------------------------------ logic
+# waktrim_ctrl with its host, loaded by d_cosim in the cal_logic bench
+cosim: build/tb/cal_cosim.vvp
+
+build/tb/cal_cosim.vvp: rtl/waktrim_ctrl.sv tb/cal_cosim.sv
+	mkdir -p build/tb
+	$(IVERILOG) -g2012 -Wall -s cal_cosim -o $@ rtl/waktrim_ctrl.sv tb/cal_cosim.sv
+
 # ------------------------------------------------------------------ benches
 ramp: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
@@ -82,6 +91,9 @@ ramp: deps netlist layout
 
 offset trim resolve memory margin kick cal: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+cal-logic: deps netlist layout cosim
+	$(SIGNOFF) sim $(CONFIG) cal_logic --corner $(CORNER)
 
 # front end alone, on its own configuration
 core-resolve: deps layout
@@ -147,7 +159,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # the whole ADC first, because its ramps are the longest runs
-signoff: deps netlist layout model
+signoff: deps netlist layout model cosim
 	@status=0; for config in signoff/waktrim.toml $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

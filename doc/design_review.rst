@@ -308,17 +308,19 @@ The table lists every finding in the order of the review.
      - fault ladder_segment_long in signoff/waktrim.toml, fails dnl_yield.
      - RESULT_R26
    * - R27
-     - The calibration logic ran only against the model, so a slip in code
-       bit order or SEL polarity between the RTL and the macro's pins would
-       pass every bench.
+     - waktrim_ctrl ran only against a model, and the CAL bench steps its
+       own codes, so a slip in code bit order or SEL polarity between the
+       logic and the macro's pins would pass every bench.
      - serious
-     - The cal_logic bench runs waktrim_ctrl in ngspice through d_cosim
-       (Icarus) on trip point 1 of the transistor macro with one twin seeded
-       out of range, and loads and reads the trim register through SDI and
-       SDO.
-     - cal_logic bench at every corner (own rows on the codes, selects,
-       flags, shift and pin checks).
-     - RESULT_R27
+     - The cal_logic bench lets waktrim_ctrl, co-simulated in Icarus through
+       d_cosim, search trip 1 on transistors with twin A seeded out of range,
+       then shifts the trim register through SDI and SDO and compares every
+       pin level with the register.
+     - cal_logic rows in signoff/waktrim.toml at tt, ss_cold and ff_hot.
+     - every cal_logic row met at tt, ss_cold and ff_hot (extracted front
+       end, ``signoff sim``): twin A high at code 0 and flagged, twin B kept
+       at code 3, 3 and 4, no SDO or pin error. The bench also found SDO
+       undriven in waktrim_ctrl, now driven from code_a[0].
    * - R28
      - New sample rows would run at tt alone.
      - moderate
