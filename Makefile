@@ -16,7 +16,7 @@ CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
 .PHONY: all deps netlist layout layout-png model model-figures ramp offset trim resolve memory margin kick cal \
-        core-resolve offset-split offset-300 resolve-seeds crossings fault-polarity logic flow pytest \
+        core-resolve offset-split offset-300 resolve-seeds crossings cal-sine fault-polarity logic flow pytest \
         signoff test clean
 
 all: ramp
@@ -127,6 +127,13 @@ crossings: deps netlist layout
 	$(SIGNOFF) sim benches/crossings.toml trim --corner $(TRIM_CORNERS) \
 	    -j $(JOBS) --out build/signoff/crossings_trim || status=1; \
 	exit $$status
+
+# one slice in CAL with static inputs and under a full-scale 100.2 MHz sine,
+# on a configuration of its own that judges no row
+CAL_SINE_CORNERS ?= tt,ss_cold
+cal-sine: deps netlist layout
+	$(SIGNOFF) sim benches/cal_sine.toml cal_sine --corner $(CAL_SINE_CORNERS) \
+	    -j $(JOBS) --out build/signoff/cal_sine
 
 # the cal bench at tt on a copy with the trim DAC's polarity reversed
 fault-polarity: deps netlist layout
