@@ -64,11 +64,15 @@ VPT   ptclk 0 {tclk}
 RPT   ptclk 0 1meg
 VPV   pdvdd 0 {dvdd}
 RPV   pdvdd 0 1meg
+VPF   pfin  0 {fin}
+RPF   pfin  0 1meg
+VPA   pvpk  0 {vpk}
+RPA   pvpk  0 1meg
 
 .options method=gear reltol=1e-4 klu
 .save v(dq) v(dm) v(xq.xs.ck) v(xm.xs.ck) v(vqp) v(vqm) v(vmp) v(vmm)
 + v(xq.xs.xfe.vrp) v(xq.xs.xfe.vrm) v(xm.xs.xfe.vrp) v(xm.xs.xfe.vrm)
-+ v(ptclk) v(pdvdd)
++ v(ptclk) v(pdvdd) v(pfin) v(pvpk)
 
 .control
 set num_threads=1
@@ -109,8 +113,10 @@ set foundq = $&foundq
 * Both slices hold the quiet slice's flip code for 40 sampling edges. At
 * each CK rising at the core the reference gates are read against their own
 * inputs, and the decision of that edge from DOUT 2.25 periods later. The
-* lags of the moving slice are fitted to the slopes of its inputs at the same
-* instants, which gives the time constant of a first-order lag.
+* lags of the moving slice are fitted to the slopes of its sine sources at
+* the same instants, which gives the time constant of a first-order lag. The
+* source slope is taken because the derivative of the input pin carries the
+* clock kick at exactly these instants.
 let inrange = ($foundq ge 1) and ($foundq le 15)
 if inrange
   alterparam search = 0
@@ -129,8 +135,8 @@ if inrange
   let dmq = v(xq.xs.xfe.vrm) - v(vqm)
   let dpm = v(xm.xs.xfe.vrp) - v(vmp)
   let dmm = v(xm.xs.xfe.vrm) - v(vmm)
-  let slopep = deriv(v(vmp))
-  let slopem = deriv(v(vmm))
+  let fin = v(pfin)[0]
+  let swing = 0.5 * v(pvpk)[0] * 2 * pi * fin
   let lagslope = 0
   let slopesq = 0
   set edge = 1
@@ -141,8 +147,8 @@ if inrange
     meas tran mq find dmq at=$&tq
     meas tran pm find dpm at=$&tm
     meas tran mm find dmm at=$&tm
-    meas tran sp find slopep at=$&tm
-    meas tran sm find slopem at=$&tm
+    let sp = swing * cos(2 * pi * fin * tm)
+    let sm = -sp
     let tread = tq + 2.25 * $tclk
     meas tran doutq find v(dq) at=$&tread
     let tread = tm + 2.25 * $tclk

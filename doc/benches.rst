@@ -346,6 +346,38 @@ memory, s         191     189         213      185          177         214     
 trim, trip 15, s  467     513                               511
 ================  ======  ==========  =======  ===========  ==========  ===============  ===============
 
+``make cal-sine`` runs benches/cal_sine.toml, a configuration that judges no
+row, at tt and ss_cold. Its deck (benches/cal_sine.sp) holds two slices in
+CAL at trip 8 with their twin muxes as load, one with both inputs at the
+0.70 V common mode and one under a full-scale 100.2 MHz sine (0.8 Vppd), each
+input through 50 ohm. Both are searched from code 0 upward as in the CAL
+bench, then both hold the static slice's flip code for 40 sampling edges, at
+each of which the reference gates are read against their own inputs (CK
+rising at the core) and the decision is read from DOUT. The run was made once
+with the circuits and layout of revision 7486f3c, extracted front end, no
+mismatch. The table gives its figures.
+
+=========================================  ============  ============
+Figure (cal_sine), unit                    tt            ss_cold
+=========================================  ============  ============
+quiet_code, sine_code                      8, 1          8, 1
+quiet_lag_mv, sine_lag_mv                  5.5, 67.3     9.2, 116.1
+quiet_core_error_mv, sine_core_error_mv    0.96, 125.2   0.72, 210.7
+quiet_high_share, sine_high_share          1, 0.5        1, 0.6
+differing_share                            0.5           0.4
+sine_tau_ps                                450           679
+ngspice rusage time, s                     299           289
+=========================================  ============  ============
+
+A lag figure is the largest difference between a reference gate and its own
+input over the 40 edges, and a core error figure the largest difference
+between the two pairs' lags, which the core takes as its input. sine_tau_ps
+is the least-squares fit of the lags to the slopes of the sine sources.
+Causes and the model's part are in the design note on the CAL search under a
+moving input. The two corners ran together on two cores of a loaded machine,
+and rusage in this build prints the elapsed time of the run, so the figure
+may read above the CPU time.
+
 The other runs outside continuous integration stand as follows.
 
 ==========================  ====================================================
@@ -365,6 +397,7 @@ make fault-polarity         the same patch was run once at tt on a copy before
 make crossings              run once at the five crossings and at tt with the
                             common mode 25 mV off, results above
 make offset-300             not run
+make cal-sine               run once at tt and ss_cold, results above
 ==========================  ====================================================
 
 4. Front end bench

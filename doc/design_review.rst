@@ -101,8 +101,12 @@ The table lists every finding in the order of the review.
      - A moving input during CAL leaves the shunt path lagging.
      - moderate
      - Inputs are held at their common mode during CAL.
-     - not run yet (model and CAL transistor bench not built).
-     - not run yet.
+     - CAL sine bench (make cal-sine, outside CI): one slice with static
+       inputs beside one under a full-scale 100.2 MHz sine, searched and
+       then held at the static flip code for 40 edges, tt and ss_cold,
+       extracted front end. The model variant was not built, because the
+       model never reads the inputs in CAL.
+     - static inputs found code 8, the sine code 1 at both corners. Gate lag at the sampling instants 67.3 mV at tt and 116.1 mV at ss_cold (core input error 125 and 211 mV), and 20 and 16 of 40 decisions at code 8 differ from the static case (design note on the CAL search under a moving input).
    * - R9
      - A double failure kept twin A at code 15 even when it failed high.
      - moderate
