@@ -324,11 +324,11 @@ def slices(folder, header, netlist, dvdd):
 def ramp_deck(header, netlist):
     lines = from_deck(ROOT / "benches" / "ramp.sp", header, netlist,
                       replace={".param ncycles=": f".param ncycles={RAMP_CYCLES}"}, stop=".save")
-    nodes = ["v(vinps)", "v(vinms)"]
+    nodes = ["v(vinp)", "v(vinm)"]
     for k in range(1, 16):
         nodes += [f"v(xadc.xtp{k}.xa.ck)", f"v(xadc.xtp{k}.xa.outp)", f"v(xadc.xtp{k}.xa.outm)"]
     lines.append(".save " + " ".join(nodes))
-    lines += [".control", "set num_threads=1", "run", "let vin = v(vinps) - v(vinms)"]
+    lines += [".control", "set num_threads=1", "run", "let vin = v(vinp) - v(vinm)"]
     for k in range(1, 16):
         lines += [f"let ck{k} = v(xadc.xtp{k}.xa.ck)",
                   f"let core{k} = v(xadc.xtp{k}.xa.outp) - v(xadc.xtp{k}.xa.outm)"]
@@ -340,8 +340,8 @@ def ramp_deck(header, netlist):
 
 def ramp_transitions(folder, header, netlist, dvdd, lag):
     """Transitions of the 15 running cores, from each core's output just
-    before its clock rises, interpolated to zero against the input that the
-    output answers to, `lag` seconds earlier."""
+    before its clock rises, interpolated to zero against the input at the
+    macro's pins `lag` seconds earlier, to which the tracking core answers."""
     ngspice(folder, "model_ramp", ramp_deck(header, netlist), ["model_ramp.dat"])
     names = ["time", "vin"] + [f"ck{k}" for k in range(1, 16)] + [f"core{k}" for k in range(1, 16)]
     table = read_table(folder / "model_ramp.dat", names)
@@ -451,7 +451,7 @@ def main():
 
     if nominal:
         model = sine_transitions(units[0][("before", 83)], AMPLITUDE)
-        transistors = ramp_transitions(folder, header, netlist, dvdd, 1e-9 * measured["input_tau"])
+        transistors = ramp_transitions(folder, header, netlist, dvdd, measured["core_lag"])
         figures["agreement_lsb"] = float(np.max(np.abs(model - transistors)) / LSB)
         for k in range(TRIPS):
             print(f"# trip {k + 1}: model {1e3 * model[k]:.2f} mV, transistors {1e3 * transistors[k]:.2f} mV")

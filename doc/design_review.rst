@@ -100,7 +100,8 @@ The table lists every finding in the order of the review.
      - pytest (tests/test_linearity.py): an ideal quantiser reads 3.96 +-
        0.02 bits on both tones, a half-amplitude sine about one bit less,
        exactly fs/5 and a repeating record are refused; model bench.
-     - RESULT_R7
+     - pytest passes; the model bench's figures before and after trim are in
+       the README (sign-off run).
    * - R8
      - A moving input during CAL leaves the shunt path lagging.
      - moderate
@@ -250,7 +251,11 @@ The table lists every finding in the order of the review.
        from its running core's output just before the core clock rises.
      - model bench, nominal run at tt (agreement); the short ramp against
        the 128-cycle ramp once outside CI (benches document).
-     - RESULT_R21
+     - agreement in the README (sign-off run). Outside CI at tt, the 32-cycle
+       ramp of the model bench (revision with this row) against the 128-cycle
+       ramp of revision ed9d4b3 (same circuit): the short ramp's transitions
+       lie 2.2 mV below on average and within 5.2 mV (0.10 LSB) of the long
+       ramp's, whose own reading is quantised to its 6.6 mV sample spacing.
    * - R22
      - CI time.
      - serious
@@ -310,7 +315,7 @@ The table lists every finding in the order of the review.
        against its own tap, so the tap error stays in the DNL. The model
        takes its ladder from the same DC run as its offsets.
      - fault ladder_segment_long in signoff/waktrim.toml, fails dnl_yield.
-     - RESULT_R26
+     - the fault check of the sign-off run (README).
    * - R27
      - waktrim_ctrl ran only against a model, and the CAL bench steps its
        own codes, so a slip in code bit order or SEL polarity between the

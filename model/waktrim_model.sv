@@ -47,6 +47,7 @@ module waktrim_model (
     real               level     [1:TRIPS];
     real               at_code   [SLICES][16];
     real               undecided [SLICES];
+    real               aperture;
 
     initial dout = '0;
 
@@ -108,6 +109,8 @@ module waktrim_model (
     endfunction
 
     task automatic slice_tables();
+        aperture = 0.0;
+        for (int j = 0; j < SLICES; j++) aperture += (delay[j] - input_tau) / SLICES;
         for (int j = 0; j < SLICES; j++) begin
             undecided[j] = window(j);
             for (int c = 0; c < 16; c++) at_code[j][c] = shift(j, c[3:0]);
@@ -117,8 +120,10 @@ module waktrim_model (
     // ------------------------------------------------------------------ sampling
     // In CAL the shunt switches tie each reference gate to its input, so the
     // slice compares zero with its own threshold shift plus the CAL-mode error.
-    // The input network is a single pole far above the signal, so it delays
-    // the input by its time constant.
+    // A slice samples the input its delay after the clock edge, less the
+    // input network's time constant (a single pole far above the signal). The
+    // delay that every slice shares only moves the whole record in time, so
+    // each slice is moved by its difference from the mean alone.
     always @(posedge clk) begin
         real  sampled, threshold, overdrive;
         int   j;
@@ -128,7 +133,7 @@ module waktrim_model (
         for (int k = 1; k <= TRIPS; k++) begin
             j = 2 * (k - 1) + sel[k-1];
             if (!pd) begin
-                sampled   = (vinp - vinm) + slope * (delay[j] - input_tau);
+                sampled   = (vinp - vinm) + slope * (delay[j] - input_tau - aperture);
                 threshold = at_code[j][code_of(j)] + memory[j] * (last[j] ? 0.5 : -0.5);
                 if (cal) overdrive = -(threshold + cal_error[j]);
                 else     overdrive = sampled - level[k] - threshold;

@@ -12,9 +12,12 @@ decides at each rising clock edge on
   overdrive = x(t + delay) - trip(k) - threshold(j, code) - memory(j) / 2 x (+1 after a high decision, -1 after a low one) + noise(j) x N(0, 1)
 
 with threshold(j, code) = offset(j) + the sum of weight(j, b) over the set
-code bits. The input reaches the slices through a single pole of time
-constant input_tau, far above any signal frequency, so the model moves the
-input by its slope times (delay - input_tau). In CAL the shunt switches tie
+code bits. A slice acts on the input its delay after the clock edge, less
+input_tau, the group delay of the input network and of the core while it
+tracks (a single pole far above any signal frequency). The delay that every
+slice shares only moves a record in time, so the model moves each slice's
+input by its slope times the slice's difference from the mean. In CAL the
+shunt switches tie
 each reference gate to its own input, so the slice sees
 
   overdrive = -(threshold(j, code) + cal_error(j)) + noise.
@@ -57,7 +60,8 @@ them.
        the core clock's high time
    * - input_tau
      - input capacitance of one tracking slice at 100 MHz, times 30 slices
-       plus 6 fF of line a trip pitch, behind the 50 ohm source
+       plus 6 fF of line a trip pitch, behind the 50 ohm source, plus the
+       delay of the trip-8 core output behind its input at 100 MHz (AC run)
    * - latency
      - the design value, 1.75 periods (the ramp bench reads 1.61 to 1.79)
 
@@ -74,13 +78,21 @@ and also runs a 32-cycle whole-ADC ramp for the agreement row. In each
 mismatch sample the 30 static offsets at code 8 and CAL-mode errors are split
 into a parabola over the trips and a residual sigma, and the bit weights into
 a mean and a sigma. Each of 500 instances then draws every slice's offset,
-CAL-mode error and weights from those, with a seed fixed by the sample; the
-dynamic part, kappa, the ladder, noise and timing are shared. Each instance
+CAL-mode error and weights from those, with a seed fixed by the sample. The
+dynamic part adds a draw of the sigma of its three slices about their mean.
+Kappa, the ladder, noise and timing are shared. Each instance
 runs waktrim_ctrl's search (CTRL_CLK 125 MHz, 16 settling cycles, 15 votes,
 64 wake cycles) with the inputs at the common mode, then records 4,096
 samples of a full-scale sine of 83 cycles (10.1 MHz) and of 821 cycles
 (100.2 MHz) with a random phase, after trim and again with every A code at 8
 and SEL low (before trim).
+
+For the agreement row the transistors' transitions come from the 32-cycle
+ramp. Each running core's output just before its clock rises is paired with
+the input at the macro's pins one core delay (from the AC run) earlier, to
+which the tracking core answers, and the transition is interpolated where
+the output crosses zero. Without that pairing a ramp of 13 mV/ns reads every
+transition about 5 mV high.
 
 The DNL comes from the code density of the 83-cycle record against the
 known amplitude, and ENOB from a sine fitted at the known frequency. Offsets
@@ -101,8 +113,7 @@ The model leaves out what its block runs cannot show:
   error of about 0.04 mV, while the transistor cal bench leaves up to 5.08 mV
   after the search at trip 1 at tt (design note on kick and CAL). The model
   therefore understates the residual offset after trim at the end trips.
-- The random part of the dynamic offset: the dynamic part comes from three
-  slices and is shared by every instance.
+- The spread of the dynamic offset, which comes from three slices a sample.
 - Ladder mismatch differs only from sample to sample, not between the
   instances of one sample.
 - The clock skew between slices: every slice has the same delay.
@@ -110,4 +121,5 @@ The model leaves out what its block runs cannot show:
 5. Results
 ----------
 
-RESULTS_MODEL
+The figures of the sign-off run are in the README, section 3, and in the
+datasheet.
