@@ -31,7 +31,9 @@ XREF  t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 * and the register shifts, because each sampling cycle costs as much CPU time
 * with the twins powered down as with one running.
 VCLK  clkfree 0 pulse(0 {dvdd} {tclk/2} 30p 30p {tclk/2-30p} {tclk})
-BCLK  clks 0 v = v(clkfree) * u(v(clkon) - {dvdd/2})
+* The gate is a smooth step, 20 mV wide, because a hard step stopped the
+* transient with too small a time step.
+BCLK  clks 0 v = v(clkfree) * 0.5 * (1 + tanh((v(clkon) - {dvdd/2}) / 0.02))
 RCLK  clks clk 50
 XROOT clk dvdd_pin spine spine_b spine_d dvdd_pin 0 clock_buffer drive=4
 XWS   spine 0 cparasitic c=12f

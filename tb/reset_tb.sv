@@ -14,26 +14,7 @@ module reset_tb;
     logic [14:0] sel, flag_a, high_a, flag_b, high_b, fail;
     logic [59:0] code_a, code_b;
 
-    waktrim_ctrl dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .start  (start),
-        .dout   (dout),
-        .shift  (shift),
-        .sdi    (sdi),
-        .sdo    (sdo),
-        .cal    (cal),
-        .busy   (busy),
-        .done   (done),
-        .sel    (sel),
-        .code_a (code_a),
-        .code_b (code_b),
-        .flag_a (flag_a),
-        .high_a (high_a),
-        .flag_b (flag_b),
-        .high_b (high_b),
-        .fail   (fail)
-    );
+    waktrim_ctrl dut (.*);
 
     always #4 clk = ~clk;
 

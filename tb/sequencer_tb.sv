@@ -40,26 +40,7 @@ module sequencer_tb;
     real         vrefp = 0.90;
     real         vrefn = 0.50;
 
-    waktrim_ctrl dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .start  (start),
-        .dout   (dout),
-        .shift  (shift),
-        .sdi    (sdi),
-        .sdo    (sdo),
-        .cal    (cal),
-        .busy   (busy),
-        .done   (done),
-        .sel    (sel),
-        .code_a (code_a),
-        .code_b (code_b),
-        .flag_a (flag_a),
-        .high_a (high_a),
-        .flag_b (flag_b),
-        .high_b (high_b),
-        .fail   (fail)
-    );
+    waktrim_ctrl dut (.*);
 
     waktrim_model adc (
         .vinp   (vinp),
