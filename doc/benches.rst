@@ -106,6 +106,19 @@ the benches.
        range, CAL search from code 0 upward, then the threshold with CAL low
        at the code found (kick and CAL benches document).
      - code of each twin, residual_mv of the kept twins
+   * - model
+     - Command bench (benches/model.py) at tt, with no mismatch and in three
+       mismatch samples. It runs two decks with the sign-off header and
+       cells: a DC balance of 30 front ends on the ladder and bias cell, and
+       the memory deck with static balances, noise, timing, an AC run and a
+       clocked bisection at code 0 first. The nominal run adds a 32-cycle
+       whole-ADC ramp. 500 model instances a sample (one in the nominal run)
+       then run waktrim_ctrl's search and 4,096-sample sine records in
+       Verilator (design note on the real-number model).
+     - dnl_yield_pct, enob_yield_pct, enob10_yield_pct, offset_after_mv and
+       the same before trim, agreement_lsb (nominal run), the model's
+       parameters (step_mv, noise_uv, tau_ps, memory_mv, kappa and others)
+       and cpu_min
    * - logic
      - Icarus, no corner. The sequencer testbench runs waktrim_ctrl (default
        SETTLE, VOTES and WAKE) around the macro model on a seeded instance of
