@@ -73,7 +73,7 @@ build/model/Vmodel_tb: $(MODEL)
 MODEL_RUN ?= build/signoff/waktrim/spec/model/tt_sample_1
 model-figures: model
 	$(PYTHON) benches/plot_model.py $(MODEL_RUN) doc/figures --sweep 50 \
-	    --label "tt, first mismatch sample of the sign-off run"
+	    --label "tt, sign-off run, sample 1"
 
 # ------------------------------------------------------------------ logic
 # waktrim_ctrl with its host, loaded by d_cosim in the cal_logic bench

@@ -197,12 +197,11 @@ signoff/waktrim.toml is given beside it.
      - 13.0 min (11.6)
      - 15.1 min (13.3)
      - 30 min
-   * - cal_logic, ``signoff sim`` of one corner at a time on a loaded
-       machine (not in the continuous-integration run)
+   * - cal_logic (revision 7b77f88)
      - 1 a corner
-     - 19.0 min
-     - 17.3 min
-     - 20.7 min
+     - 19.7 min
+     - 18.8 min
+     - 21.6 min
      - 35 min
    * - offset, 30 samples a corner, 1.3 to 2.1 min a sample
      - 90
@@ -240,6 +239,18 @@ signoff/waktrim.toml is given beside it.
      - 0.5 min
      - 0.6 min
      - 30 min
+   * - model, nominal run with the 32-cycle ramp (revision 7b77f88)
+     - 1 at tt
+     - 28.0 min
+     -
+     -
+     - 45 min
+   * - model, mismatch samples (revision 7b77f88)
+     - 3 at tt
+     - 11.2 to 11.5 min
+     -
+     -
+     - 45 min
    * - logic, Icarus (user time of iverilog and vvp, see below)
      - 1
      - 11 to 24 s
@@ -530,3 +541,9 @@ CPU time from /usr/bin/time (user and system) in the sign-off bench run on
      -
      -
 
+
+In the sign-off run of revision 7b77f88 the flow took 950 s (15.8 min) of
+CPU by the same count, over its budget of 10 minutes, and gave 2.465 ns of
+setup and 0.126 ns of hold slack with no violation. The bench run above
+(2.158 ns of setup slack) took the RTL before SDO was driven from the trim
+register, so the two runs place and route different netlists.

@@ -100,8 +100,9 @@ The table lists every finding in the order of the review.
      - pytest (tests/test_linearity.py): an ideal quantiser reads 3.96 +-
        0.02 bits on both tones, a half-amplitude sine about one bit less,
        exactly fs/5 and a repeating record are refused; model bench.
-     - pytest passes; the model bench's figures before and after trim are in
-       the README (sign-off run).
+     - pytest passes. Model, sign-off run of revision 7b77f88: ENOB at
+       100.2 MHz at least 3.94 bits after trim and 3.90 before in 1,500
+       instances, DNL at most 0.11 LSB after trim and 0.32 before.
    * - R8
      - A moving input during CAL leaves the shunt path lagging.
      - moderate
@@ -251,11 +252,11 @@ The table lists every finding in the order of the review.
        from its running core's output just before the core clock rises.
      - model bench, nominal run at tt (agreement); the short ramp against
        the 128-cycle ramp once outside CI (benches document).
-     - agreement in the README (sign-off run). Outside CI at tt, the 32-cycle
-       ramp of the model bench (revision with this row) against the 128-cycle
-       ramp of revision ed9d4b3 (same circuit): the short ramp's transitions
-       lie 2.2 mV below on average and within 5.2 mV (0.10 LSB) of the long
-       ramp's, whose own reading is quantised to its 6.6 mV sample spacing.
+     - agreement 0.032 LSB in the sign-off run of revision 7b77f88. Its
+       short ramp against the 128-cycle ramp of the same run (outside the
+       check, by hand): transitions 2.2 mV lower on average and within 5.2 mV
+       (0.10 LSB), while the long ramp's own reading is quantised to its
+       6.6 mV sample spacing.
    * - R22
      - CI time.
      - serious
@@ -315,7 +316,8 @@ The table lists every finding in the order of the review.
        against its own tap, so the tap error stays in the DNL. The model
        takes its ladder from the same DC run as its offsets.
      - fault ladder_segment_long in signoff/waktrim.toml, fails dnl_yield.
-     - the fault check of the sign-off run (README).
+     - caught in the sign-off run of revision 7b77f88: the three samples kept
+       70.6, 69.2 and 73.8% of the instances within 0.25 LSB, against 95%.
    * - R27
      - waktrim_ctrl ran only against a model, and the CAL bench steps its
        own codes, so a slip in code bit order or SEL polarity between the
@@ -326,10 +328,11 @@ The table lists every finding in the order of the review.
        then shifts the trim register through SDI and SDO and compares every
        pin level with the register.
      - cal_logic rows in signoff/waktrim.toml at tt, ss_cold and ff_hot.
-     - every cal_logic row met at tt, ss_cold and ff_hot (extracted front
-       end, ``signoff sim``): twin A high at code 0 and flagged, twin B kept
-       at code 3, 3 and 4, no SDO or pin error. The bench also found SDO
-       undriven in waktrim_ctrl, now driven from code_a[0].
+     - every cal_logic row met at tt, ss_cold and ff_hot in the sign-off
+       run of revision 7b77f88 (extracted front end): twin A high at code 0
+       and flagged, twin B kept at code 3, 3 and 4, no SDO or pin error.
+       The bench also found SDO undriven in waktrim_ctrl, now driven from
+       code_a[0].
    * - R28
      - New sample rows would run at tt alone.
      - moderate

@@ -48,9 +48,11 @@ at the sampling instants.
 
 The steps are listed in order.
 
-1. Hold RST_N low for at least three CTRL_CLK cycles and release it. Every
-   register of waktrim_ctrl resets to zero: CAL low, SEL low (twin A), every
-   code 0, every flag clear, DONE low.
+1. Hold RST_N low for at least three CTRL_CLK cycles and release it with
+   START low. Every register of waktrim_ctrl resets to zero: CAL low, SEL
+   low (twin A), every code 0, every flag clear, DONE low. The START
+   synchroniser also resets low, so a START held high through the release
+   starts a search on the fifth cycle after it.
 2. Raise START for at least three CTRL_CLK cycles. START passes a two-flop
    synchroniser and its rising edge starts the search. A START while the search
    runs is ignored.

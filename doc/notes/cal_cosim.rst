@@ -173,3 +173,19 @@ about 90 minutes. The host therefore stops the sampling clock while the
 register shifts, the step limit is 200 ps, and the out-of-range twin fails
 high at code 0. Setting xtrtol to 7 (ngspice lowers trtol to 1 when XSPICE
 devices are present) made a 60 ns run slower, not faster, and is not used.
+
+4.4 Step limit and the clock gate
+---------------------------------
+
+Observation: the bench's step limit of 200 ps is ten times the 20 ps that the
+CAL bench gets from its print step, so a run at 20 ps was made at tt as a
+check. It stopped at 205 ns, during the first shifts after DONE, with a time
+step too small at the bench's clock gate, which switched through a hard
+step. With the gate made a smooth step 20 mV wide it stopped at the same
+instant at the DVDD source.
+
+Result: the 20 ps run's search ended as the 200 ps run's did (twin A at code
+0 and flagged high, SEL at B, twin B at code 3), read from the register at
+DONE. The shift and pin checks were not reached at 20 ps. The 200 ps bench,
+with the smooth gate, met every cal_logic row at tt, ss_cold and ff_hot
+(``signoff sim``), and keeps the smooth gate.

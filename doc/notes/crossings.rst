@@ -11,7 +11,7 @@ ff_cold, ss_cold_bcs and ff_hot_wcs), resolve and memory at tt with the input
 common mode at 0.675 and 0.725 V, and the trim bench at trip 15 at the three
 hot crossings, all with the circuits and decks of revision 885d31a. The
 margin bench simulates the schematic preamp_latch and trim_dac, the other
-benches the extracted front end. Every figure is listed in the benches record (doc/benches.rst,
+benches the extracted front end. Every figure is listed in the bench record (waktrim benches and CPU use,
 section 3). The reference switch and the resolve time held at every
 crossing, and the trim step at ff_hot_wcs. The misses follow. None of them
 stops a block from working, so no circuit was changed, and each stands in

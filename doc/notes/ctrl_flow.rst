@@ -107,6 +107,11 @@ fast corner are the flags' own hold loops. Routing ended with 0 DRC markers
 after six optimization iterations, and no antenna violation was found, so
 no diode was inserted.
 
+That run took the RTL before SDO was driven from the trim register. In the
+sign-off run of revision 7b77f88, with SDO driven, the flow bench printed
+2.465 ns of setup and 0.126 ns of hold slack (worst of the two corners) and
+no violation, in 950 s of CPU.
+
 5. Run time
 ===========
 

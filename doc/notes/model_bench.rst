@@ -121,5 +121,45 @@ The model leaves out what its block runs cannot show:
 5. Results
 ----------
 
-The figures of the sign-off run are in the README, section 3, and in the
-datasheet.
+The sign-off run of revision 7b77f88 gave the figures below at tt. The
+parameters are those of the three mismatch samples (the nominal run's in
+brackets).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Trim step of the model (kappa times the static step)
+     - 4.15 to 4.30 mV (4.23 mV), kappa 1.24 to 1.25 (1.23)
+   * - Dynamic part of the offset at code 8
+     - -1.43 mV nominal
+   * - Decision memory
+     - -2.08 to -2.19 mV (-1.98 mV), lower after a high decision
+   * - Noise, estimate from .noise
+     - 244 to 246 uV rms
+   * - Regeneration time constant, resolve time at 5 mV
+     - 152 to 154 ps (158 ps), 0.60 ns
+   * - Input capacitance of one tracking slice, core delay, input_tau
+     - 154 fF, 392 ps, 626 ps
+   * - DNL within 0.25 LSB after trim (before)
+     - 100% of 500 in every sample (99.6 to 100%), worst 0.111 LSB (0.317)
+   * - ENOB at 100.2 MHz of 3.7 bits or more after trim (before)
+     - 100% (100%), least 3.939 bits (3.903)
+   * - ENOB at 10.1 MHz of 3.85 bits or more after trim
+     - 100%
+   * - Offset sigma after trim (before)
+     - 1.22 to 1.26 mV (1.75 to 2.52 mV)
+   * - Agreement with the transistors, nominal run
+     - 0.032 LSB
+   * - CPU time
+     - 28.0 min nominal (with the 32-cycle ramp), 11.2 to 11.5 min a sample
+
+The CPU budget of the model bench (15 minutes nominal and 8 a sample) is
+missed. The 32-cycle whole-ADC ramp alone takes about 19 minutes, and the
+memory deck with its additions about 6 minutes a sample.
+
+The ladder fault (one segment 2.65 um long) was run once by hand at tt
+before the sign-off run: its three samples kept 69.2 to 73.8% of the
+instances within 0.25 LSB (worst 0.30 to 0.31 LSB), against the 95% that
+dnl_yield needs.

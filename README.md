@@ -1,6 +1,6 @@
 # waktrim
 
-waktrim is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for the receive path of a wireline serial link or a disk read channel. Full scale is 0.8 V differential peak-to-peak, so one LSB is 50 mV. Every trip point has two comparator slices (twins), and every slice carries a 16-code current-steering trim DAC that injects its current through the core's cascodes. After production trim a fuse pin per trip point keeps the twin that trimmed into range and powers the other down. The macro outputs a 15-bit thermometer word. The front end of each slice (the preamp-latch core, its trim DAC and its reference switches) is drawn in Magic, and every whole-ADC and slice figure below is simulated on its extracted netlist in all 30 slices.
+waktrim is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for the receive path of a wireline serial link or a disk read channel. Full scale is 0.8 V differential peak-to-peak, so one LSB is 50 mV. Every trip point has two comparator slices (twins), and every slice carries a 16-code current-steering trim DAC that injects its current through the core's cascodes. After production trim a fuse pin per trip point keeps the twin that trimmed into range and powers the other down. The macro outputs a 15-bit thermometer word. A calibration block on the kit's standard cells (waktrim_ctrl) runs the trim search and holds the 135-bit trim register, and a real-number SystemVerilog model of the macro runs the same search over 500 mismatch instances for the linearity figures. The front end of each slice (the preamp-latch core, its trim DAC and its reference switches) is drawn in Magic, and every whole-ADC and slice figure below is simulated on its extracted netlist in all 30 slices.
 
 ## 1. Block diagram
 
@@ -14,6 +14,7 @@ VINP, VINM ──┬── slice A[k]: ref switches, preamp_latch + trim_dac, L1
              └── slice B[k]: the same, with its own trim code                    ┘     (SEL[k], PD)
 CLK ── clock_buffer (root) ── spine ── clock_buffer in each slice (gated by EN)
 IBIAS, VREFP ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
+waktrim_ctrl: D ── synchronisers ── search ── CAL, SEL, codes ── trim register ── SDO, SDI
 ```
 
 The drawn front end is shown below (`make layout-png`, from the GDS that `make layout` writes). It is 66.4 um wide with its two reference-gate MIM capacitors and 224 um tall, stacked from the tails and clock logic at the bottom, through the input pairs, cascodes, equalisers, cross-coupled pair and loads, to the reference switches and the trim DAC at the top. The design note on the front-end layout gives the matching arrangement and the extraction.
@@ -37,38 +38,47 @@ The macro's pins are listed below. Digital pins swing between VSS and DVDD.
 | D1 to D15 | out | thermometer word; D{k} is high when VINP - VINM is above (k - 8) x 50 mV |
 | AVDD, DVDD, VSS | supply | 1.08 to 1.32 V analog and digital supplies, common ground |
 
-The trim code sets the comparator threshold. Code 0 forces the decision low, and each step up moves the threshold down by one trim step (3.8 to 4.7 mV over the corners, from a binary DAC of 2.55 uA units), over about +-30 mV. The calibration search relies on this polarity.
+The trim code sets the comparator threshold. Code 0 forces the decision low, and each step up moves the threshold down by one trim step (3.8 to 4.7 mV over the corners, from a binary DAC of 2.55 uA units), over about +-30 mV. The calibration search relies on this polarity. The ports of waktrim_ctrl, its timing and the fuse map are in the datasheet and the trim procedure.
 
 ## 3. Results
 
-The figures come from one `.ci/run` in a clean clone with an empty HOME, on revision ed9d4b3: `signoff run signoff/waktrim.toml` and `signoff run signoff/front_end.toml`. Every slice runs the extracted front end (Magic, capacitance only, in all 30 slices); the ladder, bias, clock buffers, latches, flip-flops and muxes are schematic, with their wire loads estimated as pi segments of the kit's cparasitic and Metal3 resistance. The margin bench (headroom, cascode draw, reference switch) simulates preamp_latch and trim_dac directly, so its rows are schematic figures. The offset rows use 30 fixed-seed mismatch samples a corner. The table gives the worst value at each corner (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C). Rows marked own are the project's rows beside the specification's.
+The figures come from one `.ci/run` in a clean clone with an empty HOME, on revision 7b77f88: `signoff run signoff/waktrim.toml` and `signoff run signoff/front_end.toml`. Every slice runs the extracted front end (Magic, capacitance only, in all 30 slices); the ladder, bias, clock buffers, latches, flip-flops and muxes are schematic, with their wire loads estimated as pi segments of the kit's cparasitic and Metal3 resistance. The margin bench (headroom, cascode draw, reference switch) simulates preamp_latch and trim_dac directly, so its rows are schematic figures. The model rows come from the real-number model, with parameters from block runs of the same sign-off run at tt, over three mismatch samples of 500 instances each. The logic rows come from Icarus and from the OpenROAD flow. The table gives the worst value at each corner (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C). Rows marked own are the project's rows beside the specification's. The transistor figures are those of revision ed9d4b3, because the circuits and benches behind them have not changed since.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Ramp transition error, 128-cycle ramp, 500 MS/s | 0.5 LSB max | 0.091 LSB | 0.086 LSB | 0.128 LSB | met |
-| Codes seen in the 128-cycle ramp | 16 | 16 | 16 | 16 | met |
-| Offset sigma before trim, 30 samples, trip 8 | 10 mV max | 2.38 mV | 2.27 mV | 2.67 mV | met |
-| Offset sigma, trip 1 at 0.675 V and trip 15 at 0.725 V common mode (own) | 10 mV max | 2.61, 2.25 mV | 2.27, 2.11 mV | 2.60, 2.51 mV | met |
-| Trim step by decision, 16 codes, trips 1, 8 and 15 | 3 to 5 mV | 4.03 to 4.38 mV | 3.80 to 4.03 mV | 4.50 to 4.73 mV | met, monotonic |
-| Resolve time of a 5 mV input beyond the slice's threshold, after the opposite full scale | 2 ns max | 1.12 ns | 1.21 ns | 1.08 ns | met |
-| Power, 15 slices running, 500 MS/s | 20 mW max at tt | 11.39 mW | 8.91 mW | 14.25 mW | met |
-| Codes seen at 1 GS/s (stretch) | 16 | 16 | | | met |
-| Core swing at CK falling, 5 mV input (own) | 80 mV min | 418 mV | 365 mV | 400 mV | met |
-| Wrong decisions, late full-scale steps and small inputs (own) | 0 | 0 | 3 | 0 | missed at ss_cold, open |
-| Decision memory, trips 1, 8 and 15 (own) | 1 mV max | 2.50 mV | 2.50 mV | 2.19 mV | missed, open |
-| Decision-dependent kick at the sampling instant (own) | 1 mV max | 1.76 mV | 2.62 mV | 1.94 mV | missed, open |
-| CAL search codes of the four seeded twins (own) | 16, 1 to 15, 1 to 15, -1 | 16, 12, 4, -1 | 16, 12, 4, -1 | 16, 11, 4, -1 | met |
-| Offset left after the CAL search, kept twins (own) | 4 mV max | 5.08 mV | 3.52 mV | 1.95 mV | missed at tt, open |
-| Ramp latency (own) | 1.5 to 2.0 periods | 1.68 | 1.79 | 1.61 | met |
-| Ramp output words that are not thermometer words (own) | 0 | 0 | 0 | 0 | met |
-| Least Vds - Vdsat at the sampling instant, signal path (own, schematic) | 30 mV min | -64.9 mV | -86.0 mV | -59.5 mV | missed, open |
-| Current drawn by a cascode from the high output in regeneration (own, schematic) | 10 uA max | 6.2 uA | 5.6 uA | 7.7 uA | met |
-| Worst series reference switch (own, schematic) | 1 kohm max | 262 ohm | 507 ohm | 181 ohm | met |
-| Core output change on a repeated bisection point (own) | 1 uV max | 0 uV | 0 uV | 0 uV | met |
-| DNL yield, ENOB yield, model agreement (model) | | | | | not built |
-| Sequencer bench, reset test, slack, routing (logic) | | | | | not built |
+| Row | View | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Ramp transition error, 128-cycle ramp, 500 MS/s | extracted | 0.5 LSB max | 0.091 LSB | 0.086 LSB | 0.128 LSB | met |
+| Codes seen in the 128-cycle ramp | extracted | 16 | 16 | 16 | 16 | met |
+| Offset sigma before trim, 30 samples, trip 8 | extracted | 10 mV max | 2.38 mV | 2.27 mV | 2.67 mV | met |
+| Offset sigma, trip 1 at 0.675 V and trip 15 at 0.725 V common mode (own) | extracted | 10 mV max | 2.61, 2.25 mV | 2.27, 2.11 mV | 2.60, 2.51 mV | met |
+| Trim step by decision, 16 codes, trips 1, 8 and 15 | extracted | 3 to 5 mV | 4.03 to 4.38 mV | 3.80 to 4.03 mV | 4.50 to 4.73 mV | met, monotonic |
+| Resolve time of a 5 mV input beyond the slice's threshold, after the opposite full scale | extracted | 2 ns max | 1.12 ns | 1.20 ns | 1.08 ns | met |
+| DNL after trim within 0.25 LSB, share of 500 instances, least of 3 samples | model | 95% min | 100.0% | | | met |
+| ENOB after trim of 3.7 bits or more at 100.2 MHz, share of instances | model | 95% min | 100.0% | | | met |
+| Power, 15 slices running, 500 MS/s | extracted | 20 mW max at tt | 11.39 mW | 8.91 mW | 14.25 mW | met |
+| Codes seen at 1 GS/s (stretch) | extracted | 16 | 16 | | | met |
+| ENOB of 3.85 bits or more at 10.1 MHz, share of instances (stretch) | model | 95% min | 100.0% | | | met |
+| Offset sigma after trim (stretch) | model | | 1.22 to 1.26 mV | | | printed |
+| Model and transistors, largest difference of the 15 transitions | model, extracted | 0.1 LSB max | 0.032 LSB | | | met |
+| Sequencer testbench failures | logic | 0 | 0 | | | met |
+| Output bits unknown after reset | logic | 0 | 0 | | | met |
+| Worst setup slack, slow and fast, 5% derate | flow | 0 ns min | 2.465 ns | | | met |
+| Worst hold slack, slow and fast, 5% derate | flow | 0 ns min | 0.126 ns | | | met |
+| Routing, DRC and antenna violations | flow | 0 | 0 | | | met |
+| CAL search run by waktrim_ctrl on trip 1 through d_cosim: A code, flags, SEL, B code, shift and pin errors (own) | extracted, logic | 0, high, B, 1 to 15, 0, 0 | A 0 high, B 3, 0, 0 | A 0 high, B 3, 0, 0 | A 0 high, B 4, 0, 0 | met |
+| Core swing at CK falling, 5 mV input (own) | extracted | 80 mV min | 418 mV | 365 mV | 400 mV | met |
+| Wrong decisions, late full-scale steps and small inputs (own) | extracted | 0 | 0 | 3 | 0 | missed at ss_cold, open |
+| Decision memory, trips 1, 8 and 15 (own) | extracted | 1 mV max | 2.50 mV | 2.50 mV | 2.19 mV | missed, open |
+| Decision-dependent kick at the sampling instant (own) | extracted | 1 mV max | 1.76 mV | 2.62 mV | 1.94 mV | missed, open |
+| CAL search codes of the four seeded twins (own) | extracted | 16, 1 to 15, 1 to 15, -1 | 16, 12, 4, -1 | 16, 12, 4, -1 | 16, 11, 4, -1 | met |
+| Offset left after the CAL search, kept twins (own) | extracted | 4 mV max | 5.08 mV | 3.52 mV | 1.95 mV | missed at tt, open |
+| Ramp latency (own) | extracted | 1.5 to 2.0 periods | 1.68 | 1.79 | 1.61 | met |
+| Ramp output words that are not thermometer words (own) | extracted | 0 | 0 | 0 | 0 | met |
+| Least Vds - Vdsat at the sampling instant, signal path (own) | schematic | 30 mV min | -64.9 mV | -86.0 mV | -59.5 mV | missed, open |
+| Current drawn by a cascode from the high output in regeneration (own) | schematic | 10 uA max | 6.2 uA | 5.6 uA | 7.7 uA | met |
+| Worst series reference switch (own) | schematic | 1 kohm max | 262 ohm | 507 ohm | 181 ohm | met |
+| Core output change on a repeated bisection point (own) | extracted | 1 uV max | 0 uV | 0 uV | 0 uV | met |
 
-At tt and 500 MS/s the power splits into 8.17 mW from AVDD, 2.99 mW from DVDD, 0.20 mW in the ladder and 0.04 mW at IBIAS. The ramp at tt is plotted below (extracted front end, same run, drawn by `benches/plot_ramp.py`).
+The model's figures before trim are printed beside them: DNL within 0.25 LSB in 99.6 to 100.0% of the instances (worst 0.317 LSB, after trim 0.111 LSB), ENOB of 3.7 bits or more in 100.0% (least 3.903 bits, after trim 3.939 bits), offset sigma 1.75 to 2.52 mV (after trim 1.22 to 1.26 mV). At tt and 500 MS/s the power splits into 8.17 mW from AVDD, 2.99 mW from DVDD, 0.20 mW in the ladder and 0.04 mW at IBIAS. The ramp at tt is plotted below (extracted front end, sign-off run of ed9d4b3, drawn by `benches/plot_ramp.py`).
 
 ![Codes against differential input at tt](doc/figures/ramp_tt.png)
 
@@ -82,28 +92,20 @@ The front end's own configuration gives the figures below, on the extracted fron
 | Area (with the two MIM capacitors) | | 14,889 um2, 66.4 x 224.1 um | | | |
 | Extracted wiring capacitance | | 726 fF | | | |
 
-The table below sets the extracted figures at tt beside the schematic ones of revision 925a75b (the last run before the front end was drawn). The changes over 10% come from the drawn capacitance and are explained in the design note on the front-end layout: the late step and the kick grow with the coupling and the slower regeneration, the power grows with the clock wiring, and the offset sigma at trip 1 rises while trips 8 and 15 fall, within the spread of 30 samples.
+The planted faults of the run are listed below, each with the row it must fail.
 
-| Row at tt | Schematic (925a75b) | Extracted (ed9d4b3) | Change |
+| Fault | Slip | Row it fails | Caught |
 |---|---|---|---|
-| Ramp transition error | 0.111 LSB | 0.091 LSB | -18% |
-| Offset sigma, trips 8, 1 and 15 | 2.58, 2.09, 2.46 mV | 2.38, 2.61, 2.25 mV | -8%, +25%, -9% |
-| Trim step | 4.15 to 4.38 mV | 4.03 to 4.38 mV | 0% at the top |
-| Resolve | 1.12 ns | 1.12 ns | 0% |
-| Power | 10.87 mW | 11.39 mW | +5% |
-| Core swing | 457 mV | 418 mV | -9% |
-| Wrong decisions, late steps (ss_cold) | 0 | 3 | new misses |
-| Decision memory | 2.50 mV | 2.50 mV | 0% (ss_cold 4.06 to 2.50 mV) |
-| Kick | 1.29 mV | 1.76 mV | +36% |
-| CAL residual | 5.08 mV | 5.08 mV | 0% (ss_cold and ff_hot 6.64 to 3.52 and 1.95 mV) |
-| Ramp latency | 1.68 | 1.68 | 0% |
-| 500 MS/s ramp CPU time | 52.6 min | 63.3 min | +20% |
+| dac_reference_short_finger | DAC reference diode with three of its four fingers | trim_step | yes: steps of 5.32 to 5.79 mV at tt and 4.97 to 5.44 mV at ss_cold against 5 mV |
+| ladder_segment_long | one ladder segment 2.65 um long where the others are 1.65 um | dnl_yield (model) | yes: 69.2 to 73.8% of instances within 0.25 LSB |
+| b_failure_side_from_a | twin A's failure side copied into twin B's flag | sequencer_bench (logic) | yes: 12 failures |
+| reference_gates_crossed | reference gate wires crossed in the drawn front end | LVS (front_end configuration) | yes (front_end configuration of the same run) |
 
-Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, every row of the model and of the calibration logic, the rows missed at the range crossings, and the parts not built or run yet (model, calibration logic and its flow, the model and logic faults and the datasheet). In that run the planted trim-DAC fault, then drawn into the layout, was not caught: a front end whose layout no longer matches its schematic is never simulated from the project's extraction, so trim_step gave no value. The fault was replaced by a slip in the schematic bias cell (the design review, finding R25). `signoff run signoff/waktrim.toml --only faults` on a clean clone of revision 912a298 ran the patched trim bench at every corner, which gave steps of 5.32 to 5.79 mV at tt, 4.97 to 5.44 mV at ss_cold and 5.91 to 6.26 mV at ff_hot, beyond the 5 mV limit, so trim_step fails with the slip; the check's own verdict also needs a clean run of every row, and that run was not completed. The whole `.ci/run` has not been repeated on the revisions after ed9d4b3. The whole run took 77 minutes on 8 cores and 510 CPU minutes, over the aim of 30 minutes and the budget of 60, because each 128-cycle ramp takes about an hour of CPU (bench record in `doc/benches.rst`).
+Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, and the misses at the range crossings (headroom, cascode draw, late step, core swing, decision memory and trim step at low supply and 85 C), which were run once outside CI. The spec check of the run took 99 minutes on 8 cores and the fault check, which reruns the trim bench at every corner with the DAC slip, about 50 more, so the whole run misses the aim of 30 minutes and the budget of 60 (bench record). The 128-cycle ramps (63, 57 and 64 CPU minutes at 500 MS/s, 40 at 1 GS/s) set most of it, and the model bench (28 CPU minutes nominal, 11 a sample) and the cal_logic bench (19 to 22 a corner) miss their own budgets.
 
 ## 4. Using it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic 8.3, Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module, and `signoff`, the sign-off tool of this workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 (with d_cosim), Magic 8.3, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module, and `signoff`, the sign-off tool of this workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 Two commands cover the set-up and the work:
 
@@ -112,7 +114,7 @@ Two commands cover the set-up and the work:
 | `make ramp` | installs the Python packages, draws and extracts the front end, simulates the whole ADC over a 128-cycle ramp at the typical corner (at 500 MS/s, and at 1 GS/s for the stretch row) and writes `build/ramp_tt.png` (codes against input at 500 MS/s) |
 | `make test` | installs the Python packages, runs the measurement tests (pytest), draws and extracts the front end, and runs `signoff run` on every configuration in `signoff/`, `waktrim.toml` first |
 
-`make layout` draws the front end (`build/layout/front_end.gds`) and writes its extracted netlist (`build/layout/front_end.spice`), which every bench simulates. `make offset`, `make trim`, `make resolve`, `make memory`, `make margin`, `make kick` and `make cal` run one bench at one corner (`CORNER=ss_cold` picks another), and `make core-resolve` runs the front end's own resolve bench the same way. The runs that continuous integration does not make are listed below, and their results are in the benches record (`doc/benches.rst`).
+`make layout` draws the front end (`build/layout/front_end.gds`) and writes its extracted netlist (`build/layout/front_end.spice`), which every bench simulates. `make offset`, `make trim`, `make resolve`, `make memory`, `make margin`, `make kick`, `make cal` and `make cal-logic` run one bench at one corner (`CORNER=ss_cold` picks another), and `make core-resolve` runs the front end's own resolve bench the same way. `make model` builds the model's Verilator testbench, `make logic` runs the sequencer testbench and the reset test in Icarus, and `make flow` takes waktrim_ctrl through the OpenROAD flow and times it at the slow and fast corners. The runs that continuous integration does not make are listed below, and their results are in the bench record (waktrim benches and CPU use).
 
 | Command | What it does |
 |---|---|
@@ -121,6 +123,8 @@ Two commands cover the set-up and the work:
 | `make resolve-seeds` | the resolve bench at ff_hot over five mismatch samples |
 | `make crossings` | margin, resolve and memory at the five range crossings of `benches/crossings.toml`, resolve and memory at tt with the common mode 25 mV off both ways, and trim at trip 15 at the hot crossings |
 | `make fault-polarity` | the cal bench at tt on a copy whose layout has the trim DAC's output cascodes drawn onto the opposite core sides |
+| `make cal-sine` | one slice in CAL with a 100.2 MHz full-scale sine against static inputs, at tt and ss_cold |
+| `make model-figures` | the model's DNL, offset and ENOB-against-frequency curves of the datasheet, from the first mismatch sample of a sign-off run |
 
 ## 5. Files
 
@@ -130,8 +134,12 @@ The repository is laid out as follows.
 |---|---|
 | `layout/` | the Magic script that draws the front end, its extraction script, the scripts that finish its GDS and netlist, and the layout picture's script |
 | `spice/` | one subcircuit a file: the leaf cells and the levels above them (front_end, comparator, trip_point, waktrim); `waktrim.sp` is generated by `make_waktrim.py` |
-| `benches/` | ngspice decks, their post scripts, shared fixtures, the offset-split script and the range-crossing configuration |
+| `benches/` | ngspice decks, their post scripts, shared fixtures, the model bench and its plots, the offset-split script, and the configurations of the runs outside CI |
+| `rtl/` | waktrim_ctrl, the trim search and trim register |
+| `model/` | the real-number model of the macro |
+| `tb/` | the sequencer testbench, the reset test, the model's testbench and the d_cosim wrapper of waktrim_ctrl |
+| `flow/` | the OpenROAD flow configuration, constraints and the script that runs it |
 | `waktrim/` | the Python measurement package |
-| `tests/` | pytest for the measurement code; `tests/faults/` planted-fault patches |
+| `tests/` | pytest for the measurement code; `tests/cases/` own inputs, `tests/faults/` planted-fault patches |
 | `signoff/` | `waktrim.toml` and `front_end.toml`, the locked `waktrim.limits.toml` and `front_end.limits.toml`, and `pending` |
-| `doc/` | design review table, design notes with each failure, cause and fix, figures |
+| `doc/` | datasheet, trim procedure, design review table, bench record, design notes with each failure, cause and fix, figures |
