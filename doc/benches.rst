@@ -269,11 +269,13 @@ minutes, because every bisection point of their many slices starts from a
 gmin-stepped operating point. The front end's own configuration adds about 2
 CPU minutes.
 The whole run misses the aim of 30 minutes and the budget of 60 minutes on 8
-cores: it took 77 minutes and about 510 CPU minutes before the fault phase,
-which failed at once in that run and takes about 30 minutes with the
-replacement fault, so a 2-core
-machine would need more than the 120-minute limit of continuous
-integration.
+cores. In the run of revision ed9d4b3 it took 77 minutes and about 510 CPU
+minutes before the fault phase. In the run of revision 7b77f88, with the
+model, cal_logic, logic and flow benches added, the spec check took 99
+minutes (5,948 s) and the fault check, which reruns the trim bench at every
+corner with the DAC slip and the model bench's three samples with the ladder
+slip, about 50 minutes more, so a 2-core machine would need far more than
+the 120-minute limit of continuous integration.
 
 The logic bench has no ngspice run. Its time is the user time of its
 iverilog and vvp children as bash's ``times`` prints it at the end of

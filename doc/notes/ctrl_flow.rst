@@ -77,7 +77,7 @@ removal checks of the other 332 flip-flops are timed from that register.
 
 The timing script reads 6_final.odb, one corner's Liberty, the SDC, derates of
 0.95 and 1.05 and the flow's routed parasitics (6_final.spef from OpenRCX) in
-its own openroad session, with propagated clocks and recovery and removal
+its own openroad process, with propagated clocks and recovery and removal
 checks on. It fails when a driver of a connected net has no parasitics (the
 clock tree's dummy loads, which drive no net, are left out). The worst slack
 counts setup, recovery and output paths for setup, and hold and removal
