@@ -274,7 +274,8 @@ minutes before the fault phase. In the run of revision 7b77f88, with the
 model, cal_logic, logic and flow benches added, the spec check took 99
 minutes (5,948 s) and the fault check, which reruns the trim bench at every
 corner with the DAC slip and the model bench's three samples with the ladder
-slip, about 50 minutes more, so a 2-core machine would need far more than
+slip, 42 minutes (2,548 s) more. The whole .ci/run took 144 minutes and
+787 CPU minutes, so a 2-core machine would need far more than
 the 120-minute limit of continuous integration.
 
 The logic bench has no ngspice run. Its time is the user time of its

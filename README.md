@@ -99,9 +99,9 @@ The planted faults of the run are listed below, each with the row it must fail.
 | dac_reference_short_finger | DAC reference diode with three of its four fingers | trim_step | yes: steps of 5.32 to 5.79 mV at tt and 4.97 to 5.44 mV at ss_cold against 5 mV |
 | ladder_segment_long | one ladder segment 2.65 um long where the others are 1.65 um | dnl_yield (model) | yes: 69.2 to 73.8% of instances within 0.25 LSB |
 | b_failure_side_from_a | twin A's failure side copied into twin B's flag | sequencer_bench (logic) | yes: 12 failures |
-| reference_gates_crossed | reference gate wires crossed in the drawn front end | LVS (front_end configuration) | yes (front_end configuration of the same run) |
+| reference_gates_crossed | reference gate wires crossed in the drawn front end | LVS (front_end configuration) | yes (front_end configuration of the same run, SIGNOFF PASS) |
 
-Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, and the misses at the range crossings (headroom, cascode draw, late step, core swing, decision memory and trim step at low supply and 85 C), which were run once outside CI. The spec check of the run took 99 minutes on 8 cores and the fault check, which reruns the trim bench at every corner with the DAC slip, about 50 more, so the whole run misses the aim of 30 minutes and the budget of 60 (bench record). The 128-cycle ramps (63, 57 and 64 CPU minutes at 500 MS/s, 40 at 1 GS/s) set most of it, and the model bench (28 CPU minutes nominal, 11 a sample) and the cal_logic bench (19 to 22 a corner) miss their own budgets.
+Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, and the misses at the range crossings (headroom, cascode draw, late step, core swing, decision memory and trim step at low supply and 85 C), which were run once outside CI. The spec check of the run took 99 minutes on 8 cores and the fault check, which reruns the trim bench at every corner with the DAC slip, 42 more, and the whole `.ci/run` took 144 minutes and 787 CPU minutes, so it misses the aim of 30 minutes and the budget of 60 (bench record). The 128-cycle ramps (63, 57 and 64 CPU minutes at 500 MS/s, 40 at 1 GS/s) set most of it, and the model bench (28 CPU minutes nominal, 11 a sample) and the cal_logic bench (19 to 22 a corner) miss their own budgets.
 
 ## 4. Using it
 
