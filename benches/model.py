@@ -180,7 +180,7 @@ def balance(folder, header, netlist, dvdd):
 
 
 # ------------------------------------------------------------------ three clocked slices
-def slices_deck(header, netlist, dvdd):
+def slices_deck(header, netlist):
     """The memory deck, with the static balance, noise and timing runs first."""
     lines = from_deck(ROOT / "benches" / "memory.sp", header, netlist)
     full_scale = next(line.split("=")[1] for line in lines if line.startswith(".param fs="))
@@ -257,7 +257,7 @@ def slices(folder, header, netlist, dvdd):
                + [f"timing_{round(1e3 * o)}.dat" for o in TIMING_OVERDRIVES]
                + [f"memory_{k}.dat" for k in (1, 8, 15)]
                + [f"code0_{i}.dat" for i in range(3)] + [f"code0_bisect_{k}.dat" for k in (1, 8, 15)])
-    ngspice(folder, "model_slices", slices_deck(header, netlist, dvdd), outputs)
+    ngspice(folder, "model_slices", slices_deck(header, netlist), outputs)
 
     tables = [read_table(folder / f"static_{i}.dat", ["core1", "core8", "core15", "v(t1)", "v(t15)"])
               for i in range(3)]
