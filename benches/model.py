@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from waktrim.decks import from_deck, includes, run_decks, setting, spiceinit  # noqa: E402
 from waktrim.linearity import dnl, enob, sine_transitions  # noqa: E402
 from waktrim.model import (LSB, SLICES, TRIPS, balance_levels, dac_parameters,  # noqa: E402
                            instance_parameters, quadratic_root, read_records,
@@ -34,7 +35,6 @@ RAMP_CYCLES = 32
 LATENCY_PERIODS = 1.75
 PERIOD_NS = 2.0
 SIMULATOR = ROOT / "build" / "model" / "Vmodel_tb"
-OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # Balance sweeps: code 0 and each bit alone, around the nominal threshold
 # shift of a 4.17 mV step, wide enough for 4 sigma of offset and the corners.
@@ -50,60 +50,6 @@ CODE0_WINDOW = 0.008
 CODE0_STEPS = 7
 SOURCE_OHM = 50.0
 LINE_F = 6e-15
-
-
-# ------------------------------------------------------------------ runs
-def setting(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasurementError(f"{name} is not set")
-    return value
-
-
-def spiceinit(folder):
-    kit = Path(setting("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        path = kit / f"{name}.osdi"
-        if not path.exists():
-            raise MeasurementError(f"{path}: missing")
-        lines.append(f"osdi {path}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def ngspice(folder, name, text, outputs):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text(errors="replace").splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise MeasurementError(f"{deck.name}: ngspice failed ({errors[0] if errors else result.returncode})")
-    for output in outputs:
-        if not (folder / output).exists():
-            raise MeasurementError(f"{deck.name}: {output} was not written")
-
-
-def includes(header, netlist):
-    return [f".include {header}", f".include {netlist}"]
-
-
-def from_deck(path, header, netlist, replace=None, stop=None):
-    """Return a project deck's circuit with the sign-off header and cells."""
-    lines = Path(path).read_text().splitlines()
-    out = [lines[0]] + includes(header, netlist)
-    for line in lines[1:]:
-        if stop and line.startswith(stop):
-            break
-        if line.startswith(".include $ROOT/spice/front_end.sp"):
-            continue
-        for old, new in (replace or {}).items():
-            if line.startswith(old):
-                line = new
-        out.append(line.replace("$ROOT", str(ROOT)))
-    return out
 
 
 # ------------------------------------------------------------------ DC balance of 30 slices
@@ -151,9 +97,11 @@ def balance_deck(header, netlist, dvdd):
     return "\n".join(lines) + "\n"
 
 
-def balance(folder, header, netlist, dvdd):
-    outputs = ["taps.dat"] + [f"balance_{c}.dat" for c in CONFIGS] + [f"cal_{c}.dat" for c in CONFIGS]
-    ngspice(folder, "model_balance", balance_deck(header, netlist, dvdd), outputs)
+BALANCE_OUTPUTS = (["taps.dat"] + [f"balance_{c}.dat" for c in CONFIGS]
+                   + [f"cal_{c}.dat" for c in CONFIGS])
+
+
+def balance(folder):
     names = [f"v(t{k})" for k in range(1, 16)] + ["v(xref.vrefp)", "v(xref.vrefn)", "segment_current"]
     taps = read_table(folder / "taps.dat", names)
     tap = np.array([taps[f"v(t{k})"][0] for k in range(1, 16)])
@@ -181,7 +129,8 @@ def balance(folder, header, netlist, dvdd):
 
 # ------------------------------------------------------------------ three clocked slices
 def slices_deck(header, netlist):
-    """The memory deck, with the static balance, noise and timing runs first."""
+    """The memory deck's circuit with static balance, noise, timing and code-0
+    runs in place of its own control block."""
     lines = from_deck(ROOT / "benches" / "memory.sp", header, netlist)
     full_scale = next(line.split("=")[1] for line in lines if line.startswith(".param fs="))
     levels = {1: -0.35, 8: 0.0, 15: 0.35}
@@ -246,19 +195,23 @@ def slices_deck(header, netlist):
                      f"  let mid = ($low{k} + $high{k}) / 2", f"  set mid{k} = $&mid"]
     prologue += ["end"]
 
-    prologue += [f"alterparam pre{k} = {full_scale}" for k in levels] + ["reset"]
     at = lines.index("set num_threads=1") + 1
-    lines[at:at] = prologue
+    lines[at:lines.index(".endc")] = prologue
     return "\n".join(lines) + "\n"
 
 
-def slices(folder, header, netlist, dvdd):
-    outputs = ([f"static_{i}.dat" for i in range(3)] + ["noise.par"]
-               + [f"timing_{round(1e3 * o)}.dat" for o in TIMING_OVERDRIVES]
-               + [f"memory_{k}.dat" for k in (1, 8, 15)]
-               + [f"code0_{i}.dat" for i in range(3)] + [f"code0_bisect_{k}.dat" for k in (1, 8, 15)])
-    ngspice(folder, "model_slices", slices_deck(header, netlist), outputs)
+def memory_deck(header, netlist):
+    return "\n".join(from_deck(ROOT / "benches" / "memory.sp", header, netlist)) + "\n"
 
+
+SLICES_OUTPUTS = ([f"static_{i}.dat" for i in range(3)] + ["noise.par"]
+                  + [f"timing_{round(1e3 * o)}.dat" for o in TIMING_OVERDRIVES]
+                  + [f"code0_{i}.dat" for i in range(3)]
+                  + [f"code0_bisect_{k}.dat" for k in (1, 8, 15)])
+MEMORY_OUTPUTS = ["memory.par"] + [f"memory_{k}.dat" for k in (1, 8, 15)]
+
+
+def slices(folder, dvdd):
     tables = [read_table(folder / f"static_{i}.dat", ["core1", "core8", "core15", "v(t1)", "v(t15)"])
               for i in range(3)]
     tap_level = {1: tables[0]["v(t1)"][0] - tables[0]["v(t15)"][0], 8: 0.0,
@@ -338,11 +291,10 @@ def ramp_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def ramp_transitions(folder, header, netlist, dvdd, lag):
+def ramp_transitions(folder, dvdd, lag):
     """Transitions of the 15 running cores, from each core's output just
     before its clock rises, interpolated to zero against the input at the
     macro's pins `lag` seconds earlier, to which the tracking core answers."""
-    ngspice(folder, "model_ramp", ramp_deck(header, netlist), ["model_ramp.dat"])
     names = ["time", "vin"] + [f"ck{k}" for k in range(1, 16)] + [f"core{k}" for k in range(1, 16)]
     table = read_table(folder / "model_ramp.dat", names)
     time = table["time"]
@@ -421,8 +373,16 @@ def main():
     nominal = seed == ""
     spiceinit(folder)
 
-    measured = balance(folder, header, netlist, dvdd)
-    measured.update(slices(folder, header, netlist, dvdd))
+    # The decks share no state, so they run side by side, one thread each.
+    decks = [("model_balance", balance_deck(header, netlist, dvdd), BALANCE_OUTPUTS),
+             ("model_slices", slices_deck(header, netlist), SLICES_OUTPUTS),
+             ("model_memory", memory_deck(header, netlist), MEMORY_OUTPUTS)]
+    if nominal:
+        decks.append(("model_ramp", ramp_deck(header, netlist), ["model_ramp.dat"]))
+    run_decks(folder, decks)
+
+    measured = balance(folder)
+    measured.update(slices(folder, dvdd))
     measured["latency"] = LATENCY_PERIODS * PERIOD_NS
 
     count = 1 if nominal else INSTANCES
@@ -451,7 +411,7 @@ def main():
 
     if nominal:
         model = sine_transitions(units[0][("before", 83)], AMPLITUDE)
-        transistors = ramp_transitions(folder, header, netlist, dvdd, measured["core_lag"])
+        transistors = ramp_transitions(folder, dvdd, measured["core_lag"])
         figures["agreement_lsb"] = float(np.max(np.abs(model - transistors)) / LSB)
         for k in range(TRIPS):
             print(f"# trip {k + 1}: model {1e3 * model[k]:.2f} mV, transistors {1e3 * transistors[k]:.2f} mV")

@@ -38,11 +38,14 @@ the benches.
        code 8. Each slice has its own input sources and bisection. Trip 1
        runs at 0.675 V common mode and trip 15 at 0.725 V, where their
        headroom is least, and trip 8 at 0.70 V. Every point is a fresh
-       transient after alterparam and reset that stops just after the first
+       transient from its own operating point, with the inputs set by alter
+       so that the netlist is not parsed again. It stops just after the first
        decision is read from the first latch at 1.75 periods, while the latch
        still holds it (at ss_cold the core clock falls 0.33 ns late, and at
-       1.25 periods the latch was still moving). Six points over +-64 mV give a 2 mV bracket. The first point
-       is then repeated as an operating point.
+       1.25 periods the latch was still moving). Five points over +-32 mV
+       give a 2 mV bracket, and a threshold outside it fails the run. The
+       first point is then repeated as an operating point after alterparam
+       and reset.
      - offset_t1_mv, offset_mv (trip 8), offset_t15_mv (one each a sample,
        against the slice's own ladder taps), bracket_mv, repeat_uv (largest
        change of a tracking core output when the first point is repeated)
@@ -55,8 +58,10 @@ the benches.
      - memory_mv (difference of the thresholds after the two polarities, one
        a trip point), after_positive_mv, after_negative_mv, bracket_mv
    * - trim
-     - 48 slices, one for each code at trips 1, 8 and 15, on one ladder and
-       bias, no mismatch. Each slice holds its code from the operating point
+     - Command bench (benches/trim.py) that writes one deck a trip and runs
+       the three side by side. Each deck holds 16 slices, one for each code,
+       on its own ladder and bias fixture, no mismatch, so a trip's taps are
+       loaded by its own slices alone. Each slice holds its code from the operating point
        and has its own input sources and bisection, as in the offset bench.
        Nine points over +-30 mV give a 0.12 mV bracket, centred on the
        threshold that a 4.5 mV step from the middle code gives, so steps of
@@ -327,7 +332,7 @@ passives wcs; ff_hot_low: ff, 1.08 V, 85 C, bcs; ff_cold: ff, 1.32 V,
 -20 C, bcs; ss_cold_bcs: ss, 1.08 V, -20 C, bcs; ff_hot_wcs: ff, 1.32 V,
 85 C, wcs). The margin, resolve and memory benches run there, then resolve
 and memory at tt with the input common mode at 0.675 and 0.725 V, then the
-trim bench at trip 15 alone (benches/trim_t15.sp) at the three hot
+trim bench at trip 15 alone (then a deck of its own, now ``benches/trim.py 15``) at the three hot
 crossings. The margin bench sweeps the common mode itself, so it is not run
 again with another one. The configuration copies the sign-off rows and
 limits of these benches, and none of them is locked. The runs were made once
