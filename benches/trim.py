@@ -17,7 +17,7 @@ from waktrim.decks import includes, run_decks, setting, spiceinit  # noqa: E402
 from waktrim.report import format_figure  # noqa: E402
 from waktrim.tables import MeasurementError  # noqa: E402
 
-CODES = 16
+HALVES = (range(0, 8), range(8, 16))
 LEVEL = {1: -0.35, 8: 0.0, 15: 0.35}
 REFERENCES = {1: "t1 t15", 8: "t8 t8", 15: "t15 t1"}
 VCM = 0.70
@@ -31,21 +31,28 @@ def code_pins(code):
     return " ".join("hi" if code >> bit & 1 else "0" for bit in range(4))
 
 
-def trim_deck(trip, header, netlist):
-    """One trip's 16 slices, one a code, each with its own bisection.
+def deck_name(trip, codes):
+    return f"trim_{trip}_{codes[0]}"
+
+
+def trim_deck(trip, codes, header, netlist):
+    """Slices of one trip, one a code, each with its own bisection.
 
     Each bracket is centred on the threshold that a 4.5 mV step from the
     middle code gives, and spans 0.6 to 8.4 mV steps.
     """
     level = LEVEL[trip]
-    slices = [f"xs{trip}c{code}" for code in range(CODES)]
-    lines = [f"waktrim trim, threshold of every code at trip {trip} by the first decision"]
+    name = deck_name(trip, codes)
+    count = len(codes)
+    listed = " ".join(str(code) for code in codes)
+    slices = [f"xs{trip}c{code}" for code in codes]
+    lines = [f"waktrim trim, thresholds of codes {codes[0]} to {codes[-1]} at trip {trip} by the first decision"]
     lines += includes(header, netlist)
     lines += [".param tclk=2n",
               f".param vcm={VCM}",
               "",
               "* bisection inputs, one a slice"]
-    lines += [f".param vd{trip}c{code}={level + (7.5 - code) * STEP:.6f}" for code in range(CODES)]
+    lines += [f".param vd{trip}c{code}={level + (7.5 - code) * STEP:.6f}" for code in codes]
     lines += ["",
               f".include {ROOT}/spice/comparator.sp",
               f".include {ROOT}/benches/slice_fixture.sp",
@@ -66,13 +73,13 @@ def trim_deck(trip, header, netlist):
               "RCLK  clks ck 50",
               "",
               "* inputs through 50 ohm per side, one slice a code"]
-    for code in range(CODES):
-        name = f"{trip}c{code}"
-        lines += [f"VI{name}P i{name}p 0 {{vcm+vd{name}/2}}",
-                  f"VI{name}M i{name}m 0 {{vcm-vd{name}/2}}",
-                  f"RI{name}P i{name}p v{name}p 50",
-                  f"RI{name}M i{name}m v{name}m 50",
-                  f"XS{name} v{name}p v{name}m {REFERENCES[trip]} ck {code_pins(code)} cal d{name}",
+    for code in codes:
+        label = f"{trip}c{code}"
+        lines += [f"VI{label}P i{label}p 0 {{vcm+vd{label}/2}}",
+                  f"VI{label}M i{label}m 0 {{vcm-vd{label}/2}}",
+                  f"RI{label}P i{label}p v{label}p 50",
+                  f"RI{label}M i{label}m v{label}m 50",
+                  f"XS{label} v{label}p v{label}m {REFERENCES[trip]} ck {code_pins(code)} cal d{label}",
                   "+ vbn vbc vbd vbdc avdd dvdd_pin 0 slice_fixture"]
     lines += ["",
               "* run constants for the control block",
@@ -83,8 +90,8 @@ def trim_deck(trip, header, netlist):
               "* straight to gmin stepping (noopiter).",
               ".options method=gear reltol=1e-4 klu noopiter",
               ".save v(ptclk) v(dvdd_pin) v(t1) v(t15)"]
-    lines += ["+ " + " ".join(f"v({slice}.xs.l1p) v({slice}.xs.l1m)" for slice in slices[row:row + 4])
-              for row in range(0, CODES, 4)]
+    lines += ["+ " + " ".join(f"v({unit}.xs.l1p) v({unit}.xs.l1m)" for unit in slices[row:row + 4])
+              for row in range(0, count, 4)]
     lines += ["",
               "* The first decision is read at 1.75 periods, while the first latch's output",
               "* stage holds it through the second sampling edge. With the extracted front",
@@ -97,7 +104,7 @@ def trim_deck(trip, header, netlist):
               "set numdgt=10",
               "",
               "* Bisection state lives in the constants plot, because every run opens a",
-              "* new plot. Slice k holds code k. The inputs move by alter, without a",
+              f"* new plot. Slice k holds code {codes[0]} + k. The inputs move by alter, without a",
               "* reset, so the netlist is not parsed again, and each point still starts",
               "* from its own operating point.",
               "run",
@@ -105,18 +112,18 @@ def trim_deck(trip, header, netlist):
               "set tread = $&t",
               "let tclk = v(ptclk)[0]",
               "let dvdd = v(dvdd_pin)[0]",
-              f"echo \"tclk $&tclk\" > trim_{trip}.par",
-              f"echo \"dvdd $&dvdd\" >> trim_{trip}.par"]
+              f"echo \"tclk $&tclk\" > {name}.par",
+              f"echo \"dvdd $&dvdd\" >> {name}.par"]
     if trip == 8:
-        lines.append(f"echo \"trip_v_8 0\" >> trim_{trip}.par")
+        lines.append(f"echo \"trip_v_8 0\" >> {name}.par")
     else:
         other = 16 - trip
         lines += [f"let taps = v(t{trip})[0] - v(t{other})[0]",
-                  f"echo \"trip_v_{trip} $&taps\" >> trim_{trip}.par"]
-    lines += [f"echo \"trip code vin l1\" > trim_{trip}.dat",
+                  f"echo \"trip_v_{trip} $&taps\" >> {name}.par"]
+    lines += [f"echo \"trip code vin l1\" > {name}.dat",
               "",
               "* brackets",
-              f"let centre = {level} + (7.5 - vector({CODES})) * {STEP}",
+              f"let centre = {level} + (7.5 - {codes[0]} - vector({count})) * {STEP}",
               "set first = $curplot",
               "setplot const",
               "let mid = {$first}.centre",
@@ -129,7 +136,7 @@ def trim_deck(trip, header, netlist):
               f"repeat {POINTS}",
               "  if $point > 0",
               "    let k = 0",
-              f"    foreach code {' '.join(str(code) for code in range(CODES))}",
+              f"    foreach code {listed}",
               "      let value = mid[$&k]",
               f"      let plus = {VCM} + value / 2",
               f"      let minus = {VCM} - value / 2",
@@ -142,14 +149,14 @@ def trim_deck(trip, header, netlist):
               "",
               "  * first latch of each slice",
               "  set now = $curplot",
-              f"  let decided = vector({CODES}) * 0",
+              f"  let decided = vector({count}) * 0",
               "  let k = 0",
-              f"  foreach code {' '.join(str(code) for code in range(CODES))}",
+              f"  foreach code {listed}",
               f"    let l1 = v(xs{trip}c{{$code}}.xs.l1p) - v(xs{trip}c{{$code}}.xs.l1m)",
               "    let latch = 0",
               "    meas tran latch find l1 at=$tread",
               "    let value = const.mid[$&k]",
-              f"    echo \"{trip} $code $&value $&latch\" >> trim_{trip}.dat",
+              f"    echo \"{trip} $code $&value $&latch\" >> {name}.dat",
               "    let decided[$&k] = latch gt 0",
               "    let k = k + 1",
               "  end",
@@ -170,23 +177,22 @@ def trim_deck(trip, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def merge(folder, trips):
-    """Join the trips' records into the trim.par and trim.dat of the post script."""
+def merge(folder, names):
+    """Join the decks' records into the trim.par and trim.dat of the post script."""
     params, rows = {}, ["trip code vin l1"]
-    for trip in trips:
-        for name in (f"trim_{trip}.par", f"trim_{trip}.dat"):
-            if not (folder / name).is_file():
-                raise MeasurementError(f"{name} is missing")
-        for line in (folder / f"trim_{trip}.par").read_text().splitlines():
-            name, _, value = line.partition(" ")
-            if name in params and name.startswith("trip_v"):
-                raise MeasurementError(f"trim_{trip}.par: {name} twice")
-            params.setdefault(name, value)
-        records = (folder / f"trim_{trip}.dat").read_text().splitlines()
+    for name in names:
+        for path in (f"{name}.par", f"{name}.dat"):
+            if not (folder / path).is_file():
+                raise MeasurementError(f"{path} is missing")
+        for line in (folder / f"{name}.par").read_text().splitlines():
+            key, _, value = line.partition(" ")
+            if params.setdefault(key, value) != value:
+                raise MeasurementError(f"{name}.par: {key} {value} against {params[key]}")
+        records = (folder / f"{name}.dat").read_text().splitlines()
         if not records or records[0].split() != rows[0].split():
-            raise MeasurementError(f"trim_{trip}.dat: no header")
+            raise MeasurementError(f"{name}.dat: no header")
         rows += records[1:]
-    (folder / "trim.par").write_text("".join(f"{name} {value}\n" for name, value in params.items()))
+    (folder / "trim.par").write_text("".join(f"{key} {value}\n" for key, value in params.items()))
     (folder / "trim.dat").write_text("\n".join(rows) + "\n")
 
 
@@ -196,11 +202,14 @@ def main(words):
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     spiceinit(folder)
 
-    # One deck a trip, run side by side. Each holds the ladder and bias
-    # fixture, so every trip's references are loaded by its own 16 slices.
-    run_decks(folder, [(f"trim_{trip}", trim_deck(trip, header, netlist),
-                        [f"trim_{trip}.par", f"trim_{trip}.dat"]) for trip in trips])
-    merge(folder, trips)
+    # Two decks a trip, eight codes each, run side by side. Each holds the
+    # ladder and bias fixture, so a trip's references are loaded by eight
+    # slices.
+    parts = [(trip, codes) for trip in trips for codes in HALVES]
+    names = [deck_name(*part) for part in parts]
+    run_decks(folder, [(name, trim_deck(*part, header, netlist), [f"{name}.par", f"{name}.dat"])
+                       for name, part in zip(names, parts)])
+    merge(folder, names)
     figures = measure(words)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -58,10 +58,10 @@ the benches.
      - memory_mv (difference of the thresholds after the two polarities, one
        a trip point), after_positive_mv, after_negative_mv, bracket_mv
    * - trim
-     - Command bench (benches/trim.py) that writes one deck a trip and runs
-       the three side by side. Each deck holds 16 slices, one for each code,
-       on its own ladder and bias fixture, no mismatch, so a trip's taps are
-       loaded by its own slices alone. Each slice holds its code from the operating point
+     - Command bench (benches/trim.py) that writes two decks a trip and runs
+       the six side by side. Each deck holds 8 slices, one for each of codes 0
+       to 7 or 8 to 15, on its own ladder and bias fixture, no mismatch. The
+       inputs move by alter, so the netlist is parsed once. Each slice holds its code from the operating point
        and has its own input sources and bisection, as in the offset bench.
        Nine points over +-30 mV give a 0.12 mV bracket, centred on the
        threshold that a 4.5 mV step from the middle code gives, so steps of

@@ -30,9 +30,11 @@ follows the sampling edge after the latency, on a rising clock edge.
 2. Parameters from block runs
 -----------------------------
 
-The model bench (benches/model.py, a command bench) runs two decks at the
+The model bench (benches/model.py, a command bench) runs its decks at the
 corner with the sign-off header and cells, and takes every parameter from
-them.
+them. The DC balance, the clocked slices and the memory bisection are three
+decks that run side by side, with the 32-cycle whole-ADC ramp as a fourth in
+the nominal run.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +159,13 @@ brackets).
 
 The CPU budget of the model bench (15 minutes nominal and 8 a sample) is
 missed. The 32-cycle whole-ADC ramp alone takes about 19 minutes, and the
-memory deck with its additions about 6 minutes a sample.
+memory deck with its additions about 6 minutes a sample. Since the decks run
+side by side (a ``signoff sim`` run of revision 620d71b at tt, nominal and
+three samples at once on a loaded machine), a sample takes 8.7 to 9.2 CPU
+minutes and 10 minutes of wall time, and the nominal run 22.6 CPU minutes and
+21 minutes of wall time. Every figure of that run equals the sign-off run's
+above. The memory deck no longer runs after the noise analysis's
+``save all``, which is why its CPU time fell.
 
 The ladder fault (one segment 2.65 um long) was run once by hand at tt
 before the sign-off run: its three samples kept 69.2 to 73.8% of the

@@ -1,0 +1,63 @@
+Continuous-integration time over its limit
+==========================================
+
+Observation
+-----------
+
+The continuous-integration run of revision 7b77f88 took 144 minutes on
+8 cores (787 CPU minutes), past the two hours that continuous integration
+allows, and the run was stopped there. Its spec check took 99 minutes and
+its fault check 42 minutes more.
+
+The start and end of every run, read from the file times of its run folder,
+show how the time was spent.
+
+- signoff starts the runs in the order of the rows that need them, locked
+  rows first, eight at a time. The three 128-cycle ramps started at once,
+  then the 90 offset samples in the five slots left (31 minutes), the trim
+  bench, resolve and the model's mismatch samples. The 1 GS/s ramp, whose
+  row comes after those, started only at 52 minutes and ended at 96.
+- The CAL and cal_logic benches belong to the last own rows, so they
+  started at 75 minutes and ended at 90 to 99.
+- Beside the ramps, a three-slice offset sample took 100 to 120 s, where
+  it takes 55 s alone. Eight offset samples at once take 60 to 67 s each,
+  so the slowdown comes from the whole-ADC runs beside them.
+- In the fault check every fault runs two runs at a time. The trim fault ran
+  tt and ss_cold (27 and 23 minutes), then ff_hot (19 minutes), and the
+  ladder fault its three model samples in two rounds (19 minutes).
+- A run of the 48-slice trim deck spent, at each of its nine bisection
+  points, 42 s parsing the netlist again after the reset, 49 s in the
+  gmin-stepped operating point and 91 s in the transient.
+
+Cause
+-----
+
+The CPU time grew with every bench added, and the longest benches ran one
+deck a run, so neither the queue before the 1 GS/s ramp nor the fault check
+could use more than one core for each of them.
+
+Fix
+---
+
+- The trim bench is a command bench (benches/trim.py) that writes two decks
+  a trip, 8 slices each, and runs the six side by side. The inputs move by
+  alter instead of alterparam and a reset, so the netlist is parsed once.
+  Each point still starts from its own gmin-stepped operating point. In a
+  16-slice deck of trip 8 (tt) alter took 408 s against 467 s, and all 144
+  decisions equalled those of the reset deck.
+- Each trip's taps and the bench clock are now loaded by 8 slices rather
+  than 48. With three 16-slice reset decks at tt every one of the 48
+  thresholds moved by one final bracket (0.12 mV) at most, and the steps
+  stayed 4.03 to 4.38 mV. With the six 8-slice decks they are 4.03 to
+  4.27 mV at tt, in 21 CPU minutes and 3.8 minutes of wall time (a
+  ``signoff sim`` run), where the 48-slice deck took 29 minutes.
+- The model bench runs its balance, slice and memory decks side by side, and
+  the nominal run its 32-cycle ramp beside them. Its figures are unchanged.
+- The offset bench bisects five points over +-32 mV instead of six over
+  +-64 mV, which gives the same 2 mV bracket on the same grid. A threshold
+  outside +-32 mV leaves every decision alike and fails the run. The inputs
+  move by alter. On one sample at tt (6 points, alter against reset) every
+  decision was equal. The 30 samples at tt gave sigmas of 2.38, 2.61 and
+  2.25 mV, as before.
+- The CAL and cal_logic rows lead the own rows of the configuration, so
+  their runs start before the kick, memory and margin runs.
