@@ -115,14 +115,15 @@ echo "seed 1 b $seed_1b" >> cal.par
 echo "seed 15 a $seed_15a" >> cal.par
 echo "seed 15 b $seed_15b" >> cal.par
 
-* search of twin A, DOUT of the judged edge read 2.25 periods after it
-alterparam sel1 = 0
-alterparam sel15 = 0
-reset
+* Runs that only change a DC source alter it in place. A reset re-parses
+* the netlist (about 3.5 s) and clears the seeds, while an altered source
+* keeps the circuit and its seeds as they are.
 alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
 alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
 alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
+
+* search of twin A, DOUT of the judged edge read 2.25 periods after it
 tran 20p 71n
 let tclk = v(ptclk)[0]
 let half = v(pdvdd)[0] / 2
@@ -148,13 +149,9 @@ set founda1 = $&found1
 set founda15 = $&found15
 
 * search of twin B, DOUT of the judged edge read 2.25 periods after it
-alterparam sel1 = 1
-alterparam sel15 = 1
-reset
-alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
-alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
-alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
-alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
+let selhigh = v(pdvdd)[0]
+alter vsel1 dc = $&selhigh
+alter vsel15 dc = $&selhigh
 tran 20p 71n
 let tclk = v(ptclk)[0]
 let half = v(pdvdd)[0] / 2
@@ -216,6 +213,23 @@ alterparam ca1 = $kept1
 alterparam cb1 = $kept1
 alterparam ca15 = $kept15
 alterparam cb15 = $kept15
+alterparam x1 = 0
+alterparam x15 = 0
+reset
+alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
+alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
+alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
+alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
+
+* input sources at x = 0, each step adds half of x per side
+let in1p = @vin1p[dc]
+let in1m = @vin1m[dc]
+let in15p = @vin15p[dc]
+let in15m = @vin15m[dc]
+set in1p = $&in1p
+set in1m = $&in1m
+set in15p = $&in15p
+set in15m = $&in15m
 set step = 0
 while $step < 10
   if $step eq 0
@@ -232,13 +246,14 @@ while $step < 10
       set x15 = $&mid
     end
   end
-  alterparam x1 = $x1
-  alterparam x15 = $x15
-  reset
-  alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
-  alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
-  alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
-  alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
+  let level = $in1p + 0.5 * $x1
+  alter vin1p dc = $&level
+  let level = $in1m - 0.5 * $x1
+  alter vin1m dc = $&level
+  let level = $in15p + 0.5 * $x15
+  alter vin15p dc = $&level
+  let level = $in15m - 0.5 * $x15
+  alter vin15m dc = $&level
   tran 20p 3.6n
   let l1a = v(xt1.xa.l1p) - v(xt1.xa.l1m)
   let l1b = v(xt1.xb.l1p) - v(xt1.xb.l1m)
