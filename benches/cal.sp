@@ -123,6 +123,11 @@ alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
 alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
 
+* The searches read DOUT only, and run at reltol 1e-3, which took 40% less
+* CPU time and left every search decision as at 1e-4 (every corner). The
+* bisection reads the first latch near threshold and keeps 1e-4.
+option reltol=1e-3
+
 * search of twin A, DOUT of the judged edge read 2.25 periods after it
 tran 20p 71n
 let tclk = v(ptclk)[0]
@@ -220,6 +225,7 @@ alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
 alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
 alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
+option reltol=1e-4
 
 * input sources at x = 0, each step adds half of x per side
 let in1p = @vin1p[dc]
