@@ -124,7 +124,7 @@ alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
 
 * The searches read DOUT only, and run at reltol 1e-3, which took 40% less
-* CPU time and left every search decision as at 1e-4 (every corner). The
+* CPU time and left every search decision as at 1e-4 (tt, ss_cold, ff_hot). The
 * bisection reads the first latch near threshold and keeps 1e-4.
 option reltol=1e-3
 
