@@ -116,7 +116,7 @@ echo "seed 15 a $seed_15a" >> cal.par
 echo "seed 15 b $seed_15b" >> cal.par
 
 * Runs that only change a DC source alter it in place. A reset re-parses
-* the netlist (about 3.5 s) and clears the seeds, while an altered source
+* the netlist (2 to 3.5 s) and clears the seeds, while an altered source
 * keeps the circuit and its seeds as they are.
 alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
 alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
@@ -124,8 +124,8 @@ alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
 alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
 
 * The searches read DOUT only, and run at reltol 1e-3, which took 40% less
-* CPU time and left every search decision as at 1e-4 (tt, ss_cold, ff_hot). The
-* bisection reads the first latch near threshold and keeps 1e-4.
+* CPU time and left every search decision as at 1e-4 (tt, ss_cold and
+* ff_hot). The bisection reads the first latch near threshold and keeps 1e-4.
 option reltol=1e-3
 
 * search of twin A, DOUT of the judged edge read 2.25 periods after it
