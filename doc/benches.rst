@@ -196,17 +196,17 @@ signoff/waktrim.toml is given beside it.
      - 6.7 min (6.1)
      - 8.4 min (7.3)
      - 20 min
-   * - cal (revision 19abb9e, signoff sim)
+   * - cal (revision fec559a, signoff sim)
      - 1 a corner
      - 6.5 min
      - 6.0 min
      - 8.3 min
      - 30 min
-   * - cal_logic (revision 19abb9e, signoff sim)
+   * - cal_logic (revision 7b77f88)
      - 1 a corner
-     - 12.1 min
-     - 16.2 min
-     - 17.8 min
+     - 19.7 min
+     - 18.8 min
+     - 21.6 min
      - 35 min
    * - offset, 30 samples a corner, 1.3 to 2.1 min a sample
      - 90
@@ -263,23 +263,16 @@ signoff/waktrim.toml is given beside it.
      -
      - 5 min
 
-The cal and cal_logic rows come from ``signoff sim`` runs of revision
-19abb9e, one corner at a time with two of these runs and up to about 16
-other simulations sharing the 8 cores, not from a continuous-integration
-run. In the continuous-integration run of revision 7b77f88 the same benches
-took 15.2, 13.4 and 15.5 minutes (cal) and 19.8, 18.8 and 21.6 minutes
-(cal_logic). The CAL bench now alters its DC sources in place, so it
-re-parses the netlist once instead of twelve times, and runs its two
-searches (about three quarters of its time) at reltol 1e-3. The cal_logic
-transient ends at the host's last record line instead of 0.9 us, which
-saves about 4% of its iterations. Every code, decision, flag and error count
-of both benches was the same as before the change at all three corners.
-The cal_logic runs at ss_cold and ff_hot shared the machine with a
-continuous-integration run, and their processes used 779 s and about 870 s
-of CPU time (13.0 and 14.5 minutes). Runs of one deck differ by up to 25%
+The cal row comes from ``signoff sim`` runs of revision fec559a, one corner
+at a time with up to about 16 other simulations sharing the 8 cores, not
+from a continuous-integration run. In the continuous-integration run of
+revision 7b77f88 the same bench took 15.2, 13.4 and 15.5 minutes. The CAL
+bench now alters its DC sources in place, so it re-parses the netlist once
+instead of twelve times, and runs its two searches (about three quarters of
+its time) at reltol 1e-3. Every code, decision and residual was the same as
+before the change at all three corners. Runs of one deck differ by up to 25%
 in time with the load of the machine, so the time point and iteration counts
-in the kick and CAL benches document and the design note on the CAL search
-run by the trim logic are the better measure.
+in the kick and CAL benches document are the better measure.
 
 The extracted front end carries 433 capacitors a slice and the same 65 MOS
 devices as the schematic, so the whole ADC keeps 4,525 PSP devices. Its runs

@@ -185,17 +185,16 @@ into its wire and the trim DAC's switch gates. The shifts took 24,396 time
 points and 68,348 iterations, and the idle tail from the last record line
 (726 ns) to 0.9 us another 3,980 and 8,998.
 
-The wrapper now has an output that rises with the record's last line, and
-the deck stops the transient on it (ngspice's stop command), so the idle
-tail is not simulated. The tt run kept the record byte for byte and took
-70,813 time points and 213,910 iterations. At ss_cold and ff_hot the records
-were those of a ``signoff sim`` run of the unchanged deck, byte for byte,
-with 204,340 and 235,530 iterations against 213,251 and 243,322. Reltol 1e-3 for the whole run cut
-the iterations to 124,307, but DOUT as the controller sampled it at cycles
-21 and 22, while twin B woke and outside any vote, came out 1, 0 instead of
-0, 1. The figures stayed the same, the record did not, so reltol stays at
-1e-4. An option set while the run was paused at DONE did not reach the
-running transient, which kept its time points.
+Ending the transient at the record's last line, through an extra wrapper
+output and ngspice's stop command, kept the tt record byte for byte with
+213,910 iterations, 4% fewer. It is not used, because ngspice then reports
+a transient that stopped without convergence, which would read as a fault
+in the log. Reltol 1e-3 for the whole run cut the iterations to 124,307, but
+DOUT as the controller sampled it at cycles 21 and 22, while twin B woke and
+outside any vote, came out 1, 0 instead of 0, 1. The figures stayed the
+same, the record did not, so reltol stays at 1e-4. An option set while the
+run was paused at DONE did not reach the running transient, which kept its
+time points.
 
 4.4 Step limit and the clock gate
 ---------------------------------
