@@ -115,9 +115,10 @@ echo "seed 1 b $seed_1b" >> cal.par
 echo "seed 15 a $seed_15a" >> cal.par
 echo "seed 15 b $seed_15b" >> cal.par
 
-* Runs that only change a DC source alter it in place. A reset re-parses
-* the netlist (2 to 3.5 s) and clears the seeds, while an altered source
-* keeps the circuit and its seeds as they are.
+* The two searches differ only in SEL, which is altered in place, so the
+* netlist is parsed once for both. A reset re-parses it (2 to 3.5 s) and
+* clears the seeds. Every bisection run still starts after a reset, so that
+* its first decision starts from a fresh operating point.
 alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
 alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
 alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
@@ -218,24 +219,6 @@ alterparam ca1 = $kept1
 alterparam cb1 = $kept1
 alterparam ca15 = $kept15
 alterparam cb15 = $kept15
-alterparam x1 = 0
-alterparam x15 = 0
-reset
-alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
-alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
-alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
-alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
-option reltol=1e-4
-
-* input sources at x = 0, each step adds half of x per side
-let in1p = @vin1p[dc]
-let in1m = @vin1m[dc]
-let in15p = @vin15p[dc]
-let in15m = @vin15m[dc]
-set in1p = $&in1p
-set in1m = $&in1m
-set in15p = $&in15p
-set in15m = $&in15m
 set step = 0
 while $step < 10
   if $step eq 0
@@ -252,14 +235,14 @@ while $step < 10
       set x15 = $&mid
     end
   end
-  let level = $in1p + 0.5 * $x1
-  alter vin1p dc = $&level
-  let level = $in1m - 0.5 * $x1
-  alter vin1m dc = $&level
-  let level = $in15p + 0.5 * $x15
-  alter vin15p dc = $&level
-  let level = $in15m - 0.5 * $x15
-  alter vin15m dc = $&level
+  alterparam x1 = $x1
+  alterparam x15 = $x15
+  reset
+  alter @n.xt1.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1a
+  alter @n.xt1.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_1b
+  alter @n.xt15.xa.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15a
+  alter @n.xt15.xb.xfe.xcore_xmai.nsg13_lv_nmos[delvto] = $seed_15b
+  option reltol=1e-4
   tran 20p 3.6n
   let l1a = v(xt1.xa.l1p) - v(xt1.xa.l1m)
   let l1b = v(xt1.xb.l1p) - v(xt1.xb.l1m)

@@ -17,7 +17,6 @@ waktrim offset, slices at trips 1, 8 and 15, first decision by bisection
 .param vcm1=0.675
 .param vcm8=0.70
 .param vcm15=0.725
-.csparam vcm1={vcm1} vcm8={vcm8} vcm15={vcm15}
 
 .include $ROOT/spice/front_end.sp
 .include $ROOT/spice/comparator.sp
@@ -126,23 +125,13 @@ echo "vin l1" > bisect_8.dat
 echo "vin l1" > bisect_15.dat
 
 * bisection, five points in all, 2 mV final bracket
-* The inputs move by alter, without a reset, so the netlist is not parsed
-* again, and each point still starts from its own operating point.
 set step = 0
 repeat 5
   if $step > 0
-    let vplus = vcm1 + $mid1 / 2
-    let vminus = vcm1 - $mid1 / 2
-    alter vin1p dc = $&vplus
-    alter vin1m dc = $&vminus
-    let vplus = vcm8 + $mid8 / 2
-    let vminus = vcm8 - $mid8 / 2
-    alter vin8p dc = $&vplus
-    alter vin8m dc = $&vminus
-    let vplus = vcm15 + $mid15 / 2
-    let vminus = vcm15 - $mid15 / 2
-    alter vin15p dc = $&vplus
-    alter vin15m dc = $&vminus
+    alterparam vdiff1 = $mid1
+    alterparam vdiff8 = $mid8
+    alterparam vdiff15 = $mid15
+    reset
     run
   end
 

@@ -38,14 +38,12 @@ the benches.
        code 8. Each slice has its own input sources and bisection. Trip 1
        runs at 0.675 V common mode and trip 15 at 0.725 V, where their
        headroom is least, and trip 8 at 0.70 V. Every point is a fresh
-       transient from its own operating point, with the inputs set by alter
-       so that the netlist is not parsed again. It stops just after the first
+       transient after alterparam and reset that stops just after the first
        decision is read from the first latch at 1.75 periods, while the latch
        still holds it (at ss_cold the core clock falls 0.33 ns late, and at
        1.25 periods the latch was still moving). Five points over +-32 mV
        give a 2 mV bracket, and a threshold outside it fails the run. The
-       first point is then repeated as an operating point after alterparam
-       and reset.
+       first point is then repeated as an operating point.
      - offset_t1_mv, offset_mv (trip 8), offset_t15_mv (one each a sample,
        against the slice's own ladder taps), bracket_mv, repeat_uv (largest
        change of a tracking core output when the first point is repeated)
@@ -60,8 +58,7 @@ the benches.
    * - trim
      - Command bench (benches/trim.py) that writes two decks a trip and runs
        the six side by side. Each deck holds 8 slices, one for each of codes 0
-       to 7 or 8 to 15, on its own ladder and bias fixture, no mismatch. The
-       inputs move by alter, so the netlist is parsed once. Each slice holds its code from the operating point
+       to 7 or 8 to 15, on its own ladder and bias fixture, no mismatch. Each slice holds its code from the operating point
        and has its own input sources and bisection, as in the offset bench.
        Nine points over +-30 mV give a 0.12 mV bracket, centred on the
        threshold that a 4.5 mV step from the middle code gives, so steps of
@@ -161,18 +158,20 @@ the time of that profile by less than 4%. The ramp deck keeps KLU and reltol
 default trtol, because trap and a looser trtol changed decisions.
 
 The table lists the time of each run in the continuous-integration run of
-revision ed9d4b3 on 8 cores, the first with the extracted front end in all 30
-slices, beside the schematic run of revision 925a75b. It is ngspice's own
-figure at the end of each run (rusage, which in this build prints the
-elapsed time of the run), taken while 8 runs shared the 8 cores, so it is
-within a few percent of the CPU time. The time-out of each bench in
-signoff/waktrim.toml is given beside it.
+revision 7fa1eef on 8 cores, with the run of revision 7b77f88 in brackets
+(before the trim, model, offset and CAL benches were rearranged, design note
+on the continuous-integration time). For a deck it is ngspice's own figure
+at the end of the run (rusage, which in this build prints the elapsed time
+of the run), taken while 8 or more runs shared the 8 cores. For the trim and
+model command benches it is the CPU time of their ngspice and Verilator
+children, which they print as cpu_min, since their decks run side by side.
+The time-out of each bench in signoff/waktrim.toml is given beside it.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 12 12 12 12 18
 
-   * - Bench (extracted, schematic in brackets)
+   * - Bench (7b77f88 in brackets)
      - Runs
      - tt
      - ss_cold
@@ -180,119 +179,112 @@ signoff/waktrim.toml is given beside it.
      - Time-out
    * - ramp, 128 cycles, 500 MS/s
      - 1 a corner
-     - 63.3 min (52.6)
-     - 56.8 min (47.4)
-     - 63.8 min (54.7)
+     - 54.2 min (71.5)
+     - 49.2 min (63.8)
+     - 54.0 min (71.6)
      - 110 min
    * - ramp, 128 cycles, 1 GS/s (stretch)
      - 1 at tt
-     - 40.1 min (34.7)
+     - 32.8 min (43.2)
      -
      -
      - 110 min
    * - kick
      - 1 a corner
-     - 8.3 min (7.3)
-     - 6.7 min (6.1)
-     - 8.4 min (7.3)
+     - 6.2 min (9.7)
+     - 5.6 min (7.9)
+     - 6.0 min (8.9)
      - 20 min
-   * - cal (revision fec559a, signoff sim)
+   * - cal
      - 1 a corner
-     - 6.5 min
-     - 6.0 min
-     - 8.3 min
+     - 6.4 min (15.2)
+     - 6.1 min (13.4)
+     - 6.8 min (15.5)
      - 30 min
-   * - cal_logic (revision 7b77f88)
+   * - cal_logic
      - 1 a corner
-     - 19.7 min
-     - 18.8 min
-     - 21.6 min
+     - 12.0 min (19.8)
+     - 11.6 min (18.8)
+     - 12.7 min (21.6)
      - 35 min
-   * - offset, 30 samples a corner, 1.3 to 2.1 min a sample
+   * - offset, 30 samples a corner
      - 90
-     - 52.9 min (40.2)
-     - 50.2 min (36.2)
-     - 43.3 min (34.2)
+     - 0.7 to 1.0 min a sample, 25.1 in all
+     - 0.7 to 1.0 min, 23.0 in all
+     - 0.6 to 1.5 min, 23.4 in all
      - 30 min a run
-   * - trim, 48 slices by decision, read at 1.75 periods
+   * - trim, six decks side by side, CPU time
      - 1 a corner
-     - 29.0 min (21.6)
-     - 26.4 min (19.6)
-     - 22.9 min (15.5)
+     - 18.1 min (34.7)
+     - 17.5 min (31.5)
+     - 16.8 min (27.6)
      - 45 min
    * - resolve
      - 1 a corner
-     - 3.1 min (2.8)
-     - 3.1 min (2.5)
-     - 3.2 min (2.7)
+     - 7.2 min (4.0)
+     - 6.6 min (3.6)
+     - 4.1 min (3.4)
      - 30 min
    * - memory
      - 1 a corner
-     - 4.1 min (3.3)
-     - 3.4 min (2.8)
-     - 3.5 min (3.1)
+     - 2.7 min (3.9)
+     - 2.4 min (3.5)
+     - 2.2 min (3.4)
      - 30 min
-   * - planted fault, trim at every corner (revision 912a298)
-     - 3
-     - 28.9 min
-     - 25.6 min
-     - 22.7 min
-     - 45 min
    * - front end, core_resolve (signoff/front_end.toml)
      - 1 a corner
      - 0.6 min
      - 0.5 min
      - 0.6 min
      - 30 min
-   * - model, nominal run with the 32-cycle ramp (revision 7b77f88)
+   * - model, nominal run with the 32-cycle ramp, CPU time
      - 1 at tt
-     - 28.0 min
+     - 20.6 min (28.0)
      -
      -
      - 45 min
-   * - model, mismatch samples (revision 7b77f88)
+   * - model, mismatch samples, CPU time
      - 3 at tt
-     - 11.2 to 11.5 min
+     - 7.7 to 8.1 min (11.2 to 11.5)
      -
      -
      - 45 min
    * - logic, Icarus (user time of iverilog and vvp, see below)
      - 1
-     - 11 to 24 s
+     - 3 s
      -
      -
      - 5 min
 
-The cal row comes from ``signoff sim`` runs of revision fec559a, one corner
-at a time with up to about 16 other simulations sharing the 8 cores, not
-from a continuous-integration run. In the continuous-integration run of
-revision 7b77f88 the same bench took 15.2, 13.4 and 15.5 minutes. The CAL
-bench now alters its DC sources in place, so it re-parses the netlist once
-instead of twelve times, and runs its two searches (about three quarters of
-its time) at reltol 1e-3. Every code, decision and residual was the same as
-before the change at all three corners. Runs of one deck differ by up to 25%
-in time with the load of the machine, so the time point and iteration counts
-in the kick and CAL benches document are the better measure.
+The figures of one deck differ by up to 25% with the load of the machine
+(the resolve bench ran beside the six-deck trim runs here), so the time point
+and iteration counts in the kick and CAL benches document and in the design
+note on the CAL search run by the trim logic are the better measure for a
+single deck. The CAL bench switches SEL between its two searches by alter
+instead of a reset, and runs the searches (about three quarters of its time)
+at reltol 1e-3. Every code, decision and
+residual was the same as before that change at all three corners
+(``signoff sim`` runs of revision fec559a). Its bisection runs, and those of
+the offset and trim benches, still start after a reset (design note on the
+continuous-integration time).
 
 The extracted front end carries 433 capacitors a slice and the same 65 MOS
 devices as the schematic, so the whole ADC keeps 4,525 PSP devices. Its runs
-take 10 to 35% longer than the schematic's: the ramps by about 20%, the
-trim bench by about 40%, of which the later read (1.78 instead of 1.48
-periods a run) accounts for about 20%. The 128-cycle ramp misses its target
-of 40 CPU minutes, and the four ramps (about 228 CPU minutes) miss their
-budget of 150. The trim and CAL benches are over their budgets of 4 and 3
-minutes, because every bisection point of their many slices starts from a
-gmin-stepped operating point. The front end's own configuration adds about 2
-CPU minutes.
-The whole run misses the aim of 30 minutes and the budget of 60 minutes on 8
-cores. In the run of revision ed9d4b3 it took 77 minutes and about 510 CPU
-minutes before the fault phase. In the run of revision 7b77f88, with the
-model, cal_logic, logic and flow benches added, the spec check took 99
-minutes (5,948 s) and the fault check, which reruns the trim bench at every
-corner with the DAC slip and the model bench's three samples with the ladder
-slip, 42 minutes (2,548 s) more. The whole .ci/run took 144 minutes and
-787 CPU minutes, so a 2-core machine would need far more than
-the 120-minute limit of continuous integration.
+take 10 to 35% longer than the schematic's. The 128-cycle ramp misses its
+target of 40 CPU minutes and the longest run's 45 minutes, and the four
+ramps (190 minutes) miss their budget of 150. The trim and CAL benches are
+over their budgets of 4 and 3 minutes, because every bisection point of
+their many slices starts from a gmin-stepped operating point. The model
+bench misses 15 minutes nominal (the 32-cycle ramp alone takes about 19) and
+meets 8 minutes a sample in two samples of three. The front end's own
+configuration adds about 2 CPU minutes.
+
+In the run of revision 7fa1eef the spec check took 56 minutes (3,351 s) and
+the fault check 10.5 minutes (628 s), and the whole .ci/run 68 minutes and
+512 CPU minutes, where the run of revision 7b77f88 took 99, 42 and 144
+minutes (787 CPU minutes). The whole run still misses the aim of 30 minutes
+and the budget of 60 minutes on 8 cores, and stays inside the 120 minutes of
+continuous integration.
 
 The logic bench has no ngspice run. Its time is the user time of its
 iverilog and vvp children as bash's ``times`` prints it at the end of
@@ -301,8 +293,8 @@ the shared machine took 11.2 to 23.7 s, the last one 23.7 s. The transition
 sweeps of the sequencer testbench take about half of it (a copy without them
 ran in 5.8 s where the whole testbench took 11.2 s), and the reset test
 about 0.1 s. These figures come from ``signoff
-sim signoff/waktrim.toml logic --corner tt`` and ``make logic``, not from a
-continuous-integration run.
+sim signoff/waktrim.toml logic --corner tt`` and ``make logic``. In the
+continuous-integration run of revision 7fa1eef the children took 3.2 s.
 
 3. Runs outside CI
 ==================
