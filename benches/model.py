@@ -132,7 +132,6 @@ def slices_deck(header, netlist):
     """The memory deck's circuit with static balance, noise, timing and code-0
     runs in place of its own control block."""
     lines = from_deck(ROOT / "benches" / "memory.sp", header, netlist)
-    full_scale = next(line.split("=")[1] for line in lines if line.startswith(".param fs="))
     levels = {1: -0.35, 8: 0.0, 15: 0.35}
     prologue = ["set wr_singlescale", "set wr_vecnames"]
 

@@ -40,24 +40,38 @@ Fix
 ---
 
 - The trim bench is a command bench (benches/trim.py) that writes two decks
-  a trip, 8 slices each, and runs the six side by side. The inputs move by
-  alter instead of alterparam and a reset, so the netlist is parsed once.
-  Each point still starts from its own gmin-stepped operating point. In a
-  16-slice deck of trip 8 (tt) alter took 408 s against 467 s, and all 144
-  decisions equalled those of the reset deck.
-- Each trip's taps and the bench clock are now loaded by 8 slices rather
-  than 48. With three 16-slice reset decks at tt every one of the 48
-  thresholds moved by one final bracket (0.12 mV) at most, and the steps
-  stayed 4.03 to 4.38 mV. With the six 8-slice decks they are 4.03 to
-  4.27 mV at tt, in 21 CPU minutes and 3.8 minutes of wall time (a
-  ``signoff sim`` run), where the 48-slice deck took 29 minutes.
+  a trip, 8 slices each, and runs the six side by side. Each trip's taps and
+  the bench clock are now loaded by 8 slices rather than 48. With three
+  16-slice decks at tt every one of the 48 thresholds moved by one final
+  bracket (0.12 mV) at most, and the steps stayed 4.03 to 4.38 mV.
 - The model bench runs its balance, slice and memory decks side by side, and
   the nominal run its 32-cycle ramp beside them. Its figures are unchanged.
 - The offset bench bisects five points over +-32 mV instead of six over
   +-64 mV, which gives the same 2 mV bracket on the same grid. A threshold
-  outside +-32 mV leaves every decision alike and fails the run. The inputs
-  move by alter. On one sample at tt (6 points, alter against reset) every
-  decision was equal. The 30 samples at tt gave sigmas of 2.38, 2.61 and
-  2.25 mV, as before.
+  outside +-32 mV leaves every decision alike and fails the run.
+- The CAL bench switches SEL between its two searches by alter instead of a
+  reset, and runs the searches at reltol 1e-3. Every code, decision and
+  residual stayed the same at all three corners.
 - The CAL and cal_logic rows lead the own rows of the configuration, so
   their runs start before the kick, memory and margin runs.
+
+Moving the bisection inputs by alter, without a reset, was tried and
+dropped. It saves the parse (13% of a 16-slice trim deck, 18% of an offset
+sample), but the operating point then starts from the end of the previous
+transient. In the continuous-integration run of revision 7fa1eef three of
+the 270 offset bisections at ff_hot ended one bracket (2 mV) away from those
+of fresh operating points, because a point within about 1 mV of the
+threshold decided the other way (samples 9 and 22 at trip 1, sample 13 at
+trip 8), and the offset sigma read 2.58 mV at trip 8 where it reads 2.67 mV.
+A first decision must not depend on the points before it, so every
+bisection point of the offset, trim and CAL benches starts after a reset
+again. At tt the alter decks had matched every decision.
+
+Result
+------
+
+The continuous-integration run of revision 7fa1eef, with the bisections by
+alter, took 68 minutes (512 CPU minutes): 56 minutes for the spec check and
+10.5 minutes for the fault check. The 1 GS/s ramp started at 23 minutes, and
+the 128-cycle ramps took 49 to 54 minutes, where they took 64 to 72 beside
+the heavier mix of the earlier run.
