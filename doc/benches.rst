@@ -158,7 +158,7 @@ the time of that profile by less than 4%. The ramp deck keeps KLU and reltol
 default trtol, because trap and a looser trtol changed decisions.
 
 The table lists the time of each run in the continuous-integration run of
-revision 7fa1eef on 8 cores, with the run of revision 7b77f88 in brackets
+revision 46f8752 on 8 cores, with the run of revision 7b77f88 in brackets
 (before the trim, model, offset and CAL benches were rearranged, design note
 on the continuous-integration time). For a deck it is ngspice's own figure
 at the end of the run (rusage, which in this build prints the elapsed time
@@ -179,57 +179,57 @@ The time-out of each bench in signoff/waktrim.toml is given beside it.
      - Time-out
    * - ramp, 128 cycles, 500 MS/s
      - 1 a corner
-     - 54.2 min (71.5)
-     - 49.2 min (63.8)
-     - 54.0 min (71.6)
+     - 61.7 min (71.5)
+     - 57.0 min (63.8)
+     - 61.5 min (71.6)
      - 110 min
    * - ramp, 128 cycles, 1 GS/s (stretch)
      - 1 at tt
-     - 32.8 min (43.2)
+     - 34.0 min (43.2)
      -
      -
      - 110 min
    * - kick
      - 1 a corner
-     - 6.2 min (9.7)
-     - 5.6 min (7.9)
-     - 6.0 min (8.9)
+     - 5.9 min (9.7)
+     - 5.0 min (7.9)
+     - 5.8 min (8.9)
      - 20 min
    * - cal
      - 1 a corner
-     - 6.4 min (15.2)
-     - 6.1 min (13.4)
-     - 6.8 min (15.5)
+     - 6.5 min (15.2)
+     - 6.2 min (13.4)
+     - 6.7 min (15.5)
      - 30 min
    * - cal_logic
      - 1 a corner
-     - 12.0 min (19.8)
-     - 11.6 min (18.8)
-     - 12.7 min (21.6)
+     - 13.1 min (19.8)
+     - 12.4 min (18.8)
+     - 13.4 min (21.6)
      - 35 min
    * - offset, 30 samples a corner
      - 90
-     - 0.7 to 1.0 min a sample, 25.1 in all
-     - 0.7 to 1.0 min, 23.0 in all
-     - 0.6 to 1.5 min, 23.4 in all
+     - 0.9 to 1.4 min a sample, 34.6 in all
+     - 0.9 to 1.2 min, 30.7 in all
+     - 0.8 to 1.9 min, 32.6 in all
      - 30 min a run
    * - trim, six decks side by side, CPU time
      - 1 a corner
-     - 18.1 min (34.7)
-     - 17.5 min (31.5)
-     - 16.8 min (27.6)
+     - 24.7 min (34.7)
+     - 23.8 min (31.5)
+     - 22.6 min (27.6)
      - 45 min
    * - resolve
      - 1 a corner
-     - 7.2 min (4.0)
-     - 6.6 min (3.6)
-     - 4.1 min (3.4)
+     - 8.0 min (4.0)
+     - 8.1 min (3.6)
+     - 5.6 min (3.4)
      - 30 min
    * - memory
      - 1 a corner
-     - 2.7 min (3.9)
-     - 2.4 min (3.5)
-     - 2.2 min (3.4)
+     - 2.3 min (3.9)
+     - 2.1 min (3.5)
+     - 2.1 min (3.4)
      - 30 min
    * - front end, core_resolve (signoff/front_end.toml)
      - 1 a corner
@@ -239,19 +239,19 @@ The time-out of each bench in signoff/waktrim.toml is given beside it.
      - 30 min
    * - model, nominal run with the 32-cycle ramp, CPU time
      - 1 at tt
-     - 20.6 min (28.0)
+     - 23.1 min (28.0)
      -
      -
      - 45 min
    * - model, mismatch samples, CPU time
      - 3 at tt
-     - 7.7 to 8.1 min (11.2 to 11.5)
+     - 8.8 to 9.5 min (11.2 to 11.5)
      -
      -
      - 45 min
    * - logic, Icarus (user time of iverilog and vvp, see below)
      - 1
-     - 3 s
+     - 4 s
      -
      -
      - 5 min
@@ -272,19 +272,21 @@ The extracted front end carries 433 capacitors a slice and the same 65 MOS
 devices as the schematic, so the whole ADC keeps 4,525 PSP devices. Its runs
 take 10 to 35% longer than the schematic's. The 128-cycle ramp misses its
 target of 40 CPU minutes and the longest run's 45 minutes, and the four
-ramps (190 minutes) miss their budget of 150. The trim and CAL benches are
+ramps (214 minutes) miss their budget of 150. The trim and CAL benches are
 over their budgets of 4 and 3 minutes, because every bisection point of
 their many slices starts from a gmin-stepped operating point. The model
 bench misses 15 minutes nominal (the 32-cycle ramp alone takes about 19) and
-meets 8 minutes a sample in two samples of three. The front end's own
+8 minutes a sample (8.8 to 9.5). The front end's own
 configuration adds about 2 CPU minutes.
 
-In the run of revision 7fa1eef the spec check took 56 minutes (3,351 s) and
-the fault check 10.5 minutes (628 s), and the whole .ci/run 68 minutes and
-512 CPU minutes, where the run of revision 7b77f88 took 99, 42 and 144
-minutes (787 CPU minutes). The whole run still misses the aim of 30 minutes
-and the budget of 60 minutes on 8 cores, and stays inside the 120 minutes of
-continuous integration.
+In the run of revision 46f8752 the spec check took 66 minutes (3,938 s) and
+the fault check 12 minutes (701 s), and the whole .ci/run 79 minutes and 589
+CPU minutes, where the run of revision 7b77f88 took 99, 42 and 144 minutes
+(787 CPU minutes). A run of revision 7fa1eef, whose bisections moved their
+inputs by alter (design note on the continuous-integration time), took 68
+minutes. The whole run still misses the aim of 30 minutes and the budget of
+60 minutes on 8 cores, and stays inside the 120 minutes of continuous
+integration.
 
 The logic bench has no ngspice run. Its time is the user time of its
 iverilog and vvp children as bash's ``times`` prints it at the end of
@@ -294,7 +296,7 @@ sweeps of the sequencer testbench take about half of it (a copy without them
 ran in 5.8 s where the whole testbench took 11.2 s), and the reset test
 about 0.1 s. These figures come from ``signoff
 sim signoff/waktrim.toml logic --corner tt`` and ``make logic``. In the
-continuous-integration run of revision 7fa1eef the children took 3.2 s.
+continuous-integration run of revision 46f8752 the children took 4.2 s.
 
 3. Runs outside CI
 ==================

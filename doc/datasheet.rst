@@ -167,7 +167,7 @@ view and the run that made it. "Extracted" means the front end's extracted
 netlist (Magic, capacitance only) in every slice, with the ladder, bias,
 clock buffers, latches, flip-flops and muxes as schematic cells with
 estimated wire loads. The sign-off run is ``.ci/run`` on a clean clone of
-revision 7fa1eef with an empty HOME (``signoff run`` on every configuration).
+revision 46f8752 with an empty HOME (``signoff run`` on every configuration).
 
 4.1 Transistors, extracted front end
 ------------------------------------
@@ -206,13 +206,13 @@ The figures below come from the sign-off run.
      - 10 mV
      - 2.38 mV
      - 2.27 mV
-     - 2.58 mV
+     - 2.67 mV
      - met
    * - Offset sigma, trips 1 and 15 at 0.675 and 0.725 V
      - 10 mV
      - 2.61, 2.25 mV
      - 2.27, 2.11 mV
-     - 2.66, 2.51 mV
+     - 2.60, 2.51 mV
      - met
    * - Trim step by decision, trips 1, 8, 15, monotonic
      - 3 to 5 mV
@@ -452,7 +452,7 @@ The table lists them.
      - 2.38 mV (2.61, 2.25 mV)
    * - Sigma before trim, ss_cold and ff_hot, trip 8
      - transistors, extracted, 30 samples
-     - 2.27 and 2.58 mV
+     - 2.27 and 2.67 mV
    * - Left after the CAL search, trips 1 and 15, seeded twins
      - transistors, extracted
      - 5.08 mV at tt, 3.52 at ss_cold, 1.95 at ff_hot

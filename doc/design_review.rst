@@ -306,7 +306,7 @@ The table lists every finding in the order of the review.
        revision ed9d4b3. dac_reference_short_finger on revision 912a298:
        trim steps of 5.32 to 5.79 mV at tt, 4.97 to 5.44 mV at ss_cold and
        5.91 to 6.26 mV at ff_hot, beyond 5 mV; the fault check's verdict
-       was not completed. Caught in the sign-off run of revision 7fa1eef
+       was not completed. Caught in the sign-off run of revision 46f8752
        (six-deck trim bench): steps of 5.32 to 5.67, 4.97 to 5.32 and 5.91
        to 6.14 mV.
    * - R26

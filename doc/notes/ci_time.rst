@@ -6,8 +6,8 @@ Observation
 
 The continuous-integration run of revision 7b77f88 took 144 minutes on
 8 cores (787 CPU minutes), past the two hours that continuous integration
-allows, and the run was stopped there. Its spec check took 99 minutes and
-its fault check 42 minutes more.
+allows, and the landing's own run was stopped at two hours. Its spec check
+took 99 minutes and its fault check 42 minutes more.
 
 The start and end of every run, read from the file times of its run folder,
 show how the time was spent.
@@ -70,8 +70,16 @@ again. At tt the alter decks had matched every decision.
 Result
 ------
 
-The continuous-integration run of revision 7fa1eef, with the bisections by
-alter, took 68 minutes (512 CPU minutes): 56 minutes for the spec check and
-10.5 minutes for the fault check. The 1 GS/s ramp started at 23 minutes, and
-the 128-cycle ramps took 49 to 54 minutes, where they took 64 to 72 beside
-the heavier mix of the earlier run.
+The continuous-integration run of revision 46f8752 took 79 minutes (589 CPU
+minutes): 66 minutes for the spec check and 12 minutes for the fault check.
+The 1 GS/s ramp started at 32 minutes, the 128-cycle ramps took 57 to 62
+minutes (64 to 72 beside the heavier mix of the earlier run), and in the
+fault check the first two runs of the trim and ladder faults took 8 to 8.5
+minutes. The
+trim bench took 23 to 25 CPU minutes a corner and 11 to 12 minutes of wall
+time, the CAL bench 6.2 to 6.7 minutes, and the 90 offset samples 98 minutes
+in all. Every figure equalled that of the run of revision 7b77f88, but the
+trim steps at tt and ff_hot (4.03 to 4.27 and 4.50 to 4.62 mV, against 4.03
+to 4.38 and 4.50 to 4.73 mV), which moved with the trim bench's loading. The
+earlier run of revision 7fa1eef, with the bisections by alter, took 68
+minutes.

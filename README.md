@@ -42,14 +42,14 @@ The trim code sets the comparator threshold. Code 0 forces the decision low, and
 
 ## 3. Results
 
-The figures come from one `.ci/run` in a clean clone with an empty HOME, on revision 7fa1eef: `signoff run signoff/waktrim.toml` and `signoff run signoff/front_end.toml`. Every slice runs the extracted front end (Magic, capacitance only, in all 30 slices); the ladder, bias, clock buffers, latches, flip-flops and muxes are schematic, with their wire loads estimated as pi segments of the kit's cparasitic and Metal3 resistance. The margin bench (headroom, cascode draw, reference switch) simulates preamp_latch and trim_dac directly, so its rows are schematic figures. The model rows come from the real-number model, with parameters from block runs of the same sign-off run at tt, over three mismatch samples of 500 instances each. The logic rows come from Icarus and from the OpenROAD flow. The table gives the worst value at each corner (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C). Rows marked own are the project's rows beside the specification's.
+The figures come from one `.ci/run` in a clean clone with an empty HOME, on revision 46f8752: `signoff run signoff/waktrim.toml` and `signoff run signoff/front_end.toml`. Every slice runs the extracted front end (Magic, capacitance only, in all 30 slices); the ladder, bias, clock buffers, latches, flip-flops and muxes are schematic, with their wire loads estimated as pi segments of the kit's cparasitic and Metal3 resistance. The margin bench (headroom, cascode draw, reference switch) simulates preamp_latch and trim_dac directly, so its rows are schematic figures. The model rows come from the real-number model, with parameters from block runs of the same sign-off run at tt, over three mismatch samples of 500 instances each. The logic rows come from Icarus and from the OpenROAD flow. The table gives the worst value at each corner (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -20 C; ff_hot: 1.32 V, 85 C). Rows marked own are the project's rows beside the specification's.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Ramp transition error, 128-cycle ramp, 500 MS/s | extracted | 0.5 LSB max | 0.091 LSB | 0.086 LSB | 0.128 LSB | met |
 | Codes seen in the 128-cycle ramp | extracted | 16 | 16 | 16 | 16 | met |
-| Offset sigma before trim, 30 samples, trip 8 | extracted | 10 mV max | 2.38 mV | 2.27 mV | 2.58 mV | met |
-| Offset sigma, trip 1 at 0.675 V and trip 15 at 0.725 V common mode (own) | extracted | 10 mV max | 2.61, 2.25 mV | 2.27, 2.11 mV | 2.66, 2.51 mV | met |
+| Offset sigma before trim, 30 samples, trip 8 | extracted | 10 mV max | 2.38 mV | 2.27 mV | 2.67 mV | met |
+| Offset sigma, trip 1 at 0.675 V and trip 15 at 0.725 V common mode (own) | extracted | 10 mV max | 2.61, 2.25 mV | 2.27, 2.11 mV | 2.60, 2.51 mV | met |
 | Trim step by decision, 16 codes, trips 1, 8 and 15 | extracted | 3 to 5 mV | 4.03 to 4.27 mV | 3.80 to 4.03 mV | 4.50 to 4.62 mV | met, monotonic |
 | Resolve time of a 5 mV input beyond the slice's threshold, after the opposite full scale | extracted | 2 ns max | 1.12 ns | 1.20 ns | 1.08 ns | met |
 | DNL after trim within 0.25 LSB, share of 500 instances, least of 3 samples | model | 95% min | 100.0% | | | met |
@@ -101,7 +101,7 @@ The planted faults of the run are listed below, each with the row it must fail.
 | b_failure_side_from_a | twin A's failure side copied into twin B's flag | sequencer_bench (logic) | yes: 12 failures |
 | reference_gates_crossed | reference gate wires crossed in the drawn front end | LVS (front_end configuration) | yes (front_end configuration of the same run, SIGNOFF PASS) |
 
-Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, and the misses at the range crossings (headroom, cascode draw, late step, core swing, decision memory and trim step at low supply and 85 C), which were run once outside CI. The spec check of the run took 56 minutes on 8 cores and the fault check 10.5 more, and the whole `.ci/run` took 68 minutes and 512 CPU minutes, so it misses the aim of 30 minutes and the budget of 60 (bench record, and the design note on the continuous-integration time for how it came down from 144). The 128-cycle ramps (54, 49 and 54 minutes at 500 MS/s, 33 at 1 GS/s) set most of it and miss the 45 minutes allowed a run, and the model bench (21 CPU minutes nominal, 8 a sample) and the cal_logic bench (12 to 13 a corner) miss their own budgets.
+Open items, each with its reason, are listed in `signoff/pending`: the headroom, late-step, decision-memory, kick and CAL-residual rows, and the misses at the range crossings (headroom, cascode draw, late step, core swing, decision memory and trim step at low supply and 85 C), which were run once outside CI. The spec check of the run took 66 minutes on 8 cores and the fault check 12 more, and the whole `.ci/run` took 79 minutes and 589 CPU minutes, so it misses the aim of 30 minutes and the budget of 60 (bench record, and the design note on the continuous-integration time for how it came down from 144). The 128-cycle ramps (62, 57 and 62 minutes at 500 MS/s, 34 at 1 GS/s) set most of it and miss the 45 minutes allowed a run, and the model bench (23 CPU minutes nominal, 9 a sample) and the cal_logic bench (12 to 13 a corner) miss their own budgets.
 
 ## 4. Using it
 
