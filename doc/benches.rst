@@ -58,8 +58,9 @@ the benches.
    * - trim
      - Command bench (benches/trim.py) that writes two decks a trip and runs
        the six side by side. Each deck holds 8 slices, one for each of codes 0
-       to 7 or 8 to 15, on its own ladder and bias fixture, no mismatch. Each slice holds its code from the operating point
-       and has its own input sources and bisection, as in the offset bench.
+       to 7 or 8 to 15, on its own ladder and bias fixture, no mismatch.
+       Each slice holds its code from the operating point and has its own
+       input sources and bisection, as in the offset bench.
        Nine points over +-30 mV give a 0.12 mV bracket, centred on the
        threshold that a 4.5 mV step from the middle code gives, so steps of
        3 to 6 mV are bracketed at every code. The first decision is read from
