@@ -13,7 +13,11 @@ waktrim front end headroom margins
 * at the trip point: a full-scale input has decided it by then, and its low
 * side is meant to be in triode.
 *
-* Device index printed with least_margin_device:
+* least_margin_mv is judged over the full-scale cases and trip_margin_mv over
+* the cases with the input at the trip point, each with its own trip, common
+* mode, case and device printed beside it.
+*
+* Device index printed with least_margin_device and trip_margin_device:
 *    1 XMAI   2 XMAR   3 XMBI   4 XMBR   (pairs)
 *    5 XMCM   6 XMCP                     (cascodes)
 *    7 XMTA   8 XMTB                     (tails)
@@ -116,6 +120,11 @@ let where_trip = 0
 let where_cm = 0
 let where_case = -1
 let where_device = 0
+let trip_least = 1e3
+let trip_where_trip = 0
+let trip_where_cm = 0
+let trip_where_case = -1
+let trip_where_device = 0
 let ron_worst = -1e12
 let draw_worst = -1e12
 let failed = 0
@@ -162,6 +171,7 @@ foreach tripnum 1 8 15
       if v(ck)[250] > half | v(ck)[750] < half | v(ck)[1095] > half
         let failed = failed + 1
         let least = -1e3
+        let trip_least = -1e3
       else
         let isample = irise - 10
         let iregen = ifall - 10
@@ -173,6 +183,7 @@ foreach tripnum 1 8 15
         if cross[irise+200] < 150u
           let failed = failed + 1
           let least = -1e3
+          let trip_least = -1e3
         end
         let caseleast = 1e3
         let index = 0
@@ -209,14 +220,28 @@ foreach tripnum 1 8 15
             if mval < caseleast
               let caseleast = mval
             end
-            if mval < least
+            if casenum > 0 & mval < least
               let least = mval
               let where_trip = $tripnum
               let where_cm = $cm*1000
               let where_case = casenum
               let where_device = index
             end
+            if casenum = 0 & mval < trip_least
+              let trip_least = mval
+              let trip_where_trip = $tripnum
+              let trip_where_cm = $cm*1000
+              let trip_where_case = casenum
+              let trip_where_device = index
+            end
           end
+        end
+
+        * a case with no device above 1 uA was not judged
+        if caseleast > 1e2
+          let failed = failed + 1
+          let least = -1e3
+          let trip_least = -1e3
         end
         let caseleast_mv = caseleast*1000
         let cm_mv = $cm*1000
@@ -252,6 +277,12 @@ echo "least_margin_trip = $&where_trip"
 echo "least_margin_cm_mv = $&where_cm"
 echo "least_margin_case = $&where_case"
 echo "least_margin_device = $&where_device"
+let trip_least_mv = trip_least*1000
+echo "trip_margin_mv = $&trip_least_mv"
+echo "trip_margin_trip = $&trip_where_trip"
+echo "trip_margin_cm_mv = $&trip_where_cm"
+echo "trip_margin_case = $&trip_where_case"
+echo "trip_margin_device = $&trip_where_device"
 let pair_mv = pair_least*1000
 let cascode_mv = cascode_least*1000
 let tail_mv = tail_least*1000
