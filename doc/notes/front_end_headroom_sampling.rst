@@ -12,7 +12,11 @@ CK rises at the core. The margin bench judges trips 1, 8 and 15 at common mode
 with the trip's references against a full-scale input of +0.4 V and -0.4 V.
 The cross-coupled pair is judged after the edge, once it carries half the
 tail current, with the input at the trip point. A device counts while it
-carries 1 uA or more. The bench also prints, as cascode_draw_ua, what the
+carries 1 uA or more. The bench prints the least margin of the cases with
+the input at the trip point as trip_margin_mv and that of the full-scale
+cases as least_margin_mv, each with its trip, common mode, case and device.
+A case in which no device carries 1 uA counts as failed. The bench also
+prints, as cascode_draw_ua, what the
 cascode on the high output draws beyond its DAC share 20 ps before CK falls,
 and the worst series reference switch resistance 200 ps before the sampling
 instant.
@@ -20,25 +24,28 @@ instant.
 2. Results
 ==========
 
-The figures below come from the margin bench on the schematic (runs
-margin2_tt, margin2_ss_cold and margin2_ff_hot), with the front end of the
-notes on the pair-drain short and on the bias replica. Each line gives the
-least margin of a group over every case in which it is judged.
+The figures below come from the margin bench on the schematic, at the sign-off
+corners with the sign-off configuration and at the two low-supply hot
+crossings with the crossings configuration (runs m1_tt, m1_ss_cold, m1_ff_hot,
+m1_ss_hot and m1_ff_hot_low of the revision that split the figure). The group
+lines give the least margin of a group over every case in which it is judged.
+The weakest device of trip_margin_mv is XMAI at trip 15 and 0.725 V at every
+corner, and that of least_margin_mv is XMAI at trip 1, 0.725 V and +0.4 V.
 
-=================================  ========  ========  ========
-Figure                             tt        ss_cold   ff_hot
-=================================  ========  ========  ========
-Least margin, trip-point inputs    3.8 mV    -30.2 mV  13.0 mV
-Least margin, all cases            -66.1 mV  -87.1 mV  -61.9 mV
-Pairs                              -66.1 mV  -87.1 mV  -59.9 mV
-Cascodes                           -65.4 mV  -42.8 mV  -61.9 mV
-Tails                              65.7 mV   19.5 mV   109.2 mV
-DAC sinks                          104.3 mV  152.8 mV  22.9 mV
-DAC cascodes                       182.5 mV  39.1 mV   312.6 mV
-Cross-coupled pair                 260.8 mV  334.6 mV  176.3 mV
-Cascode draw in regeneration       6.0 uA    5.5 uA    7.5 uA
-Series reference switch            262 ohm   507 ohm   180 ohm
-=================================  ========  ========  ========
+=================================  ========  ========  ========  =========  ==========
+Figure                             tt        ss_cold   ff_hot    ss_hot     ff_hot_low
+=================================  ========  ========  ========  =========  ==========
+trip_margin_mv (trip-point cases)  4.7 mV    -29.0 mV  13.6 mV   -86.5 mV   -98.7 mV
+least_margin_mv (full scale)       -64.9 mV  -86.0 mV  -59.5 mV  -162.1 mV  -180.2 mV
+Pairs                              -64.9 mV  -86.0 mV  -59.5 mV  -162.1 mV  -180.2 mV
+Cascodes                           -60.5 mV  -37.7 mV  -56.6 mV  -121.6 mV  -144.9 mV
+Tails                              67.4 mV   21.2 mV   111.8 mV  27.1 mV    104.3 mV
+DAC sinks                          110.1 mV  175.5 mV  25.7 mV   79.9 mV    16.9 mV
+DAC cascodes                       196.3 mV  51.6 mV   327.8 mV  52.4 mV    180.3 mV
+Cross-coupled pair                 259.7 mV  335.0 mV  177.5 mV  248.4 mV   159.2 mV
+Cascode draw in regeneration       6.2 uA    5.6 uA    7.7 uA    11.5 uA    14.7 uA
+Series reference switch            262 ohm   507 ohm   181 ohm   463 ohm    259 ohm
+=================================  ========  ========  ========  =========  ==========
 
 Before the change of the pair-drain short, the cascode on the high output drew
 40 to 69 uA in regeneration.
@@ -58,10 +65,12 @@ from it is judged by the resolve bench and by the memory check of the note on
 the pair-drain short.
 
 With the input at the trip point, the pair with its gates at 0.90 V (trip 15
-for pair A, trip 1 for pair B) keeps -30 mV at ss_cold and 0.725 V. VBC is
+for pair A, trip 1 for pair B) keeps -29 mV at ss_cold and 0.725 V. VBC is
 held at AVDD - 47 mV by XMP2 there, and about 60 mV more would be needed. The
-clocked level shifter of the waktrim architecture, section 4.1, remains the
-fallback for that case.
+stack budget at the trip point, and a clocked level shifter tried for it,
+are in the design note on the stack budget at the trip point. It shows that
+no cascode gate closes the stack at 1.08 V and 85 C with the present front
+end.
 
 At ff_hot the sink of bit 3 keeps 26 mV with the input at the trip point,
 against 38 mV for bit 0, because the steering switches are 0.5, 0.5, 1 and
@@ -79,3 +88,7 @@ This is the first recorded attempt on the criterion at the sampling instant.
 It moved the replica gate from 3/4 of AVDD to VREFP + 25 mV, set the replica
 current densities to those of the core, lengthened the tails to 1 um and
 took the pair-drain short out of regeneration. The headroom row stays missed.
+The split of the figure into trip-point and full-scale cases changed no
+circuit and is not an attempt. The clocked level shifter of the design note
+on the stack budget at the trip point is a recorded attempt on the
+trip-point cases only.
