@@ -209,14 +209,14 @@ not reach its intended level.
 6. Start-up bench
 =================
 
-The start-up bench (cascode_shift_startup) holds PD high for 10 ns, so its
+The start-up bench of the attempt holds PD high for 10 ns, so its
 operating point is defined, then releases it and reads VBC at every rising
 edge of the clock source for 500 cycles. It prints shift_startup_cycles,
 the number of edges after PD falls until every later reading stays within
 1 mV of the last one, and reads 1,000,000 if the last 50 readings spread
 over more than 0.2 mV. It also prints the final VBC, its distance from
-VBR + VTOP - VGR (shift_error_mv) and VBR. It instantiates the bias cell
-with the ports of the private copy, so it runs only with that copy.
+VBR + VTOP - VGR (shift_error_mv) and VBR. It instantiated the bias cell
+with the ports of the private copy, so it ran only with that copy.
 
 7. Status
 =========
@@ -224,8 +224,8 @@ with the ports of the private copy, so it runs only with that copy.
 This is a recorded attempt on the trip-point stack, and it failed: the
 level shifter as built settles below the present VBC, and section 3 shows
 that no VBC closes the stack at 1.08 V and 85 C with the present front end.
-The cell, its start-up bench and this note are kept. The bias cell, the
-slice level and the sign-off configuration do not use the shifter, so every
+Nothing in the macro uses the shifter, so the cell and its start-up bench
+were removed from the tree and this note keeps their description. Every
 sign-off figure still comes from the replica under AVDD. The runs were made
 with ``signoff sim`` on a private configuration built from the crossings
 configuration, schematic front end, no mismatch.
