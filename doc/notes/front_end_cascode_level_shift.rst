@@ -108,7 +108,7 @@ gate at VTOP whatever the drop VTOP - VGR, and the replica's PMOS source XMP2
 keeps 0.16 V or more at 1.08 V. Two versions were tried.
 
 ==========  =============================================  ===============================================
-Part        First version                                  Second version (kept)
+Part        First version                                  Second version (last)
 ==========  =============================================  ===============================================
 VGR         3.1 uA sink (2/1 um on NB) from VREFP          NMOS follower from VTOP (20/0.5 um, 20 uA sink)
             through 53 um of rhigh
