@@ -11,6 +11,7 @@ waktrim kick, whole ADC, reference gates at the sampling instants
 .include $ROOT/spice/comparator.sp
 .include $ROOT/spice/trip_point.sp
 .include $ROOT/spice/waktrim.sp
+.include $ROOT/benches/host_ibias.sp
 
 * supplies and references
 VAVDD avdd 0 {vdd}
@@ -18,7 +19,7 @@ VDVDD dvdd_pin 0 {dvdd}
 VREFP vrefp 0 0.90
 VREFN vrefn 0 0.50
 VBSUP bsup 0 {vdd}
-IBIAS bsup ibias 50u
+XHIB  ibias bsup 0 host_ibias
 
 * static pins, twin A running at code 8, twin B powered down by SEL low
 VLO   lo 0 0

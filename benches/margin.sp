@@ -28,6 +28,8 @@ waktrim front end headroom margins
 * high output takes beyond the DAC cascode feeding the same pair drain, 20 ps
 * before CK falls at the core.
 
+.include $ROOT/benches/host_ibias.sp
+
 .param vdd=1.2 dvdd=1.2
 .param trip=8 vcm=0.70 vin=10m code=8
 .param tapp={0.5+0.025*trip} tapm={0.5+0.025*(16-trip)}
@@ -38,9 +40,10 @@ waktrim front end headroom margins
 VAVDD   avdd  0     {vdd}
 VDVDD   dvdd  0     {dvdd}
 VREFP   vrefp 0     0.90
-IREF    avdd  ibias 50u
+VREFN   vrefn 0     0.50
+XHIB    ibias avdd  0     host_ibias
 VPD     pd    0     0
-XBIAS   ibias pd vrefp vbn vbc vbd vbdc avdd 0 bias
+XBIAS   ibias pd vrefp vrefn vbn vbc vbd vbdc avdd 0 bias
 
 * bias line wires
 XWN     vbn   0     cparasitic c=200f

@@ -18,6 +18,7 @@ waktrim ramp, whole ADC
 .include $ROOT/spice/comparator.sp
 .include $ROOT/spice/trip_point.sp
 .include $ROOT/spice/waktrim.sp
+.include $ROOT/benches/host_ibias.sp
 
 * supplies and references
 VAVDD avdd 0 {vdd}
@@ -25,7 +26,7 @@ VDVDD dvdd_pin 0 {dvdd}
 VREFP vrefp 0 0.90
 VREFN vrefn 0 0.50
 VBSUP bsup 0 {vdd}
-IBIAS bsup ibias_src 50u
+XHIB  ibias_src bsup 0 host_ibias
 VMIB  ibias_src ibias 0
 
 * static pins, code on twin A, twin B powered down by SEL low

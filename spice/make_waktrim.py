@@ -114,7 +114,7 @@ def netlist():
     out += wrap(ports(), ".subckt waktrim")
     out += ["", "* reference ladder"]
     out += wrap([f"T{k}" for k in TRIPS] + ["VSS", "ladder"], "XLAD VREFP VREFN")
-    out += ["", "* bias", "XBIAS IBIAS PD VREFP VBN VBC VBD VBDC AVDD VSS bias"]
+    out += ["", "* bias", "XBIAS IBIAS PD VREFP VREFN VBN VBC VBD VBDC AVDD VSS bias"]
     out += ["", "* clock root", "XROOT CLK DVDD SPINE CLKB_ROOT CLKD_ROOT DVDD VSS clock_buffer drive=4"]
     out += ["", "* trip points"]
     for k in TRIPS:
