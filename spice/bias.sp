@@ -7,7 +7,7 @@
 * tail reference
 * One diode at the pin, so the pin sits one Vgs above VSS. The series switch
 * opens in power-down and leaves the pin open. It is split in two, because the
-* stack leaks a tenth of one device of twice the length at ff_hot.
+* stack leaks a third of one device of twice the length at ff_hot.
 XMSW1   IBIAS PDB   NS    VSS  sg13_lv_nmos w=4u    l=0.5u
 XMSW2   NS    PDB   NB    VSS  sg13_lv_nmos w=4u    l=0.5u
 * same 4u/1u unit and L as the core tails
