@@ -17,7 +17,7 @@ XRF     NB    VBN   VSS   rppd  w=1u   l=19u    b=0
 
 * mirror cascode gate, two diodes at a quarter of the pin branch
 * Fed from NB through a PMOS mirror of its own, because a branch from PG would
-* hold itself off with PG at AVDD. VCAS repeats the old two-diode pin level.
+* hold itself off with PG at AVDD. The diodes run at the densities of XMN1C and XMN0.
 XMN5    P5    NB    VSS   VSS  sg13_lv_nmos w=8u    l=1u    ng=2
 XMP5    P5    P5    AVDD  AVDD sg13_lv_pmos w=8u    l=1u    ng=2
 XMP6    VCAS  P5    AVDD  AVDD sg13_lv_pmos w=8u    l=1u    ng=2
