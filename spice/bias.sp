@@ -45,8 +45,8 @@ XRQB    QM    VREFN VSS   rppd  w=2u   l=262.5u b=0
 XMQT    QS    NB    VSS   VSS  sg13_lv_nmos w=96u   l=1u    ng=24
 XMQA    GA    QP    QS    VSS  sg13_lv_nmos w=50u   l=0.5u  ng=5
 XMQB    GB    QM    QS    VSS  sg13_lv_nmos w=50u   l=0.5u  ng=5
-XMLA    GA    GA    AVDD  AVDD sg13_lv_pmos w=290u  l=1u    ng=29
-XMLB    GB    GB    AVDD  AVDD sg13_lv_pmos w=290u  l=1u    ng=29
+XMLA    GA    GA    AVDD  AVDD sg13_lv_pmos w=310u  l=1u    ng=31
+XMLB    GB    GB    AVDD  AVDD sg13_lv_pmos w=310u  l=1u    ng=31
 
 * difference current into the DAC reference, 4/29 of gm x 50 mV
 * The ratio centres the decided step of trip 8 between tt and ff_hot_low.
