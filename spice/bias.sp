@@ -48,8 +48,9 @@ XMQB    GB    QM    QS    VSS  sg13_lv_nmos w=50u   l=0.5u  ng=5
 XMLA    GA    GA    AVDD  AVDD sg13_lv_pmos w=310u  l=1u    ng=31
 XMLB    GB    GB    AVDD  AVDD sg13_lv_pmos w=310u  l=1u    ng=31
 
-* difference current into the DAC reference, 4/29 of gm x 50 mV
-* The ratio centres the decided step of trip 8 between tt and ff_hot_low.
+* difference current into the DAC reference, 4/31 of gm x 50 mV
+* The ratio puts the decided step midway, on a log scale, between its least
+* (ff_cold) and its largest (trips 1 and 15 at ff_hot_low).
 * The sink is cascoded like the DAC reference, so its bottom device sees the
 * Vds of its diode.
 XMKA    VBDC  GA    AVDD  AVDD sg13_lv_pmos w=40u   l=1u    ng=4
