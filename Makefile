@@ -124,7 +124,8 @@ resolve-seeds: deps netlist
 # block benches at the range crossings, then with the common mode 25 mV off
 # both ways at CM_CORNERS (the margin bench sweeps the common mode itself),
 # then the trim bench at trip 15 at TRIM_CORNERS, the hot crossings, which
-# are nearest the trim step's upper limit
+# are nearest the trim step's upper limit. This is the longer sweep beside
+# signoff/crossings.toml, which make signoff runs.
 CROSSINGS    := ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 CM_CORNERS   ?= tt
 TRIM_CORNERS ?= ss_hot,ff_hot_low,ff_hot_wcs
@@ -165,10 +166,29 @@ flow:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the whole ADC first, because its ramps are the longest runs
+# waktrim.toml starts at once, because its whole-ADC ramps are the longest
+# runs. The other configurations start LATE_DELAY minutes later, or when
+# waktrim.toml ends if that is sooner, side by side on LATE_JOBS cores each:
+# by then waktrim.toml's queue is down to its ramps and leaves cores idle.
+# Each output goes to build/signoff/NAME.out and is printed in turn once
+# every run has ended.
+LATE_DELAY ?= 50
+LATE_JOBS  ?= 3
+
 signoff: deps netlist layout model cosim
-	@status=0; for config in signoff/waktrim.toml $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/signoff; \
+	$(SIGNOFF) run signoff/waktrim.toml >build/signoff/waktrim.out 2>&1 & runs=$$!; \
+	echo "signoff/waktrim.toml started, $(CONFIGS) within $(LATE_DELAY) minutes"; \
+	minute=0; while [ $$minute -lt $(LATE_DELAY) ] && kill -0 $$runs 2>/dev/null; do \
+	    sleep 60; minute=$$((minute + 1)); \
+	done; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run -j $(LATE_JOBS) $$config >build/signoff/$$(basename $$config .toml).out 2>&1 & \
+	    runs="$$runs $$!"; \
+	done; \
+	status=0; for run in $$runs; do wait $$run || status=1; done; \
+	for config in signoff/waktrim.toml $(CONFIGS); do \
+	    echo "== $$config"; cat build/signoff/$$(basename $$config .toml).out; \
 	done; exit $$status
 
 test: pytest signoff
