@@ -134,7 +134,7 @@ TRIM_CORNERS ?= ss_hot,ff_hot_low,ff_hot_wcs
 crossings: deps netlist layout
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml margin resolve memory --corner $(CROSSINGS) \
-	    -j $(JOBS) --out build/signoff/crossings || status=1; \
+	    -j $(JOBS) --out build/signoff/crossings_sweep || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml resolve memory --corner $(CM_CORNERS) \
 	    --at vcm=0.675,0.725 -j $(JOBS) --out build/signoff/crossings_cm || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml trim --corner $(TRIM_CORNERS) \

@@ -56,20 +56,27 @@ the benches.
      - memory_mv (difference of the thresholds after the two polarities, one
        a trip point), after_positive_mv, after_negative_mv, bracket_mv
    * - trim
-     - Command bench (benches/trim.py) that writes two decks a trip and runs
-       the six side by side. Each deck holds 8 slices, one for each of codes 0
-       to 7 or 8 to 15, on its own ladder and bias fixture, no mismatch.
-       Each slice holds its code from the operating point and has its own
-       input sources and bisection, as in the offset bench.
-       Nine points over +-30 mV give a 0.12 mV bracket, centred on the
-       threshold that a 4.5 mV step from the middle code gives, so steps of
-       3 to 6 mV are bracketed at every code. The first decision is read from
-       the first latch at 1.75 periods, while its output stage holds it, and
-       the run stops before the third
-       sampling edge.
+     - Command bench (benches/trim.py). A first deck bisects codes 0 and 15
+       of every trip over +-64 mV about the threshold that a 4.5 mV step
+       from the middle code gives (seven points, a 1 mV bracket), which
+       holds steps of about -3.5 to 12.5 mV. Two decks a trip then run side
+       by side, each with 8 slices, one for each of codes 0 to 7 or 8 to 15,
+       on its own ladder and bias fixture, no mismatch. Each code is
+       bisected over +-1.875 mV about the line through codes 0 and 15 (five
+       points), on the grid of a nine-point bisection over +-30 mV about
+       its 4.5 mV threshold, so it ends in the same 0.12 mV bracket. A half
+       with a code that is not bracketed is bisected again with nine points
+       over +-30 mV about the line, and a code outside that fails the run,
+       as does an end outside its window. Each slice holds its code from the
+       operating point and has its own input sources, and every point
+       starts after a reset, as in the offset bench. The first decision is
+       read from the first latch at 1.75 periods, while its output stage
+       holds it, and the run stops before the third sampling edge.
+       TRIM_DECKS, where it is set, limits the decks that run at once.
      - step_mv for the 15 steps of each trip (positive when a higher code
        lowers the threshold), range_mv, threshold_mv of every code against
-       the trip's own ladder taps, bracket_mv
+       the trip's own ladder taps, bracket_mv, wide_halves (halves bisected
+       again over +-30 mV), cpu_min
    * - resolve
      - Three slices at trips 1, 8 and 15, code 8. Each slice's threshold is
        first bisected by its first decision (seven points over +-48 mV, a
@@ -257,6 +264,41 @@ The time-out of each bench in signoff/waktrim.toml is given beside it.
      -
      - 5 min
 
+The trim bench now bisects every code with five points in place of nine
+(section 1). It was run at tt with ``signoff sim``, before the change one
+trip at a time (two decks side by side) and after it both one trip at a
+time and all three in one run with one deck at a time (TRIM_DECKS=1),
+because at most three ngspice runs could share the machine, which carried
+other work (load average 5 to 6 on 8 cores). The CPU time is the bench's
+cpu_min.
+
+==========================  ============  ============  ==================
+Run at tt                   Before        After         After, one run
+==========================  ============  ============  ==================
+Trip 1                      5.80 min      3.32 min
+Trip 8                      4.69 min      3.40 min
+Trip 15                     5.28 min      3.25 min
+Trips 1, 8 and 15           15.77 min     9.97 min      9.50 min
+==========================  ============  ============  ==================
+
+The steps below were the same before and after, each known to one bracket
+(0.117 mV), but the last step of trip 15, which reads 4.149 mV after the
+change against 4.266 mV before. There the threshold of code 15 moved up by
+one bracket, because its first decision at 318.711 mV came out 0 after the
+change and 1 before it, with the other slices of the deck at other inputs.
+The other 47 thresholds were the same.
+
+=====  ======================================================================
+Trip   Steps at tt from code 0 to 1 onward (mV)
+=====  ======================================================================
+1      4.266 4.148 4.149 4.149 4.031 4.149 4.031 4.148 4.032 4.149 4.148
+       4.032 4.148 4.266 4.265
+8      4.266 4.266 4.149 4.031 4.148 4.148 4.031 4.148 4.031 4.148 4.031
+       4.149 4.148 4.148 4.266
+15     4.265 4.149 4.148 4.149 4.148 4.032 4.149 4.031 4.149 4.032 4.148
+       4.032 4.149 4.266 4.266 (4.149 after the change)
+=====  ======================================================================
+
 The figures of one deck differ by up to 25% with the load of the machine
 (the resolve bench ran beside the six-deck trim runs here), so the time point
 and iteration counts in the kick and CAL benches document and in the design
@@ -383,8 +425,9 @@ decision_memory (memory), mV                1 max   3.13                2.19
 Both runs keep every row met at tt but decision memory, which the sign-off
 run records as missed at 2.50 mV. The thresholds of trips 1 and 15 move by
 about 3.75 mV for 25 mV of common mode, which no row bounds. Misses, causes and what was done with them are in the
-design note on the range crossings, and each stands in signoff/pending under
-a key that starts with crossings.
+design note on the range crossings. The rows that move at the crossings are
+now judged in continuous integration (section 6), and their open items
+stand in signoff/pending under crossings:spec.
 
 The run times below are ngspice's own figures. The margin deck prints the
 analysis time of each of its 27 transients, which are summed here, and the
@@ -561,3 +604,35 @@ CPU by the same count, over its budget of 10 minutes, and gave 2.465 ns of
 setup and 0.126 ns of hold slack with no violation. The bench run above
 (2.158 ns of setup slack) took the RTL before SDO was driven from the trim
 register, so the two runs place and route different netlists.
+
+6. Range crossings in CI
+========================
+
+signoff/crossings.toml judges the rows that move at the crossings of the
+ranges in continuous integration, with the benches, figures, limits and
+time-outs of the sign-off (design note on the range crossings, section 9).
+Every row runs at ss_hot and ff_hot_low, and trim_step also at ff_cold.
+``make signoff`` starts it, with the other configurations but waktrim.toml,
+50 minutes after waktrim.toml or when that ends (design note on the
+continuous-integration time). The configuration was run once in full with
+``signoff run signoff/crossings.toml -j 2`` and TRIM_DECKS=1, on revision
+ed60355 on a machine that carried other work. It took 29.1 minutes of wall
+time and 48.7 CPU minutes (``/usr/bin/time``, user and system), against an
+allowance of 100 CPU minutes on the slower machine. The table lists each
+run's time: the trim bench's cpu_min, and for the decks the time from deck
+to log, which is the rusage figure of the decks that print one.
+
+================  ==========  ==========  ==========
+Bench             ss_hot      ff_hot_low  ff_cold
+================  ==========  ==========  ==========
+trim              8.64 min    8.39 min    9.32 min
+kick              238 s       262 s
+cal               193 s       212 s
+resolve           72 s        83 s
+memory            92 s        100 s
+margin            71 s        58 s
+================  ==========  ==========  ==========
+
+Its figures and misses are in the design note on the range crossings,
+section 10. The kick bench printed no figure at either corner, so its time
+is that of a run whose post script failed.

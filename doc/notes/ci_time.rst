@@ -83,3 +83,67 @@ trim steps at tt and ff_hot (4.03 to 4.27 and 4.50 to 4.62 mV, against 4.03
 to 4.38 and 4.50 to 4.73 mV), which moved with the trim bench's loading. The
 earlier run of revision 7fa1eef, with the bisections by alter, took 68
 minutes.
+
+Range crossings and a cheaper trim bench
+----------------------------------------
+
+The range crossings now run in continuous integration in a configuration
+of their own, signoff/crossings.toml (design note on the range crossings),
+with an allowance of 100 CPU minutes. The whole run must stay within 100
+minutes on 8 cores of the slower machine, with no single run over 65
+minutes. Two changes make room for it.
+
+The trim bench spent nine bisection points on every code over +-30 mV.
+It now bisects codes 0 and 15 of every trip first, in one deck of two
+slices a trip (seven points over +-64 mV, a 1 mV bracket). The two decks a
+trip then bisect every code over +-1.875 mV about the line through those
+two thresholds, in five points. Each code's window lies on the grid of the
+nine-point search, so each code ends in the bracket that the nine points
+would give when its threshold lies within 1.7 mV of the line. A half with
+a code outside its window is bisected again over +-30 mV about the line,
+so a bent DAC still gets a figure. Every threshold so far has lain within
+0.65 mV of its window's centre at tt, also with the DAC reference diode cut
+to half its fingers (a copy, steps of 7.90 to 8.60 mV at trip 1, 3.59 CPU
+minutes for that trip), and within 1.35 mV at ff_hot_low, where trip 15
+bends up to 1.0 mV away from the line through its ends. The window allows
+1.7 mV, and a half that misses costs nine more points. Every point still
+starts after a reset.
+
+The table lists the CPU time of the trim bench at tt (signoff sim, the
+three trips one at a time before the change because at most three ngspice
+runs could share the machine, then in one run with one deck at a time
+after it), on a machine that carried other work (load average 5 to 6 on 8
+cores).
+
+==============================  ==============  ==============
+Run at tt                       Before          After
+==============================  ==============  ==============
+Trip 1, CPU time                5.80 min        3.32 min
+Trip 8, CPU time                4.69 min        3.40 min
+Trip 15, CPU time               5.28 min        3.25 min
+Trips 1, 8 and 15 in one run                    9.50 min
+==============================  ==============  ==============
+
+The three trips took 15.8 CPU minutes before and 9.5 to 10.0 after, 37 to
+40% less. 47 of the 48 thresholds were the same as before. The threshold of
+trip 15, code 15 moved up by one bracket (0.117 mV), because its first
+decision at 318.711 mV came out 0 where it had been 1 beside the other
+slices' earlier inputs, so the last step of trip 15 reads 4.149 mV where it
+read 4.266 mV. The steps at tt are listed in the bench record.
+
+The configurations now run side by side. ``make signoff`` starts
+waktrim.toml at once, and every other configuration in signoff/ 50 minutes
+later (LATE_DELAY) or when waktrim.toml ends, if that is sooner, each with
+``-j 3`` (LATE_JOBS). By 50 minutes on the slower machine the queue of
+waktrim.toml should be down to its 128-cycle ramps, which leaves cores
+idle. The crossing rows queue the trim runs last, so that their six decks
+a run start as late as they can beside the ramps. Each configuration's output is
+kept in build/signoff/NAME.out and printed when every run has ended.
+
+By the CPU times of the run of revision 46f8752, the trim change takes
+about 25 CPU minutes out of the spec check and as many out of the fault
+check, and the crossings add about 90 (48.7 CPU minutes on the faster
+machine, design note on the range crossings), so the whole run needs about
+640 CPU minutes against 589. No whole ``.ci/run`` has been made with these
+changes, so its time, and whether 50 minutes is the right delay, are still
+to be measured.
