@@ -635,4 +635,7 @@ margin            71 s        58 s
 
 Its figures and misses are in the design note on the range crossings,
 section 10. The kick bench printed no figure at either corner, so its time
-is that of a run whose post script failed.
+is that of a run whose post script failed. A second run with ``-j 3``, once
+the open items were listed in signoff/pending, gave the same figures and
+SIGNOFF OPEN in 16.8 minutes of wall time and 47.7 CPU minutes, the trim
+bench 9.13, 8.78 and 9.82 CPU minutes at ss_hot, ff_hot_low and ff_cold.

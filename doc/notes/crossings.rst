@@ -214,7 +214,9 @@ trim bench its cpu_min. The whole run took 29 minutes of wall time and 48.7
 CPU minutes (``/usr/bin/time``), 41 of them in the trim, kick and CAL
 benches. The slower machine of
 the continuous-integration record takes about 1.8 times as long, so the
-configuration should stay inside its allowance of 100 CPU minutes.
+configuration should stay inside its allowance of 100 CPU minutes. A
+second run with ``-j 3`` and the open items listed gave the same figures
+and SIGNOFF OPEN, in 16.8 minutes and 47.7 CPU minutes.
 
 ================  ==========  ==========  ==========
 Bench             ss_hot      ff_hot_low  ff_cold
