@@ -16,7 +16,7 @@ MODEL   := rtl/waktrim_ctrl.sv model/waktrim_model.sv tb/model_tb.sv
 CONFIGS := $(filter-out signoff/waktrim.toml %.limits.toml,$(wildcard signoff/*.toml))
 FRONT   := spice/front_end.sp spice/preamp_latch.sp spice/trim_dac.sp
 
-.PHONY: all deps netlist layout layout-png model model-figures cosim ramp offset trim resolve memory margin kick cal \
+.PHONY: all deps netlist layout layout-png model model-figures cosim ramp offset trim resolve memory margin kick cal bias \
         cal-logic core-resolve offset-split offset-300 resolve-seeds crossings cal-sine fault-polarity logic flow pytest \
         signoff test clean
 
@@ -89,7 +89,7 @@ ramp: deps netlist layout
 	$(PYTHON) benches/plot_ramp.py $(SIM).ramp/spec/ramp/$(CORNER) build/ramp_$(CORNER).png \
 	    --title "waktrim ramp, extracted front end, $(CORNER), 500 MS/s"
 
-offset trim resolve memory margin kick cal: deps netlist layout
+offset trim resolve memory margin kick cal bias: deps netlist layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 cal-logic: deps netlist layout cosim

@@ -62,12 +62,12 @@ place.
 -----------------
 
 The reference current of the DAC diode (XMDC over XMDD, four units) is now
-4/29 of the split current of a replica of one core pair. The replica (XMQA,
+4/31 of the split current of a replica of one core pair. The replica (XMQA,
 XMQB) has the core pair's W, L and fingers, and its tail (XMQT) is 24 tail
 units from NB, so it runs at the core pair's current density. Its gates sit
 50 mV apart about the ladder midpoint, on an rppd divider from VREFP to
 VREFN (1/8 of VREFP - VREFN, two tap spacings). Its drain currents go into
-PMOS diodes, and 4/29 copies of them are subtracted at VBDC through a
+PMOS diodes, and 4/31 copies of them are subtracted at VBDC through a
 cascoded NMOS mirror that repeats the DAC reference stack. The unit then
 follows gm x 50 mV, and the static step is a fixed fraction of the LSB.
 
@@ -81,8 +81,8 @@ XRQM     rppd 2 x 75 um      divider, 50 mV between QP and QM
 XRQB     rppd 2 x 262.5 um   divider, QM to VREFN
 XMQT     96 um / 1 um, 24    replica tail, 150 uA
 XMQA/B   50 um / 0.5 um, 5   replica pair
-XMLA/B   290 um / 1 um, 29   PMOS diodes
-XMKA/B   40 um / 1 um, 4     4/29 copies
+XMLA/B   310 um / 1 um, 31   PMOS diodes
+XMKA/B   40 um / 1 um, 4     4/31 copies
 XMKC/D   20 um / 0.5 um, 2   sink cascode, diode and copy
 XMKN/M   8 um / 2 um, 4      sink, diode and copy
 =======  ==================  ============================================
@@ -127,11 +127,12 @@ still on, and the current of each branch.
 4. Results
 ==========
 
-The trim bench ran on revision 39626bf, one trip at a time (two decks of
-eight slices each), with the three sign-off corners and the three range
-crossings of the crossings configuration. The step is the least and largest
-decided step over the 16 codes, in mV, and every trip is monotonic. The old
-figures of trip 8 are those of the design review.
+The trim bench first ran with a ratio of 4/29, on revision 39626bf, one
+trip at a time (two decks of eight slices each), at the three sign-off
+corners and the three range crossings of the crossings configuration. The
+step is the least and largest decided step over the 16 codes, in mV, and
+every trip is monotonic. The old figures of trip 8 are those of the design
+review.
 
 ==========================  ===========  ===========  ===========  ===========
 Corner                      Trip 1       Trip 8       Trip 15      Trip 8, old
@@ -144,10 +145,24 @@ ff, 1.08 V, 85 C            4.62-5.09    4.38-4.62    4.62-5.09    5.32-5.55
 ff, 1.32 V, -20 C           3.45-3.68    3.45-3.56    3.45-3.68    3.21-3.68
 ==========================  ===========  ===========  ===========  ===========
 
-The step now spans 3.45 to 5.09 mV over the range, against 3.21 to 6.38
-mV before. At ff, 1.08 V, 85 C the end trips still read up to 5.09 mV,
-above the specification's 5 mV, because the supply share of section 2
-remains.
+With 4/29 the step spanned 3.45 to 5.09 mV over the range, against 3.21 to
+6.38 mV before, and the end trips at ff, 1.08 V, 85 C still read above the
+specification's 5 mV, because the supply share of section 2 remains. The
+spread of 1.48 to 1 fits inside 3 to 5 mV (1.67 to 1) but not inside 3.5 to
+4.5 mV, so the ratio was set to 4/31, which puts the extremes at the same
+distance from both limits on a log scale. The runs with 4/31 (revision
+ebe1472, trim bench one or two trips a run) gave the figures below.
+
+==========================  ====================  ===========
+Corner                      Trips 1 and 15        Trip 8
+==========================  ====================  ===========
+ff_hot                      3.45-3.56             not run
+ff, 1.08 V, 85 C            4.38-4.73             not run
+ff, 1.32 V, -20 C           3.21-3.45             3.21-3.45
+==========================  ====================  ===========
+
+The sign-off corners and ss, 1.08 V, 85 C with 4/31 are in the results of
+the sign-off run and of the crossings configuration.
 
 The bias bench gave the figures below (schematic, host mirror from a supply
 at AVDD).
@@ -190,6 +205,5 @@ The decided step still grows by about 18% from 1.32 V to 1.08 V at 85 C.
 The share gained after sampling is set in the core, so it must be fixed
 there, for example with a DAC current switched off while the core
 regenerates. Scaling the reference alone cannot fit the whole range into
-3.5 to 4.5 mV, because the measured spread is 1.48 to 1. A reference 3%
-lower would move the extremes to about 3.35 and 4.94 mV, inside the 3 to
-5 mV of the specification, but this was not run.
+the aim of 3.5 to 4.5 mV, because the measured spread is 1.48 to 1, and the
+ff, 1.32 V, -20 C crossing reads 3.21 mV with 4/31.

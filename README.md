@@ -13,7 +13,7 @@ VINP, VINM ──┬── slice A[k]: ref switches, preamp_latch + trim_dac, L1
              │                                                                   ├─ twin_mux ── DOUT[k]
              └── slice B[k]: the same, with its own trim code                    ┘     (SEL[k], PD)
 CLK ── clock_buffer (root) ── spine ── clock_buffer in each slice (gated by EN)
-IBIAS, VREFP ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
+IBIAS, VREFP, VREFN ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
 waktrim_ctrl: D ── synchronisers ── search ── CAL, SEL, codes ── trim register ── SDO, SDI
 ```
 
@@ -29,7 +29,7 @@ The macro's pins are listed below. Digital pins swing between VSS and DVDD.
 |---|---|---|
 | VINP, VINM | in | differential input, 0.5 to 0.9 V each, common mode 0.70 V |
 | VREFP, VREFN | in | ladder ends, 0.90 V and 0.50 V from the system |
-| IBIAS | in | 50 uA sunk by the macro |
+| IBIAS | in | 50 uA sunk by the macro into one diode, pin at 0.65 V or less; open in power-down |
 | CLK | in | sampling clock, rising edge samples, 50% duty |
 | PD | in | high powers the whole macro down |
 | CAL | in | high opens the series reference switches and shunts each pair's reference gate to its input; inputs must then be held at their common mode |
@@ -38,7 +38,7 @@ The macro's pins are listed below. Digital pins swing between VSS and DVDD.
 | D1 to D15 | out | thermometer word; D{k} is high when VINP - VINM is above (k - 8) x 50 mV |
 | AVDD, DVDD, VSS | supply | 1.08 to 1.32 V analog and digital supplies, common ground |
 
-The trim code sets the comparator threshold. Code 0 forces the decision low, and each step up moves the threshold down by one trim step (3.8 to 4.7 mV over the corners, from a binary DAC of 2.55 uA units), over about +-30 mV. The calibration search relies on this polarity. The ports of waktrim_ctrl, its timing and the fuse map are in the datasheet and the trim procedure.
+The trim code sets the comparator threshold. Code 0 forces the decision low, and each step up moves the threshold down by one trim step, over about +-30 mV. The DAC unit is set by a replica of one core pair whose gates sit 1/8 of VREFP - VREFN apart, so the step follows the pairs' transconductance and stays between 3.2 and 4.8 mV over the whole supply and temperature range. The calibration search relies on this polarity. The ports of waktrim_ctrl, its timing and the fuse map are in the datasheet and the trim procedure.
 
 ## 3. Results
 
@@ -112,9 +112,9 @@ Two commands cover the set-up and the work:
 | Command | What it does |
 |---|---|
 | `make ramp` | installs the Python packages, draws and extracts the front end, simulates the whole ADC over a 128-cycle ramp at the typical corner (at 500 MS/s, and at 1 GS/s for the stretch row) and writes `build/ramp_tt.png` (codes against input at 500 MS/s) |
-| `make test` | installs the Python packages, runs the measurement tests (pytest), draws and extracts the front end, and runs `signoff run` on every configuration in `signoff/`, `waktrim.toml` first |
+| `make test` | installs the Python packages, runs the measurement tests (pytest), draws and extracts the front end, and runs `signoff run` on every configuration in `signoff/`: `waktrim.toml` first, then `front_end.toml` and `crossings.toml` beside it once it leaves cores idle |
 
-`make layout` draws the front end (`build/layout/front_end.gds`) and writes its extracted netlist (`build/layout/front_end.spice`), which every bench simulates. `make offset`, `make trim`, `make resolve`, `make memory`, `make margin`, `make kick`, `make cal` and `make cal-logic` run one bench at one corner (`CORNER=ss_cold` picks another), and `make core-resolve` runs the front end's own resolve bench the same way. `make model` builds the model's Verilator testbench, `make logic` runs the sequencer testbench and the reset test in Icarus, and `make flow` takes waktrim_ctrl through the OpenROAD flow and times it at the slow and fast corners. The runs that continuous integration does not make are listed below, and their results are in the bench record (waktrim benches and CPU use).
+`make layout` draws the front end (`build/layout/front_end.gds`) and writes its extracted netlist (`build/layout/front_end.spice`), which every bench simulates. `make offset`, `make trim`, `make resolve`, `make memory`, `make margin`, `make kick`, `make cal`, `make bias` and `make cal-logic` run one bench at one corner (`CORNER=ss_cold` picks another), and `make core-resolve` runs the front end's own resolve bench the same way. `make model` builds the model's Verilator testbench, `make logic` runs the sequencer testbench and the reset test in Icarus, and `make flow` takes waktrim_ctrl through the OpenROAD flow and times it at the slow and fast corners. The runs that continuous integration does not make are listed below, and their results are in the bench record (waktrim benches and CPU use).
 
 | Command | What it does |
 |---|---|
@@ -141,5 +141,5 @@ The repository is laid out as follows.
 | `flow/` | the OpenROAD flow configuration, constraints and the script that runs it |
 | `waktrim/` | the Python measurement package |
 | `tests/` | pytest for the measurement code; `tests/cases/` own inputs, `tests/faults/` planted-fault patches |
-| `signoff/` | `waktrim.toml` and `front_end.toml`, the locked `waktrim.limits.toml` and `front_end.limits.toml`, and `pending` |
+| `signoff/` | `waktrim.toml`, `front_end.toml` and `crossings.toml`, the locked `waktrim.limits.toml` and `front_end.limits.toml`, and `pending` |
 | `doc/` | datasheet, trim procedure, design review table, bench record, design notes with each failure, cause and fix, figures |
