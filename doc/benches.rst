@@ -101,10 +101,20 @@ the benches.
        cascodes, tails, DAC sinks and DAC cascodes) is judged 20 ps before CK
        rises at the core, the cross-coupled pair once it carries half the
        tail current.
-     - least_margin_mv (Vds - Vdsat, 30 mV or more asked), the same by
-       device group and case, cascode_draw_ua (what the cascode on the high
-       output draws beyond its DAC share while the core regenerates),
+     - trip_margin_mv (least Vds - Vdsat with the input at the trip point,
+       30 mV or more asked) and least_margin_mv (the same with full-scale
+       inputs), each with its trip, common mode, case and device, the same
+       by device group and case, cascode_draw_ua (what the cascode on the
+       high output draws beyond its DAC share while the core regenerates),
        switch_ron_ohm (worst series reference switch, 200 ps before the edge)
+   * - bias
+     - The bias cell alone, fed from the host-side PMOS mirror at AVDD, its
+       references at 0.90 and 0.50 V, and the wire and gate load of 30
+       slices on each line. One operating point with PD low, then one with
+       PD high and the host's source still on.
+     - pin_v (IBIAS pin with 50 uA flowing), pd_pin_na (pin current in
+       power-down), dac_reference_ua, the current of every branch and the
+       level of every bias line
    * - kick
      - Whole ADC as in the ramp bench, 16 sampling edges of full-scale steps
        and a short staircase up and down (kick and CAL benches document).

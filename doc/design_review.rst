@@ -10,7 +10,10 @@ in the plan and worked concrete cases by hand (R1 to R11). A second review of
 the plan added cases S1 to S3. A review of the first circuit, its benches and
 its run times added R12 to R23, R28 and R29, and a review of the plan of work
 after it added R24 to R27, which belong to the layout, the model and the
-calibration logic. Each finding below names its failing case, its severity,
+calibration logic. A review of the built macro added R30 to R38, and a
+review of the plan of work after it R39 to R44. Rows R31 to R35, R37, R38
+and R41 belong to later work and are added when it is built. Each finding
+below names its failing case, its severity,
 the fix taken into the circuit or the benches, and the bench or run that
 covers it. The results are schematic figures from the sign-off run of
 revision 925a75b, before the front end was drawn, unless a row names another
@@ -348,3 +351,85 @@ The table lists every finding in the order of the review.
        100 minutes).
      - bench record in the benches document.
      - ramp runs 47.4 to 54.7 CPU minutes at 500 MS/s and 34.7 at 1 GS/s, time-out 100 minutes.
+   * - R30
+     - The trim step left its window inside the operating range (trip 15
+       5.55 to 6.38 mV at 1.08 V and 85 C, trip 8 3.21 to 3.68 mV at
+       ff, 1.32 V, -20 C), because the DAC unit was a fixed copy of IBIAS
+       while the pairs' gm falls with temperature; and the end trips lost
+       headroom at the trip point at low supply and hot.
+     - serious
+     - The DAC reference is 4/31 of the split current of a replica of one
+       core pair whose gates sit 1/8 of VREFP - VREFN apart, so the unit
+       follows gm (design note on the bias cell). The step still grows
+       about 18% from 1.32 to 1.08 V at 85 C, from the share of the step
+       gained after sampling in the core. The headroom row was split into
+       trip-point and full-scale cases; a clocked capacitor level shifter
+       for VBC was built and settled below the present VBC, and the stack
+       budget shows that no VBC closes the trip point at 1.08 V and 85 C
+       with the present front end (design note on the stack budget at the
+       trip point).
+     - trim_step in signoff/waktrim.toml and trim_step_t1, trim_step_t8,
+       trim_step_t15 in signoff/crossings.toml (ss_hot, ff_hot_low,
+       ff_cold); headroom and headroom_trip in both.
+     - @@R30@@
+   * - R36
+     - Two stacked diodes held the IBIAS pin at 0.955 V at ss_cold, leaving
+       a host's source 125 mV, and power-down grounded the pin.
+     - moderate
+     - One diode at the pin behind a series switch that opens in
+       power-down, and the mirror cascode biased from a branch of its own.
+       Every bench feeds IBIAS from a host-side PMOS mirror.
+     - bias bench, rows ibias_pin (0.65 V) and ibias_pd_current (100 nA).
+     - @@R36@@
+   * - R39
+     - The CI budget contradicted itself, and the planned additions would
+       have taken the run past 118 minutes with the configurations run one
+       after another.
+     - serious
+     - One budget (100 minutes on 8 cores on the slower machine, no run over
+       65). The trim bench bisects each code in a narrow window about the
+       line through codes 0 and 15, and the configurations run side by side
+       (design note on the continuous-integration time).
+     - the whole .ci/run, timed.
+     - @@R39@@
+   * - R40
+     - A capacitor level shifter would start unshifted in every bisection
+       that starts from a fresh operating point.
+     - serious
+     - The shifter was not adopted (R30), so no node without a DC path was
+       added. Its preset by an initial condition is described in the design
+       note on the stack budget at the trip point, and the comparison of a
+       preset first decision with one after a full start-up was not run.
+     - not run, because nothing uses the shifter.
+     - not run.
+   * - R42
+     - The planted trim-DAC fault enlarged the unit by a third and would not
+       be caught once the step sat under 3.75 mV.
+     - serious
+     - The slip is restated against the gm-replica reference: the DAC
+       reference diode with two of its four unit fingers, which doubles
+       every unit.
+     - fault dac_reference_short_finger in signoff/waktrim.toml, fails
+       trim_step.
+     - @@R42@@
+   * - R43
+     - Kick and the trim step at trip 8 were asked for at every crossing but
+       had no row there.
+     - serious
+     - signoff/crossings.toml judges kick, CAL residual, resolve, late step,
+       core swing, decision memory, both headroom rows and cascode draw at
+       ss_hot and ff_hot_low, and the trim step at trips 1, 8 and 15 there
+       and at ff_cold.
+     - signoff/crossings.toml in CI.
+     - @@R43@@
+   * - R44
+     - Splitting the headroom row was counted as an attempt on its
+       full-scale cases.
+     - moderate
+     - The split is not counted. The level shifter was tried on both sets
+       of cases and made the full-scale cases worse (-104.7 to -232.6 mV at
+       the level it was meant to give). It is recorded as the third attempt
+       on the full-scale cases, beside the analysis in the design note on
+       the stack budget at the trip point, and the row stays pending.
+     - headroom row, pending.
+     - see R30.

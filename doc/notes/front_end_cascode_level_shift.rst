@@ -124,7 +124,7 @@ XRRM        37 um (49 um set VBC 26 mV above the           37 um
 ---------------------------------
 
 The margin bench was run on a private copy with the first version, every
-case starting from VBC preset at VBR + VTOP - VGR (section 5). VBC stayed
+case starting from VBC preset at VBR + VTOP - VGR (section 6). VBC stayed
 within 4.4 mV of the preset over each 2.2 ns case, so these figures give the
 margins at the level that the shifter is meant to reach, not at a level
 that the cell reached by itself. They are listed below with the figures
@@ -153,7 +153,7 @@ scale, so least_margin_mv falls at every corner but ff_hot.
 4.2 Start-up of the cell
 ------------------------
 
-The start-up bench (section 6) shows that neither version reaches its
+The start-up bench (section 7) shows that neither version reaches its
 intended level. With the first version the flying capacitor's plate
 charge pumped VGR up each cycle against its 3.1 uA sink, and VBC reached
 only 0.74 V at ss_cold and 0.93 V at tt after 1 us. The second version
@@ -192,7 +192,37 @@ nodes. Even then the stack closes only at the sign-off corners, by section
 3, and at ff_hot only together with a higher VBC there and wider margins
 for the DAC sinks.
 
-5. Preset in benches that start from an operating point
+5. Attempt: a higher replica target
+==================================
+
+The replica under AVDD was also given a larger pair-Vds term, with XRRM
+lengthened from 49 to 76 um, so that VBC rises where XMP2 leaves room. The
+margin bench ran on a copy of revision 08b05d5 with that change alone
+(schematic, no mismatch). The figures are listed below in mV, with the
+weakest device of trip_margin_mv beside it.
+
+==========  ==============  ===============================  ================
+Corner      trip_margin_mv  trip_margin_mv with XRRM 76 um   least_margin_mv
+            before                                           with XRRM 76 um
+==========  ==============  ===============================  ================
+tt          7.5             25.6, XMAI, trip 15, 0.725 V     -78.3
+ss_cold     -28.1           -19.7, XMAI, trip 15, 0.725 V    -78.4
+ff_hot      20.9            25.6, XMU3, trip 15, 0.725 V     -95.8
+ss_hot      -83.8           -76.2, XMAI, trip 15, 0.725 V    -153.9
+ff_hot_low  -96.3           -88.7, XMAI, trip 15, 0.725 V    -174.5
+==========  ==============  ===============================  ================
+
+The trip-point margin improved at every corner but stayed under 30 mV at
+each. At tt and ss_cold VBC then sits against the headroom of XMP2 near
+AVDD - 40 mV, at ff_hot the DAC sink of bit 3 becomes the weakest device
+whatever VBC is, and at 1.08 V and 85 C section 3 applies. The full-scale
+margin fell by 16 to 35 mV at the sign-off corners, because the cascode on
+the low output leaves saturation further. The change was not taken into
+the bias cell. This is the third recorded attempt on the trip-point cases,
+after the replica at VREFP + 25 mV (design note on headroom at the sampling
+instant) and the level shifter above.
+
+6. Preset in benches that start from an operating point
 =======================================================
 
 VBC has no DC path while PD is low, so a deck that starts from an operating
@@ -206,7 +236,7 @@ bench reports, not VBR + VTOP - VGR. The comparison of a preset first
 decision with one after a full start-up was not run, because the cell does
 not reach its intended level.
 
-6. Start-up bench
+7. Start-up bench
 =================
 
 The start-up bench of the attempt holds PD high for 10 ns, so its
@@ -218,12 +248,15 @@ over more than 0.2 mV. It also prints the final VBC, its distance from
 VBR + VTOP - VGR (shift_error_mv) and VBR. It instantiated the bias cell
 with the ports of the private copy, so it ran only with that copy.
 
-7. Status
+8. Status
 =========
 
-This is a recorded attempt on the trip-point stack, and it failed: the
-level shifter as built settles below the present VBC, and section 3 shows
-that no VBC closes the stack at 1.08 V and 85 C with the present front end.
+The level shifter and the higher replica target are recorded attempts on
+the trip-point stack, and both failed: the level shifter as built settles
+below the present VBC, the higher target leaves every corner under 30 mV,
+and section 3 shows that no VBC closes the stack at 1.08 V and 85 C with the
+present front end. With the replica at VREFP + 25 mV these are three
+attempts, and the trip-point row stays open with that analysis.
 Nothing in the macro uses the shifter, so the cell and its start-up bench
 were removed from the tree and this note keeps their description. Every
 sign-off figure still comes from the replica under AVDD. The runs were made

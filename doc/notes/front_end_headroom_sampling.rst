@@ -89,6 +89,9 @@ It moved the replica gate from 3/4 of AVDD to VREFP + 25 mV, set the replica
 current densities to those of the core, lengthened the tails to 1 um and
 took the pair-drain short out of regeneration. The headroom row stays missed.
 The split of the figure into trip-point and full-scale cases changed no
-circuit and is not an attempt. The clocked level shifter of the design note
-on the stack budget at the trip point is a recorded attempt on the
-trip-point cases only.
+circuit and is not an attempt. The clocked level shifter and a higher
+replica target, in the design note on the stack budget at the trip point,
+are the second and third recorded attempts on the trip-point cases. The
+level shifter was also judged on the full-scale cases at the level it was
+meant to give, where it made them worse, and counts as their third
+attempt.
