@@ -176,20 +176,24 @@ the time of that profile by less than 4%. The ramp deck keeps KLU and reltol
 default trtol, because trap and a looser trtol changed decisions.
 
 The table lists the time of each run in the continuous-integration run of
-revision 46f8752 on 8 cores, with the run of revision 7b77f88 in brackets
-(before the trim, model, offset and CAL benches were rearranged, design note
-on the continuous-integration time). For a deck it is ngspice's own figure
-at the end of the run (rusage, which in this build prints the elapsed time
-of the run), taken while 8 or more runs shared the 8 cores. For the trim and
-model command benches it is the CPU time of their ngspice and Verilator
-children, which they print as cpu_min, since their decks run side by side.
-The time-out of each bench in signoff/waktrim.toml is given beside it.
+revision 08b05d5 on 8 cores, with the run of revision 46f8752 in brackets.
+The two runs were made on different machines, and the same revision has
+taken 1.7 times as long on the slower one (design note on the
+continuous-integration time), so the brackets compare machines as well as
+decks, except for the trim bench, whose change is measured on one machine
+below. For a deck it is ngspice's own figure at the end of the run
+(rusage, which in this build prints the elapsed time of the run, or the sum
+of the analysis times where the deck prints only those), taken while 8 or
+more runs shared the 8 cores. For the trim and model command benches it is
+the CPU time of their ngspice and Verilator children, which they print as
+cpu_min, since their decks run side by side. The time-out of each bench in
+its configuration is given beside it.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 12 12 12 12 18
 
-   * - Bench (7b77f88 in brackets)
+   * - Bench (46f8752 in brackets)
      - Runs
      - tt
      - ss_cold
@@ -197,73 +201,85 @@ The time-out of each bench in signoff/waktrim.toml is given beside it.
      - Time-out
    * - ramp, 128 cycles, 500 MS/s
      - 1 a corner
-     - 61.7 min (71.5)
-     - 57.0 min (63.8)
-     - 61.5 min (71.6)
+     - 37.5 min (61.7)
+     - 34.2 min (57.0)
+     - 37.4 min (61.5)
      - 110 min
    * - ramp, 128 cycles, 1 GS/s (stretch)
      - 1 at tt
-     - 34.0 min (43.2)
+     - 23.0 min (34.0)
      -
      -
      - 110 min
    * - kick
      - 1 a corner
-     - 5.9 min (9.7)
-     - 5.0 min (7.9)
-     - 5.8 min (8.9)
+     - 4.7 min (5.9)
+     - 4.0 min (5.0)
+     - 4.4 min (5.8)
      - 20 min
    * - cal
      - 1 a corner
-     - 6.5 min (15.2)
-     - 6.2 min (13.4)
-     - 6.7 min (15.5)
+     - 3.6 min (6.5)
+     - 3.5 min (6.2)
+     - 4.1 min (6.7)
      - 30 min
    * - cal_logic
      - 1 a corner
-     - 13.1 min (19.8)
-     - 12.4 min (18.8)
-     - 13.4 min (21.6)
+     - 7.3 min (13.1)
+     - 7.2 min (12.4)
+     - 7.2 min (13.4)
      - 35 min
    * - offset, 30 samples a corner
      - 90
-     - 0.9 to 1.4 min a sample, 34.6 in all
-     - 0.9 to 1.2 min, 30.7 in all
-     - 0.8 to 1.9 min, 32.6 in all
+     - 0.50 to 0.77 min a sample, 18.1 in all (34.6)
+     - 0.49 to 0.73 min, 17.7 in all (30.7)
+     - 0.44 to 0.69 min, 16.8 in all (32.6)
      - 30 min a run
    * - trim, six decks side by side, CPU time
      - 1 a corner
-     - 24.7 min (34.7)
-     - 23.8 min (31.5)
-     - 22.6 min (27.6)
+     - 12.3 min (24.7)
+     - 10.7 min (23.8)
+     - 10.7 min (22.6)
      - 45 min
    * - resolve
      - 1 a corner
-     - 8.0 min (4.0)
-     - 8.1 min (3.6)
-     - 5.6 min (3.4)
+     - 3.1 min (8.0)
+     - 3.5 min (8.1)
+     - 4.5 min (5.6)
      - 30 min
    * - memory
      - 1 a corner
-     - 2.3 min (3.9)
-     - 2.1 min (3.5)
-     - 2.1 min (3.4)
+     - 2.0 min (2.3)
+     - 1.6 min (2.1)
+     - 1.6 min (2.1)
+     - 30 min
+   * - margin (sum of analysis times)
+     - 1 a corner
+     - 1.0 min
+     - 1.0 min
+     - 1.0 min
+     - 30 min
+   * - bias
+     - 1 a corner
+     - 0.6 s
+     - 0.3 s
+     - 0.3 s
      - 30 min
    * - front end, core_resolve (signoff/front_end.toml)
      - 1 a corner
-     - 0.6 min
-     - 0.5 min
-     - 0.6 min
+     - 0.3 min (0.6)
+     - 0.4 min (0.5)
+     - 0.4 min (0.6)
      - 30 min
    * - model, nominal run with the 32-cycle ramp, CPU time
      - 1 at tt
-     - 23.1 min (28.0)
+     - 14.8 min (23.1)
      -
      -
      - 45 min
    * - model, mismatch samples, CPU time
      - 3 at tt
-     - 8.8 to 9.5 min (11.2 to 11.5)
+     - 5.3 to 6.0 min (8.8 to 9.5)
      -
      -
      - 45 min
@@ -322,24 +338,29 @@ the offset and trim benches, still start after a reset (design note on the
 continuous-integration time).
 
 The extracted front end carries 433 capacitors a slice and the same 65 MOS
-devices as the schematic, so the whole ADC keeps 4,525 PSP devices. Its runs
-take 10 to 35% longer than the schematic's. The 128-cycle ramp misses its
-target of 40 CPU minutes and the longest run's 45 minutes, and the four
-ramps (214 minutes) miss their budget of 150. The trim and CAL benches are
-over their budgets of 4 and 3 minutes, because every bisection point of
-their many slices starts from a gmin-stepped operating point. The model
-bench misses 15 minutes nominal (the 32-cycle ramp alone takes about 19) and
-8 minutes a sample (8.8 to 9.5). The front end's own
-configuration adds about 2 CPU minutes.
+devices as the schematic, and the bias cell added 20 devices with its gm
+replica and the new IBIAS pin, so the whole ADC holds 4,545 PSP devices. The extracted runs take
+10 to 35% longer than the schematic's. On this machine the 128-cycle ramp
+meets the longest run's 45 minutes (34 to 38) but not its target of 40 CPU
+minutes at every corner, and the four ramps (132 minutes) meet their budget
+of 150. The trim bench (11 to 12 minutes a corner) and the CAL bench (3.5 to
+4.1) remain over their budgets of 4 and 3 minutes, because every bisection
+point of their many slices starts from a gmin-stepped operating point. The
+model bench meets 15 minutes nominal (14.8) and 8 minutes a sample (5.3 to
+6.0).
 
-In the run of revision 46f8752 the spec check took 66 minutes (3,938 s) and
-the fault check 12 minutes (701 s), and the whole .ci/run 79 minutes and 589
-CPU minutes, where the run of revision 7b77f88 took 99, 42 and 144 minutes
-(787 CPU minutes). A run of revision 7fa1eef, whose bisections moved their
-inputs by alter (design note on the continuous-integration time), took 68
-minutes. The whole run still misses the aim of 30 minutes and the budget of
-60 minutes on 8 cores, and stays inside the 120 minutes of continuous
-integration.
+In the run of revision 08b05d5 the spec check of signoff/waktrim.toml took
+40 minutes (2,406 s) and its fault check 7 minutes (400 s). The crossings
+configuration started when waktrim.toml ended, 12 minutes for its rows
+(693 s, 49 CPU minutes: trim 8.7 to 9.8 minutes a corner, kick 3.5 to 4.0,
+CAL 3.2 to 3.6, memory 1.3 to 1.5, resolve 1.1 to 1.2, margin 1.0), beside
+the front end's configuration. The whole .ci/run took 59 minutes of wall
+time and 394 CPU minutes (user and system time of /usr/bin/time). The run
+of revision 46f8752 took 66, 12 and 79 minutes and 589 CPU minutes on
+another machine, where an earlier revision ran 1.7 times as long as on a
+faster one, so the slower machine may need about 100 minutes for this
+revision. The whole run meets the budget of 100 minutes on this machine and
+misses the aim of 30.
 
 The logic bench has no ngspice run. Its time is the user time of its
 iverilog and vvp children as bash's ``times`` prints it at the end of
@@ -649,3 +670,10 @@ is that of a run whose post script failed. A second run with ``-j 3``, once
 the open items were listed in signoff/pending, gave the same figures and
 SIGNOFF OPEN in 16.8 minutes of wall time and 47.7 CPU minutes, the trim
 bench 9.13, 8.78 and 9.82 CPU minutes at ss_hot, ff_hot_low and ff_cold.
+
+In the continuous-integration run of revision 08b05d5, with the gm-replica
+DAC reference, the configuration started when waktrim.toml ended and took
+12 minutes (693 s) for its rows. Its figures are in the README results.
+The trim step met 3 to 5 mV at all three corners (3.80 to 4.27, 4.03 to
+4.73 and 3.21 to 3.45 mV), and resolve met at both hot corners; every other
+row missed and is listed in signoff/pending.

@@ -149,9 +149,10 @@ trim_step                 trim.step_mv, trips 1, 8    ss_hot, ff_hot_low,
                           and 15                      ff_cold
 ========================  ==========================  ==========================
 
-headroom_trip reads the trip-point figure that the margin bench does not
-print yet, so the row fails as not measured until it does. headroom_full_scale
-reads least_margin_mv, which still covers the trip-point cases as well.
+headroom_trip reads the trip-point figure of the margin bench and
+headroom_full_scale its full-scale figure. In the first run below the bench
+did not print the trip-point figure yet, and least_margin_mv still covered
+every case.
 
 10. First run in continuous integration form
 ============================================
@@ -228,3 +229,33 @@ memory, s         92          100
 margin, s         71          58
 trim, min         8.64        8.39        9.32
 ================  ==========  ==========  ==========
+
+11. Run with the gm-replica DAC reference
+=========================================
+
+The continuous-integration run of revision 08b05d5 judged the same rows
+with the trim DAC reference taken from the gm replica (design note on the
+bias cell) and the margin bench split into trip-point and full-scale cases.
+The table gives the worst figure of each row at each corner.
+
+========================  ========  ====================  ====================  ====================
+Row, unit                 Limit     ss_hot                ff_hot_low            ff_cold
+========================  ========  ====================  ====================  ====================
+kick, mV                  1 max     not measured          not measured
+cal_residual, mV          4 max     1.95                  5.08
+resolve, ns               2 max     1.279                 1.143
+late_step, wrong of 24    0 max     4                     2
+core_swing, mV            80 min    57.2                  120.5
+decision_memory, mV       1 max     5.94                  1.88
+headroom_trip, mV         30 min    -83.8                 -96.3
+headroom_full_scale, mV   30 min    -157.5                -177.6
+regen_cascode_draw, uA    10 max    11.2                  14.3
+trim_step, mV             3 to 5    3.80 to 4.27          4.03 to 4.73          3.21 to 3.45
+========================  ========  ====================  ====================  ====================
+
+The trim step now meets its limit at all three corners. With the new bias
+cell the decision memory at ss_hot read 5.94 mV against 6.87 mV before, and
+the least core swing there 57.2 mV against 46.4 mV. What moved them was not
+isolated. The kick bench still stopped at
+its input check at both corners. Every other row stays missed for the causes
+given above and in the design note on the stack budget at the trip point.
