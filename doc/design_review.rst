@@ -371,7 +371,14 @@ The table lists every finding in the order of the review.
      - trim_step in signoff/waktrim.toml and trim_step_t1, trim_step_t8,
        trim_step_t15 in signoff/crossings.toml (ss_hot, ff_hot_low,
        ff_cold); headroom and headroom_trip in both.
-     - @@R30@@
+     - continuous-integration run of revision 08b05d5 (extracted front
+       end): trim steps of 3.45 to 3.68 mV at tt and ss_cold and 3.21 to
+       3.80 mV at ff_hot, and 3.80 to 4.27, 4.03 to 4.73 and 3.21 to
+       3.45 mV at ss_hot, ff_hot_low and ff_cold, all monotonic (3.21 to
+       6.38 mV before); the aim of 3.5 to 4.5 mV is missed at ff_hot,
+       ff_hot_low and ff_cold. headroom_trip 7.5, -28.1 and 20.9 mV at the
+       sign-off corners and -83.8 and -96.3 mV at the crossings (schematic),
+       open with three recorded attempts.
    * - R36
      - Two stacked diodes held the IBIAS pin at 0.955 V at ss_cold, leaving
        a host's source 125 mV, and power-down grounded the pin.
@@ -380,7 +387,9 @@ The table lists every finding in the order of the review.
        power-down, and the mirror cascode biased from a branch of its own.
        Every bench feeds IBIAS from a host-side PMOS mirror.
      - bias bench, rows ibias_pin (0.65 V) and ibias_pd_current (100 nA).
-     - @@R36@@
+     - IBIAS pin at 0.387, 0.526 and 0.310 V at tt, ss_cold and
+       ff_hot, and 0.4, 0.004 and 18 nA in power-down (schematic,
+       continuous-integration run of revision 08b05d5).
    * - R39
      - The CI budget contradicted itself, and the planned additions would
        have taken the run past 118 minutes with the configurations run one
@@ -391,7 +400,11 @@ The table lists every finding in the order of the review.
        line through codes 0 and 15, and the configurations run side by side
        (design note on the continuous-integration time).
      - the whole .ci/run, timed.
-     - @@R39@@
+     - continuous-integration run of revision 08b05d5: 59 minutes and
+       394 CPU minutes on 8 cores, the trim bench 10.7 to 12.3 CPU minutes
+       a corner (22.6 to 24.7 before, on another machine; 15.8 against 10.0
+       minutes at tt on one machine, design note on the
+       continuous-integration time).
    * - R40
      - A capacitor level shifter would start unshifted in every bisection
        that starts from a fresh operating point.
@@ -411,7 +424,9 @@ The table lists every finding in the order of the review.
        every unit.
      - fault dac_reference_short_finger in signoff/waktrim.toml, fails
        trim_step.
-     - @@R42@@
+     - caught in the continuous-integration run of revision 08b05d5:
+       steps of 6.61 to 7.20 mV at tt and ss_cold and 6.61 to 7.08 mV at
+       ff_hot, against 5 mV.
    * - R43
      - Kick and the trim step at trip 8 were asked for at every crossing but
        had no row there.
@@ -421,7 +436,10 @@ The table lists every finding in the order of the review.
        ss_hot and ff_hot_low, and the trim step at trips 1, 8 and 15 there
        and at ff_cold.
      - signoff/crossings.toml in CI.
-     - @@R43@@
+     - continuous-integration run of revision 08b05d5: the trim step met
+       at every crossing, resolve met, the kick bench stopped at its input
+       check at both corners, and the other rows are open in
+       signoff/pending.
    * - R44
      - Splitting the headroom row was counted as an attempt on its
        full-scale cases.

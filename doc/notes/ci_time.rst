@@ -147,3 +147,15 @@ machine, design note on the range crossings), so the whole run needs about
 640 CPU minutes against 589. No whole ``.ci/run`` has been made with these
 changes, so its time, and whether 50 minutes is the right delay, are still
 to be measured.
+
+The whole ``.ci/run`` of revision 08b05d5, which also carries the gm-replica
+DAC reference and the bias bench, was made once on a clean clone with an
+empty HOME on 8 cores. It took 59 minutes of wall time and 394 CPU minutes.
+signoff/waktrim.toml took 40 minutes for its rows and 7 for its faults, so
+it ended before the 50-minute delay, and the crossings and front-end
+configurations started then and ended 12 minutes later. The trim bench took
+10.7 to 12.3 CPU minutes a corner there and 8.7 to 9.8 at the crossings.
+This machine is of the faster kind (its 128-cycle ramps took 34 to 38
+minutes against 57 to 62 in the run of revision 46f8752), so on the slower
+kind the same run may take about 100 minutes, at the budget, and there the
+50-minute delay will start the crossings beside the last ramps.
