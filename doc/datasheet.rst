@@ -27,7 +27,7 @@ register.
                 │                                                                   ├─ twin_mux ── D[k]
                 └── slice B[k]: the same, with its own trim code                    ┘  (SEL[k], PD)
    CLK ── clock_buffer (root) ── spine ── clock_buffer in each slice (gated by EN)
-   IBIAS, VREFP ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
+   IBIAS, VREFP, VREFN ── bias (PD) ── VBN, VBC, VBD, VBDC to every slice
    waktrim_ctrl: D ── synchronisers ── search ── CAL, SEL, codes ── trim register ── SDO, SDI
 
 The front end of each slice (core, trim DAC and reference switches) is drawn
@@ -55,7 +55,9 @@ The macro's pins are listed below. Digital pins swing between VSS and DVDD.
      - ladder ends, 0.90 V and 0.50 V
    * - IBIAS
      - in
-     - 50 uA sunk by the macro
+     - 50 uA sunk by the macro into one diode, pin at 0.65 V or less, so a
+       host's source from AVDD keeps 0.43 V or more at 1.08 V; open in
+       power-down
    * - CLK
      - in
      - sampling clock, rising edge samples, 50% duty
@@ -167,7 +169,7 @@ view and the run that made it. "Extracted" means the front end's extracted
 netlist (Magic, capacitance only) in every slice, with the ladder, bias,
 clock buffers, latches, flip-flops and muxes as schematic cells with
 estimated wire loads. The sign-off run is ``.ci/run`` on a clean clone of
-revision 46f8752 with an empty HOME (``signoff run`` on every configuration).
+revision 08b05d5 with an empty HOME (``signoff run`` on every configuration).
 
 4.1 Transistors, extracted front end
 ------------------------------------
@@ -186,9 +188,9 @@ The figures below come from the sign-off run.
      - Status
    * - Ramp transition error, 128-cycle ramp
      - 0.5 LSB
-     - 0.091 LSB
+     - 0.076 LSB
      - 0.086 LSB
-     - 0.128 LSB
+     - 0.079 LSB
      - met
    * - Codes seen, 128-cycle ramp, 500 MS/s
      - 16
@@ -204,33 +206,33 @@ The figures below come from the sign-off run.
      - met
    * - Offset sigma before trim, trip 8, 30 samples
      - 10 mV
-     - 2.38 mV
-     - 2.27 mV
-     - 2.67 mV
+     - 1.94 mV
+     - 1.94 mV
+     - 2.25 mV
      - met
    * - Offset sigma, trips 1 and 15 at 0.675 and 0.725 V
      - 10 mV
-     - 2.61, 2.25 mV
-     - 2.27, 2.11 mV
-     - 2.60, 2.51 mV
+     - 2.78, 2.23 mV
+     - 2.89, 2.14 mV
+     - 3.24, 2.55 mV
      - met
    * - Trim step by decision, trips 1, 8, 15, monotonic
      - 3 to 5 mV
-     - 4.03 to 4.27 mV
-     - 3.80 to 4.03 mV
-     - 4.50 to 4.62 mV
+     - 3.45 to 3.68 mV
+     - 3.45 to 3.68 mV
+     - 3.21 to 3.80 mV
      - met
    * - Resolve time, 5 mV beyond the threshold
      - 2 ns
      - 1.12 ns
-     - 1.20 ns
+     - 1.205 ns
      - 1.08 ns
      - met
    * - Power, 500 MS/s
      - 20 mW at tt
-     - 11.39 mW
-     - 8.91 mW
-     - 14.25 mW
+     - 11.52 mW
+     - 8.99 mW
+     - 14.41 mW
      - met
    * - Latency, sampling edge to D
      - 1.5 to 2.0 periods
@@ -240,9 +242,9 @@ The figures below come from the sign-off run.
      - met
    * - Core swing at CK falling, 5 mV input
      - 80 mV min
-     - 418 mV
-     - 365 mV
-     - 400 mV
+     - 416 mV
+     - 361 mV
+     - 399 mV
      - met
    * - Wrong decisions, late steps and small inputs
      - 0
@@ -253,36 +255,36 @@ The figures below come from the sign-off run.
    * - Decision memory
      - 1 mV
      - 2.50 mV
-     - 2.50 mV
+     - 2.19 mV
      - 2.19 mV
      - missed
    * - Decision-dependent kick
      - 1 mV
-     - 1.76 mV
-     - 2.62 mV
-     - 1.94 mV
+     - 1.79 mV
+     - 2.48 mV
+     - 1.99 mV
      - missed
    * - CAL codes of four seeded twins
      - 16, 1-15, 1-15, -1
      - 16, 12, 4, -1
      - 16, 12, 4, -1
-     - 16, 11, 4, -1
+     - 16, 12, 4, -1
      - met
    * - Offset left after the CAL search
      - 4 mV
-     - 5.08 mV
      - 3.52 mV
-     - 1.95 mV
-     - missed at tt
+     - 4.30 mV
+     - 3.52 mV
+     - missed at ss_cold
    * - CAL search by waktrim_ctrl through d_cosim, trip 1: A code, B code
      - 0, 1 to 15
+     - 0, 2
+     - 0, 2
      - 0, 3
-     - 0, 3
-     - 0, 4
      - met
    * - Model and transistors, largest transition difference
      - 0.1 LSB
-     - 0.032 LSB
+     - 0.025 LSB
      - 
      - 
      - met
@@ -361,38 +363,38 @@ samples.
    * - Instances with DNL within 0.25 LSB
      - 95% min
      - 100.0%
-     - 99.6 to 100.0%
+     - 60.4 to 100.0%
    * - Worst DNL of any instance
      - 
-     - 0.111 LSB
-     - 0.317 LSB
+     - 0.099 LSB
+     - 0.515 LSB
    * - Instances with ENOB of 3.7 bits or more at 100.2 MHz
      - 95% min
      - 100.0%
      - 100.0%
    * - Least ENOB at 100.2 MHz
      - 
-     - 3.939 bits
-     - 3.903 bits
+     - 3.943 bits
+     - 3.755 bits
    * - Instances with ENOB of 3.85 bits or more at 10.1 MHz (stretch)
      - 95% min
      - 100.0%
      - 100.0%
    * - Offset sigma, transition less tap (stretch)
      - 
-     - 1.22 to 1.26 mV
-     - 1.75 to 2.52 mV
+     - 1.07 to 1.10 mV
+     - 2.50 to 5.04 mV
    * - Trim step of the model (mean of 30 slices)
      - 
-     - 4.15 to 4.30 mV
+     - 3.58 to 3.63 mV
      - 
    * - Input-referred noise, estimate from .noise
      - 
-     - 244 to 246 uV rms
+     - 244 uV rms
      - 
    * - Regeneration time constant
      - 
-     - 152 to 154 ps
+     - 156 to 159 ps
      - 
 
 4.4 Calibration logic
@@ -429,6 +431,61 @@ parasitics.
      - 
      - 2,385, 334
 
+4.5 Range crossings
+-------------------
+
+The crossings of the supply and temperature ranges that the sign-off corners
+leave out are judged by their own configuration in the same run, at ss_hot
+(slow, 1.08 V, 85 C), ff_hot_low (fast, 1.08 V, 85 C) and ff_cold (fast,
+1.32 V, -20 C). The table lists the rows that it meets and the IBIAS pin,
+which the bias bench judges at the sign-off corners (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12 10
+
+   * - Parameter
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold
+     - Status
+   * - Trim step by decision, trips 1, 8, 15, monotonic
+     - 3 to 5 mV
+     - 3.80 to 4.27 mV
+     - 4.03 to 4.73 mV
+     - 3.21 to 3.45 mV
+     - met
+   * - Resolve time, 5 mV beyond the threshold
+     - 2 ns
+     - 1.28 ns
+     - 1.14 ns
+     -
+     - met
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12 10
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - IBIAS pin, 50 uA from a host PMOS mirror
+     - 0.65 V
+     - 0.387 V
+     - 0.526 V
+     - 0.310 V
+     - met
+   * - IBIAS pin current in power-down
+     - 100 nA
+     - 0.4 nA
+     - 0.004 nA
+     - 18 nA
+     - met
+
 5. Offsets before and after trim
 ================================
 
@@ -449,26 +506,26 @@ The table lists them.
      - Result
    * - Sigma before trim, trip 8 (trips 1, 15), tt
      - transistors, extracted, 30 samples
-     - 2.38 mV (2.61, 2.25 mV)
+     - 1.94 mV (2.78, 2.23 mV)
    * - Sigma before trim, ss_cold and ff_hot, trip 8
      - transistors, extracted, 30 samples
-     - 2.27 and 2.67 mV
+     - 1.94 and 2.25 mV
    * - Left after the CAL search, trips 1 and 15, seeded twins
      - transistors, extracted
-     - 5.08 mV at tt, 3.52 at ss_cold, 1.95 at ff_hot
+     - 3.52 mV at tt, 4.30 at ss_cold, 3.52 at ff_hot
    * - Sigma before trim, all trips
      - model, 3 x 500 instances
-     - 1.75 to 2.52 mV
+     - 2.50 to 5.04 mV
    * - Sigma after trim, all trips
      - model, 3 x 500 instances
-     - 1.22 to 1.26 mV
+     - 1.07 to 1.10 mV
 
 The model's offset sigma before trim comes from its 30-slice static balance
-plus the dynamic part measured on three slices a sample. It reads below the
-transistors' because the dynamic part's spread rests on three slices, and its
-CAL-mode error is the static one, which leaves out the up to 5 mV that the
-transistor CAL bench finds at the end trips (design note on the real-number
-model).
+plus the dynamic part measured on three slices a sample, so it does not
+follow the transistors' sigma closely (2.50 to 5.04 mV against 1.94 to
+3.24 mV). Its CAL-mode error is the static one, which leaves out the up to
+4.3 mV that the transistor CAL bench finds at the end trips (design note on
+the real-number model).
 
 6. Power
 ========
@@ -486,9 +543,9 @@ power at IBIAS.
      - ss_cold
      - ff_hot
    * - AVDD
-     - 8.17 mW
-     - 6.39 mW
-     - 10.06 mW
+     - 8.32 mW
+     - 6.49 mW
+     - 10.23 mW
    * - DVDD
      - 2.99 mW
      - 2.29 mW
@@ -498,15 +555,15 @@ power at IBIAS.
      - 0.18 mW
      - 0.22 mW
    * - Bias (IBIAS)
-     - 0.04 mW
-     - 0.05 mW
+     - 0.02 mW
      - 0.03 mW
+     - 0.02 mW
    * - Total
-     - 11.39 mW
-     - 8.91 mW
-     - 14.25 mW
+     - 11.52 mW
+     - 8.99 mW
+     - 14.41 mW
 
-At 1 GS/s and tt the total is 15.38 mW (9.21 mW AVDD, 5.94 mW DVDD).
+At 1 GS/s and tt the total is 15.52 mW (9.36 mW AVDD, 5.94 mW DVDD).
 
 7. Calibration logic
 ====================
@@ -575,9 +632,9 @@ mismatch sample of the sign-off run) and ``make layout-png`` (layout).
 ==============
 
 The rows below are missed and stay open, each with its reason in the
-project's list of open items. The first five are judged in every sign-off
-run; the crossing rows come from one run outside CI at the crossings of the
-specification's ranges (design note on the range crossings).
+project's list of open items. The sign-off rows are judged at tt, ss_cold
+and ff_hot, and the crossing rows at ss_hot and ff_hot_low, in every
+continuous-integration run (figures from the run of revision 08b05d5).
 
 .. list-table::
    :header-rows: 1
@@ -585,20 +642,29 @@ specification's ranges (design note on the range crossings).
 
    * - Row
      - State
-   * - Least Vds - Vdsat at the sampling instant
-     - -64.9 mV at tt against 30 mV (schematic margin bench); at full scale
-       one output carries the whole tail current
+   * - Least Vds - Vdsat at the sampling instant, input at the trip point
+     - 7.5 mV at tt, -28.1 mV at ss_cold, 20.9 mV at ff_hot against 30 mV
+       (schematic margin bench); no cascode gate closes the stack at 1.08 V
+       and 85 C with the present front end (design note on the stack budget
+       at the trip point)
+   * - Least Vds - Vdsat at the sampling instant, full-scale inputs
+     - -62.5 mV at tt against 30 mV; at full scale one output carries the
+       whole tail current
    * - Wrong decisions after late full-scale steps
      - 3 of 18 at ss_cold on the extracted front end
    * - Decision memory
      - 2.50 mV at tt against 1 mV
    * - Decision-dependent kick
-     - 1.76 mV at tt, 2.62 mV at ss_cold against 1 mV
+     - 1.79 mV at tt, 2.48 mV at ss_cold against 1 mV
    * - Offset left after the CAL search
-     - 5.08 mV at tt at trips 1 and 15 against 4 mV
+     - 4.30 mV at ss_cold at trips 1 and 15 against 4 mV
    * - Range crossings
-     - headroom, cascode draw (14.7 uA), late steps, core swing (46.4 mV at
-       ss_hot), decision memory and the trim step at 1.08 V and 85 C (up to
-       6.38 mV at trip 15)
+     - both headroom rows, cascode draw (14.3 uA), late steps, core swing
+       (57.2 mV at ss_hot), decision memory (5.94 mV at ss_hot), CAL residual
+       (5.08 mV at ff_hot_low), and the kick, whose bench stops at its input
+       check there
 
-The CPU budget of continuous integration is missed as well (bench record).
+The trim step meets 3 to 5 mV over the whole range but spans 3.21 to
+4.73 mV, wider than the aim of 3.5 to 4.5 mV, because the share of the step
+gained after sampling still grows at low supply (design note on the bias
+cell).

@@ -6,7 +6,7 @@ waktrim design review: findings and cover
 ========
 
 The architecture was reviewed before design work by readers who had no part
-in the plan and worked concrete cases by hand (R1 to R11). A second review of
+in the plan and worked concrete cases step by step (R1 to R11). A second review of
 the plan added cases S1 to S3. A review of the first circuit, its benches and
 its run times added R12 to R23, R28 and R29, and a review of the plan of work
 after it added R24 to R27, which belong to the layout, the model and the
@@ -257,7 +257,7 @@ The table lists every finding in the order of the review.
        the 128-cycle ramp once outside CI (benches document).
      - agreement 0.032 LSB in the sign-off run of revision 7b77f88. Its
        short ramp against the 128-cycle ramp of the same run (outside the
-       check, by hand): transitions 2.2 mV lower on average and within 5.2 mV
+       check): transitions 2.2 mV lower on average and within 5.2 mV
        (0.10 LSB), while the long ramp's own reading is quantised to its
        6.6 mV sample spacing.
    * - R22

@@ -10,7 +10,8 @@ switches of every slice open and shunt switches tie each pair's reference gate
 to its own input, so that each slice compares zero with its own offset. The
 calibration block waktrim_ctrl then steps each DAC from code 0 upward until
 the slice's output turns high. Code 0 forces a decision low, and every code
-moves the threshold down by one trim step (3.8 to 4.7 mV over the corners), so
+moves the threshold down by one trim step (3.2 to 4.8 mV over the supply and
+temperature range), so
 the code found leaves at most one step of offset. The 60 code bits of A, the
 60 of B and the 15 select bits are then read out for fuses and loaded again at
 every power-up.

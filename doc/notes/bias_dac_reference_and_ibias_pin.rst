@@ -161,11 +161,28 @@ ff, 1.08 V, 85 C            4.38-4.73             not run
 ff, 1.32 V, -20 C           3.21-3.45             3.21-3.45
 ==========================  ====================  ===========
 
-The sign-off corners and ss, 1.08 V, 85 C with 4/31 are in the results of
-the sign-off run and of the crossings configuration.
+The continuous-integration run of revision 08b05d5, with 4/31 and the
+trim bench of the three trips in one run, read the steps below (extracted
+front end, every trip monotonic).
 
-The bias bench gave the figures below (schematic, host mirror from a supply
-at AVDD).
+==========================  ============================
+Corner                      Trips 1, 8 and 15
+==========================  ============================
+tt                          3.45-3.68
+ss_cold                     3.45-3.68
+ff_hot                      3.21-3.80
+ss, 1.08 V, 85 C            3.80-4.27
+ff, 1.08 V, 85 C            4.03-4.73
+ff, 1.32 V, -20 C           3.21-3.45
+==========================  ============================
+
+Over the range the step spans 3.21 to 4.73 mV, inside the specification's
+3 to 5 mV with about 0.2 mV to spare at either end.
+
+The bias bench gave the figures below with the ratio of 4/29 (schematic,
+host mirror from a supply at AVDD). With 4/31 the continuous-integration
+run read a DAC reference of 8.79, 8.81 and 8.36 uA at tt, ss_cold and
+ff_hot, and the pin levels and power-down currents below.
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss_cold     ff_hot

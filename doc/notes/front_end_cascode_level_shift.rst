@@ -193,7 +193,7 @@ nodes. Even then the stack closes only at the sign-off corners, by section
 for the DAC sinks.
 
 5. Attempt: a higher replica target
-==================================
+===================================
 
 The replica under AVDD was also given a larger pair-Vds term, with XRRM
 lengthened from 49 to 76 um, so that VBC rises where XMP2 leaves room. The

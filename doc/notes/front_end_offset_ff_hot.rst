@@ -21,7 +21,7 @@ previous decision conducts between the outputs while the core regenerates, and
 a -5 mV input needed about 740 ps to reach 100 mV at the core output in the
 one-slice characterisation. Near the threshold, where the bisection ends, the
 core output at CK falling is then only a few millivolts, and the first
-latch's own offset (a 2 um x 0.13 um input pair, about 10 mV sigma by hand
+latch's own offset (a 2 um x 0.13 um input pair, about 10 mV sigma by an Avt
 estimate) takes part in the decision. This has not been confirmed by a
 separate run with the core output observed at CK falling.
 

@@ -102,7 +102,7 @@ The planted fault tests/faults/b_failure_side_from_a.patch copies A's
 failure side into high_b. Applied to a clone with ``patch -p1``, it gave
 ``failures = 12`` (high_b wrong at trips 5, 8, 9 and 13, after each search
 and after shifting), and the clean RTL gives 0. The faults check of signoff
-was not run on it. Other slips tried by hand on a clone in the same way are
+was not run on it. Other slips tried on a clone in the same way are
 listed below.
 
 ================================================  ==========
@@ -113,7 +113,7 @@ START taken as a level, not a rising edge         1
 wake time one cycle short                         2
 synchronised DOUT inverted                        347
 never-flipped twin not flagged                    67
-FINISH state left to the default branch          72
+FINISH state left to the default branch           72
 ================================================  ==========
 
 The last slip sends FINISH to IDLE through the default branch, so the

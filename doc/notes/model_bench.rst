@@ -167,7 +167,7 @@ minutes and 10 minutes of wall time, and the nominal run 22.6 CPU minutes and
 above. The memory deck no longer runs after the noise analysis's
 ``save all``, which is why its CPU time fell.
 
-The ladder fault (one segment 2.65 um long) was run once by hand at tt
+The ladder fault (one segment 2.65 um long) was run once at tt
 before the sign-off run: its three samples kept 69.2 to 73.8% of the
 instances within 0.25 LSB (worst 0.30 to 0.31 LSB), against the 95% that
 dnl_yield needs.

@@ -123,7 +123,7 @@ Open items, each with its reason, are listed in `signoff/pending`: the two headr
 
 ## 4. Using it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 (with d_cosim), Magic 8.3, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module, and `signoff`, the sign-off tool of this workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 (with d_cosim), Magic 8.3, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 with numpy, scipy, matplotlib, pytest and the klayout module, and `signoff`, the sign-off tool the project needs. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 Two commands cover the set-up and the work:
 
