@@ -6,7 +6,6 @@
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # Scripts are started from the project root as benches/NAME.py, which puts
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from trim_post import chosen_trips, measure  # noqa: E402
-from waktrim.decks import includes, ngspice, setting, spiceinit  # noqa: E402
+from waktrim.decks import includes, run_decks, setting, spiceinit  # noqa: E402
 from waktrim.report import format_figure  # noqa: E402
 from waktrim.tables import MeasurementError, read_params, read_table  # noqa: E402
 from waktrim.threshold import bisection_threshold, latch_decisions  # noqa: E402
@@ -284,15 +283,9 @@ def decks_at_once(count, environ=os.environ):
 
 
 def run_side_by_side(folder, decks):
-    """Run (name, text) decks, every run waited for before the first failure
-    is raised."""
-    if not decks:
-        return
-    with ThreadPoolExecutor(max_workers=decks_at_once(len(decks))) as pool:
-        runs = [pool.submit(ngspice, folder, name, text, [f"{name}.par", f"{name}.dat"])
-                for name, text in decks]
-        for run in runs:
-            run.result()
+    """Run (name, text) decks, TRIM_DECKS or all of them at once."""
+    run_decks(folder, [(name, text, [f"{name}.par", f"{name}.dat"]) for name, text in decks],
+              at_once=decks_at_once(len(decks)))
 
 
 def main(words):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trim as trim_bench  # noqa: E402
 from waktrim import MeasurementError  # noqa: E402
+from waktrim import decks  # noqa: E402
 
 CELL = 30e-3 / 256
 
@@ -130,7 +131,7 @@ def bench(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
         monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
         monkeypatch.setattr(trim_bench, "spiceinit", lambda folder: None)
-        monkeypatch.setattr(trim_bench, "ngspice", fake_ngspice(levels, runs))
+        monkeypatch.setattr(decks, "ngspice", fake_ngspice(levels, runs))
         trim_bench.main(list(words))
         figures = {}
         for line in capsys.readouterr().out.splitlines():

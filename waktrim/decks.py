@@ -46,12 +46,15 @@ def ngspice(folder, name, text, outputs):
             raise MeasurementError(f"{deck.name}: {output} was not written")
 
 
-def run_decks(folder, decks):
-    """Run (name, text, outputs) decks side by side, one ngspice each.
+def run_decks(folder, decks, at_once=None):
+    """Run (name, text, outputs) decks side by side, one ngspice each, at most
+    at_once of them together (all where it is None).
 
     Every run is waited for, and the first failure is raised after all end.
     """
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    if not decks:
+        return
+    with ThreadPoolExecutor(max_workers=at_once or len(decks)) as pool:
         runs = [pool.submit(ngspice, folder, *deck) for deck in decks]
         for run in runs:
             run.result()
