@@ -20,7 +20,7 @@ power-down XMCI grounded the pin.
 
 The supply term is not in the track-phase balance. A DC testbench of one
 schematic core with its DAC at trip 8 (CK low, thresholds at codes 4 and 8)
-gave the figures below for the old bias cell.
+gave the figures below for the old bias cell (revision 9bdbeeb).
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ Tail replica (XMRS)             28.5 uA     26.3 uA     30.5 uA
 AVDD current                    289 uA      262 uA      312 uA
 ==============================  ==========  ==========  ==========
 
-Over 30 mismatch samples of the bias bench at tt, the DAC reference spread
+Over 30 mismatch samples of the bias bench at tt (revision 39626bf), the DAC reference spread
 from 8.83 to 9.91 uA with a sigma of 0.29 uA (3.1%). One bias cell sets the
 step of every slice, so this is a common error of the whole macro and is
 not removed by the trim.

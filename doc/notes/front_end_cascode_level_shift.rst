@@ -20,7 +20,8 @@ device of the pair whose gates sit near 0.90 V. The full-scale cases
 The stack at the sampling instant was read from a copy of the margin bench
 that prints node voltages and the operating point of every signal-path
 device (schematic, input 10 mV above the trip point, common mode 0.725 V,
-code 8, VBC from the present bias cell). The node voltages are listed below
+code 8, VBC from the bias cell of revision 9bdbeeb, before the gm-replica
+DAC reference). The node voltages are listed below
 in volts. The high-gate pair is pair B at trip 1 and pair A at trips 8 and
 15, and its source and tail are the ones listed.
 
@@ -259,6 +260,7 @@ present front end. With the replica at VREFP + 25 mV these are three
 attempts, and the trip-point row stays open with that analysis.
 Nothing in the macro uses the shifter, so the cell and its start-up bench
 were removed from the tree and this note keeps their description. Every
-sign-off figure still comes from the replica under AVDD. The runs were made
-with ``signoff sim`` on a private configuration built from the crossings
-configuration, schematic front end, no mismatch.
+sign-off figure still comes from the replica under AVDD. The runs of
+sections 2 to 4 were made on copies of revision 9bdbeeb with ``signoff sim``
+on a private configuration built from the crossings configuration,
+schematic front end, no mismatch, and those of section 5 as stated there.

@@ -27,7 +27,8 @@ instant.
 The figures below come from the margin bench on the schematic, at the sign-off
 corners with the sign-off configuration and at the two low-supply hot
 crossings with the crossings configuration (runs m1_tt, m1_ss_cold, m1_ff_hot,
-m1_ss_hot and m1_ff_hot_low of the revision that split the figure). The group
+m1_ss_hot and m1_ff_hot_low of revision b3ac013, which split the figure,
+with the bias cell before the gm-replica DAC reference). The group
 lines give the least margin of a group over every case in which it is judged.
 The weakest device of trip_margin_mv is XMAI at trip 15 and 0.725 V at every
 corner, and that of least_margin_mv is XMAI at trip 1, 0.725 V and +0.4 V.
