@@ -213,7 +213,9 @@ not removed by the trim.
 
 With the planted fault (the reference diode with two of its four fingers),
 the trim bench at tt read 7.08 to 7.78 mV at trip 1 and 7.20 to 7.66 mV at
-trip 8.
+trip 8 with the ratio of 4/29 (revision 39626bf). With 4/31 the fault check
+of the continuous-integration run of revision 08b05d5 read 6.61 to 7.20 mV
+at tt and ss_cold and 6.61 to 7.08 mV at ff_hot.
 
 5. Remaining errors
 ===================
