@@ -360,7 +360,8 @@ of revision 46f8752 took 66, 12 and 79 minutes and 589 CPU minutes on
 another machine, where an earlier revision ran 1.7 times as long as on a
 faster one, so the slower machine may need about 100 minutes for this
 revision. The whole run meets the budget of 100 minutes on this machine and
-misses the aim of 30.
+misses the aim of 30. A second run on revision 6fd02ad gave every figure
+the same in 63 minutes and 419 CPU minutes.
 
 The logic bench has no ngspice run. Its time is the user time of its
 iverilog and vvp children as bash's ``times`` prints it at the end of

@@ -159,3 +159,10 @@ This machine is of the faster kind (its 128-cycle ramps took 34 to 38
 minutes against 57 to 62 in the run of revision 46f8752), so on the slower
 kind the same run may take about 100 minutes, at the budget, and there the
 50-minute delay will start the crossings beside the last ramps.
+
+After the trim bench's decks were moved onto the shared deck runner,
+``.ci/run`` was made again on a clean clone of revision 6fd02ad with an
+empty HOME and the shared folder beside it (lock compared): 63 minutes of
+wall time and 419 CPU minutes, waktrim.toml 42 minutes for its rows and 7
+for its faults, crossings.toml 14 minutes. Every figure of the three
+configurations was the same as in the run of revision 08b05d5.

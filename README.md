@@ -119,7 +119,7 @@ The planted faults of the run are listed below, each with the row it must fail.
 | b_failure_side_from_a | twin A's failure side copied into twin B's flag | sequencer_bench (logic) | yes: 12 failures |
 | reference_gates_crossed | reference gate wires crossed in the drawn front end | LVS (front_end configuration) | yes (front_end configuration of the same run, SIGNOFF PASS) |
 
-Open items, each with its reason, are listed in `signoff/pending`: the two headroom rows (three recorded attempts each, and an analysis that shows the trip-point stack cannot close at 1.08 V and 85 C with the present front end), the late-step, decision-memory, kick and CAL-residual rows, and at the crossings the same rows and the cascode draw. The trim step meets 3 to 5 mV over the whole range but not the aim of 3.5 to 4.5 mV, because it still grows about 18% from 1.32 to 1.08 V at 85 C (design note on the bias cell). The whole `.ci/run` took 59 minutes and 394 CPU minutes on 8 cores (waktrim.toml 40 minutes for its rows and 7 for its faults, crossings.toml 12 minutes beside it), inside the budget of 100 and the 120 of CI but not the aim of 30 (bench record). An earlier revision took 47 minutes on one machine and 79 on another, so on the slower kind this run may take about 1.7 times as long, near 100 minutes. The 128-cycle ramps (34 to 37 minutes at 500 MS/s, 23 at 1 GS/s) set most of it.
+Open items, each with its reason, are listed in `signoff/pending`: the two headroom rows (three recorded attempts each, and an analysis that shows the trip-point stack cannot close at 1.08 V and 85 C with the present front end), the late-step, decision-memory, kick and CAL-residual rows, and at the crossings the same rows and the cascode draw. The trim step meets 3 to 5 mV over the whole range but not the aim of 3.5 to 4.5 mV, because it still grows about 18% from 1.32 to 1.08 V at 85 C (design note on the bias cell). The whole `.ci/run` took 59 minutes and 394 CPU minutes on 8 cores (waktrim.toml 40 minutes for its rows and 7 for its faults, crossings.toml 12 minutes beside it), inside the budget of 100 and the 120 of CI but not the aim of 30 (bench record). A second run on revision 6fd02ad, whose trim bench runs its decks through the shared deck runner, gave the same figures in 63 minutes. An earlier revision took 47 minutes on one machine and 79 on another, so on the slower kind this run may take about 1.7 times as long, near 100 minutes. The 128-cycle ramps (34 to 37 minutes at 500 MS/s, 23 at 1 GS/s) set most of it.
 
 ## 4. Using it
 
