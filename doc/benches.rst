@@ -27,8 +27,9 @@ the benches.
        the bottom, then a 128-cycle ramp of VINP - VINM runs over full scale plus one LSB,
        50 ohm per side, clock through 50 ohm with 30 ps edges, 10 fF on every
        output bit, code 8 on every A twin. The latency is the time from the
-       first bottom sample's edge until the last DOUT bit falls, and every
-       word is read half a period after that.
+       first bottom sample's edge on the core clock of trip 8, twin A, until
+       the last DOUT bit falls, and every word is read half a period after
+       that.
      - codes_seen, latency_cycles, transition_error_lsb of each trip point,
        bubbles, power_mw and the power of AVDD, DVDD, the reference pins and
        IBIAS

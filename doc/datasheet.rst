@@ -186,7 +186,8 @@ The figures below come from the sign-off run.
      - ss_cold
      - ff_hot
      - Status
-   * - Ramp transition error, 128-cycle ramp
+   * - Ramp transition error, 128-cycle ramp, nominal devices, every slice
+       at code 8
      - 0.5 LSB
      - 0.076 LSB
      - 0.086 LSB
@@ -234,7 +235,7 @@ The figures below come from the sign-off run.
      - 8.99 mW
      - 14.41 mW
      - met
-   * - Latency, sampling edge to D
+   * - Latency, core clock edge inside the macro to D
      - 1.5 to 2.0 periods
      - 1.68
      - 1.79
@@ -289,6 +290,10 @@ The figures below come from the sign-off run.
      - 
      - met
 
+The core clock follows the rising edge of the CLK pin, by about 0.52 ns at
+tt (the ramp bench's own figure), so from the pin D changes later than the
+latency row gives, after the second rising CLK edge at ss_cold.
+
 4.2 Schematic
 -------------
 
@@ -304,7 +309,7 @@ margin bench simulates preamp_latch and trim_dac directly.
    * - Parameter
      - Limit
      - Schematic
-   * - Ramp transition error
+   * - Ramp transition error, nominal devices, every slice at code 8
      - 0.5 LSB
      - 0.111 LSB
    * - Offset sigma, trips 8, 1 and 15

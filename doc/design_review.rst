@@ -451,3 +451,10 @@ The table lists every finding in the order of the review.
        the stack budget at the trip point, and the row stays pending.
      - headroom row, pending.
      - see R30.
+   * - R45
+     - Latency and ramp-error rows read as CLK pin to D and as trimmed parts.
+     - moderate
+     - Rows name the core clock edge and nominal devices at code 8; a
+       sentence gives the clock delay.
+     - datasheet 4.1, 4.2, README.
+     - documents only.

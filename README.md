@@ -46,7 +46,7 @@ The figures come from one `.ci/run` in a clean clone with an empty HOME, on revi
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Ramp transition error, 128-cycle ramp, 500 MS/s | extracted | 0.5 LSB max | 0.076 LSB | 0.086 LSB | 0.079 LSB | met |
+| Ramp transition error, 128-cycle ramp, 500 MS/s, nominal devices, every slice at code 8 | extracted | 0.5 LSB max | 0.076 LSB | 0.086 LSB | 0.079 LSB | met |
 | Codes seen in the 128-cycle ramp | extracted | 16 | 16 | 16 | 16 | met |
 | Offset sigma before trim, 30 samples, trip 8 | extracted | 10 mV max | 1.94 mV | 1.94 mV | 2.25 mV | met |
 | Offset sigma, trip 1 at 0.675 V and trip 15 at 0.725 V common mode (own) | extracted | 10 mV max | 2.78, 2.23 mV | 2.89, 2.14 mV | 3.24, 2.55 mV | met |
@@ -71,7 +71,7 @@ The figures come from one `.ci/run` in a clean clone with an empty HOME, on revi
 | Decision-dependent kick at the sampling instant (own) | extracted | 1 mV max | 1.79 mV | 2.48 mV | 1.99 mV | missed, open |
 | CAL search codes of the four seeded twins (own) | extracted | 16, 1 to 15, 1 to 15, -1 | 16, 12, 4, -1 | 16, 12, 4, -1 | 16, 12, 4, -1 | met |
 | Offset left after the CAL search, kept twins (own) | extracted | 4 mV max | 3.52 mV | 4.30 mV | 3.52 mV | missed at ss_cold, open |
-| Ramp latency (own) | extracted | 1.5 to 2.0 periods | 1.68 | 1.79 | 1.61 | met |
+| Ramp latency, core clock edge inside the macro to D (own) | extracted | 1.5 to 2.0 periods | 1.68 | 1.79 | 1.61 | met |
 | Ramp output words that are not thermometer words (own) | extracted | 0 | 0 | 0 | 0 | met |
 | Least Vds - Vdsat at the sampling instant, input at the trip point (own) | schematic | 30 mV min | 7.5 mV | -28.1 mV | 20.9 mV | missed, open |
 | Least Vds - Vdsat at the sampling instant, full-scale inputs (own) | schematic | 30 mV min | -62.5 mV | -84.5 mV | -60.5 mV | missed, open |
