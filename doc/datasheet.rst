@@ -291,7 +291,8 @@ The figures below come from the sign-off run.
      - met
 
 The core clock follows the rising edge of the CLK pin, by about 0.52 ns at
-tt (the ramp bench's own figure), so from the pin D changes later than the
+tt (the ramp bench's own figure, the delay its deck times the input steps
+by; no sign-off row measures it), so from the pin D changes later than the
 latency row gives, after the second rising CLK edge at ss_cold.
 
 4.2 Schematic
